@@ -1,0 +1,65 @@
+source [file join [file dirname [info script]] .. tcl bench.tcl]
+
+set folder $env(SIGNOFF_DIR)
+
+# TRIM
+set search [bench::trim_search $folder]
+set code [dict get $search code]
+
+# SETTLE AT -5 dBm
+set settled [bench::settled [file join $folder settle] $code dbm -5 vout0 1.24 vrect20 1.27]
+
+# STEP TO -13 dBm
+# One microsecond either side of the step, with 0.5 us ahead to let the restart fade
+set step_at 1.5e-6
+set stop [expr {$step_at + 1e-6}]
+set pairs [bench::macro_pairs]
+set deck [bench::harvester_deck $code dbm -5 step_dbm -13 step_at $step_at \
+    vout0 [dict get $settled vout_v] vrect20 [dict get $settled vrect2_v] \
+    stop $stop start [expr {$step_at - 1e-6}] \
+    saves [vpair::saves $pairs] extra [vpair::control $pairs]\n]
+set run [spice::run [file join $folder step] $deck {harvest_done vpair_max_v}]
+set data [wave::read [file join $folder step harvest.txt]]
+set time [dict get $data time]
+set path [dict get $data i(vpath)]
+
+set before [bench::charges $time $path [expr {$step_at - 1e-6}] $step_at]
+set after [bench::charges $time $path $step_at $stop]
+set forward [dict get $before forward]
+if {$forward <= 0} {
+    error "no forward charge through the path before the step"
+}
+
+# Turn-off delay: from the step to VSW rising through VOUT/2
+set half {}
+foreach value [dict get $data v(vout)] {
+    lappend half [expr {$value / 2.0}]
+}
+set delay_ns -1
+foreach edge [wave::crossings $time [dict get $data v(xdut.xcore.vsw)] $half] {
+    lassign $edge t direction
+    if {$t > $step_at && $direction eq "rise"} {
+        set delay_ns [expr {1e9 * ($t - $step_at)}]
+        break
+    }
+}
+if {$delay_ns < 0} {
+    error "the switch did not open after the step"
+}
+
+set peak 0.0
+foreach t $time value $path {
+    if {$t >= $step_at && -$value > $peak} {
+        set peak [expr {-$value}]
+    }
+}
+
+spice::emit [dict create \
+    reverse_pct [expr {100.0 * [dict get $after reverse] / $forward}] \
+    q_forward_pc [expr {1e12 * $forward}] \
+    q_reverse_pc [expr {1e12 * [dict get $after reverse]}] \
+    i_reverse_peak_ua [expr {1e6 * $peak}] \
+    t_off_ns $delay_ns \
+    vpair_max_v [dict get $run vpair_max_v] \
+    code $code \
+    settle_pct [dict get $settled settle_pct]]

@@ -1,0 +1,333 @@
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable frequency 915e6
+    variable rload 15e3
+    variable source_ohm 50.0
+    variable window_cycles 200
+    variable target_mv 10.0
+    variable pins {trimp0 trimp1 trimp2 trimn0 trimn1 trimn2}
+}
+
+foreach part {spice wave trim vpair} {
+    source [file join $bench::root tcl $part.tcl]
+}
+
+# POWER AND EFFICIENCY
+
+proc bench::available {dbm} {
+    expr {1e-3 * pow(10.0, $dbm / 10.0)}
+}
+
+# Available power is Vpeak^2 / (8 Rs) for an open-circuit peak Vpeak behind Rs
+proc bench::source_peak {dbm} {
+    variable source_ohm
+    expr {sqrt(8.0 * $source_ohm * [available $dbm])}
+}
+
+proc bench::pce_pct {mean_square dbm} {
+    variable rload
+    if {![string is double -strict $mean_square] || $mean_square != $mean_square || $mean_square < 0} {
+        error "mean square of VOUT is not a non-negative number: $mean_square"
+    }
+    expr {100.0 * $mean_square / $rload / [available $dbm]}
+}
+
+proc bench::period {} {
+    variable frequency
+    expr {1.0 / $frequency}
+}
+
+proc bench::window {} {
+    variable window_cycles
+    expr {$window_cycles * [period]}
+}
+
+# Charge through a current waveform over [t0, t1], split by sign
+proc bench::charges {time current t0 t1} {
+    set forward {}
+    set reverse {}
+    foreach value $current {
+        lappend forward [expr {$value > 0 ? $value : 0.0}]
+        lappend reverse [expr {$value < 0 ? -$value : 0.0}]
+    }
+    set span [expr {$t1 - $t0}]
+    dict create \
+        forward [expr {[wave::mean $time $forward $t0 $t1] * $span}] \
+        reverse [expr {[wave::mean $time $reverse $t0 $t1] * $span}]
+}
+
+# DECK PIECES
+
+proc bench::trim_sources {code {supply vout}} {
+    set lines {}
+    dict for {pin bit} [trim::pins $code] {
+        lappend lines "e$pin $pin 0 $supply 0 $bit"
+    }
+    join $lines \n
+}
+
+proc bench::header {} {
+    spice::header
+}
+
+# CORE RAMP
+# VOUT is held at vdd and VRECT2 is swept through the thresholds by a tester source
+# behind 100 ohm. The comparator is enabled from the start, so a hold ahead of the
+# ramp lets it settle before anything is measured.
+
+proc bench::ramp_deck {code direction args} {
+    set options [dict merge {hi 0.10 lo -0.08 rate 1e3 hold 5e-6} $args]
+    dict with options {}
+    set span [expr {$hi - $lo}]
+    set ramp [expr {$span / $rate}]
+    if {$direction eq "fall"} {
+        set start $hi
+        set end $lo
+    } elseif {$direction eq "rise"} {
+        set start $lo
+        set end $hi
+    } else {
+        error "ramp direction must be fall or rise, not $direction"
+    }
+    set stop [expr {$hold + $ramp}]
+    set text "* core ramp, code $code, $direction\n"
+    append text [header] \n
+    append text [string map [list @START@ $start @END@ $end @HOLD@ $hold @STOP@ $stop] {
+.param ramp_start=@START@ ramp_end=@END@
+vout vout 0 {vdd}
+iref vout iref {iref}
+ven en 0 {vdd}
+ven_b en_b 0 0
+vtester tester 0 pwl(0 {vdd+ramp_start} @HOLD@ {vdd+ramp_start} @STOP@ {vdd+ramp_end})
+rtester tester vrect2 100
+xcore vrect2 vout vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 0 path_core
+}]
+    append text [trim_sources $code] \n
+    append text [string map [list @STOP@ $stop] {
+.tran 20n @STOP@ 0 50n
+.save v(vrect2) v(vout) v(xcore.vsw)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(vrect2) v(vout) v(xcore.vsw)
+echo "ramp_done = 1"
+.endc
+.end
+}]
+    return $text
+}
+
+# Turn-off (fall) or turn-on (rise) threshold in mV at one code
+proc bench::threshold_mv {folder direction code args} {
+    set sub [file join $folder [format "ramp_%s_%+d" $direction $code]]
+    spice::run $sub [ramp_deck $code $direction {*}$args] ramp_done
+    set data [wave::read [file join $sub ramp.txt]]
+    set time [dict get $data time]
+    set vdiff {}
+    foreach r [dict get $data v(vrect2)] o [dict get $data v(vout)] {
+        lappend vdiff [expr {$r - $o}]
+    }
+    set vsw [dict get $data v(xcore.vsw)]
+    set vout [dict get $data v(vout)]
+    if {$direction eq "fall"} {
+        set volts [wave::threshold_off $time $vdiff $vsw $vout]
+    } else {
+        set volts [wave::threshold_on $time $vdiff $vsw $vout]
+    }
+    expr {1e3 * $volts}
+}
+
+proc bench::trim_search {folder} {
+    variable target_mv
+    trim::search [list bench::threshold_mv $folder fall] $target_mv
+}
+
+# HARVESTER
+# The whole macro behind the board network, with VHP joined to VOUT through a 0 V
+# source that reads the path current.
+
+proc bench::harvester_deck {code args} {
+    set options [dict merge {
+        dbm -8 step_dbm {} step_at 0 vout0 1.0 vrect20 1.0 stop 3e-6 start 2.5e-6
+        dis_until 0 saves {} extra {}
+    } $args]
+    dict with options {}
+    set peak [source_peak $dbm]
+    set text "* harvester at $dbm dBm, code $code\n"
+    append text [header] \n
+    append text ".include $bench::root/spice/aldharvest.spice\n"
+    append text ".include $bench::root/benches/board.spice\n"
+
+    # SOURCE
+    if {$step_dbm eq ""} {
+        append text "vs src 0 sin(0 $peak 915e6)\n"
+    } else {
+        set after [source_peak $step_dbm]
+        set edge [expr {$step_at + 5e-9}]
+        append text "venvelope envelope 0 pwl(0 $peak $step_at $peak $edge $after)\n"
+        append text "bs src 0 v = v(envelope) * sin(2 * 3.14159265358979 * 915e6 * time)\n"
+    }
+    append text "rs src s1 50\n"
+    append text "xboard s1 rfpb rfnb board\n"
+    append text "vrfp rfpb rfp 0\n"
+    append text "vrfn rfnb rfn 0\n"
+
+    # MACRO
+    append text "xdut rfp rfn vout vhp vrect2 iref trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 dis 0 aldharvest\n"
+    append text "vpath vhp vout 0\n"
+    append text "iref vout iref {iref}\n"
+    append text [trim_sources $code] \n
+    if {$dis_until > 0} {
+        set release [expr {$dis_until + 5e-9}]
+        append text "vdiscontrol discontrol 0 pwl(0 1 $dis_until 1 $release 0)\n"
+        append text "bdis dis 0 v = v(vout) * v(discontrol)\n"
+    } else {
+        append text "vdis dis 0 0\n"
+    }
+
+    # LOAD
+    append text "rload vout 0 15k\n"
+    append text "cload vout 0 100p\n"
+    append text ".ic v(vout)=$vout0 v(vrect2)=$vrect20\n"
+    append text ".tran 10p $stop $start 25p\n"
+    append text ".save v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) v(rfp) v(rfn) i(vrfp) i(vrfn) i(vpath)\n"
+    if {$saves ne ""} {
+        append text $saves \n
+    }
+    append text ".control\nrun\n"
+    append text "set wr_singlescale\nset wr_vecnames\n"
+    append text "wrdata harvest.txt v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) i(vpath)\n"
+    append text "let prf = v(rfp) * i(vrfp) + v(rfn) * i(vrfn)\n"
+    append text "meas tran prf_w avg prf from=[expr {$stop - [window]}] to=$stop\n"
+    append text "echo \"prf_uw = \$&prf_w\"\n"
+    append text $extra
+    append text "echo \"harvest_done = 1\"\n.endc\n.end\n"
+    return $text
+}
+
+# Device pairs of the whole macro, for the largest terminal-pair voltage
+proc bench::macro_pairs {} {
+    global env
+    set text ""
+    foreach path [list $env(SIGNOFF_NETLIST) [file join $bench::root spice aldharvest.spice]] {
+        set handle [open $path]
+        append text [::read $handle] \n
+        close $handle
+    }
+    set ports [dict create rfp rfp rfn rfn vout vout vhp vhp vrect2 vrect2 iref iref \
+        trimp0 trimp0 trimp1 trimp1 trimp2 trimp2 trimn0 trimn0 trimn1 trimn1 trimn2 trimn2 \
+        dis dis vss 0]
+    vpair::pairs $text aldharvest xdut $ports
+}
+
+# One harvester run and its figures over the last two 200-cycle windows
+proc bench::harvest {folder code args} {
+    set options [dict merge {dbm -8 stop 3e-6 vpair 0} $args]
+    set stop [dict get $options stop]
+    set start [expr {$stop - 2.0 * [window] - 20e-9}]
+    set deck_options [dict merge $options [dict create start $start]]
+    dict unset deck_options vpair
+    if {[dict get $options vpair]} {
+        set pairs [macro_pairs]
+        dict set deck_options saves [vpair::saves $pairs]
+        dict set deck_options extra [vpair::control $pairs]\n
+    }
+    set figures [spice::run $folder [harvester_deck $code {*}$deck_options] {harvest_done prf_uw}]
+    set data [wave::read [file join $folder harvest.txt]]
+    set time [dict get $data time]
+    set vout [dict get $data v(vout)]
+    set settle [wave::settle $time $vout $stop [period] $bench::window_cycles]
+    set t0 [expr {$stop - [window]}]
+    set tp [expr {$stop - 2.0 * [window]}]
+    set vdiff {}
+    foreach r [dict get $data v(vrect2)] o $vout {
+        lappend vdiff [expr {$r - $o}]
+    }
+    set half {}
+    foreach o $vout {
+        lappend half [expr {$o / 2.0}]
+    }
+    set result [dict create \
+        pce_pct [pce_pct [dict get $settle m2] [dict get $options dbm]] \
+        settle_pct [expr {100.0 * [dict get $settle rel]}] \
+        vout_v [wave::mean $time $vout $t0 $stop] \
+        vrect2_v [wave::mean $time [dict get $data v(vrect2)] $t0 $stop] \
+        vdrop_mv [expr {1e3 * [wave::mean $time $vdiff $tp $stop]}] \
+        vsw_edges [wave::edges $time [dict get $data v(xdut.xcore.vsw)] $half $tp $stop] \
+        en_v [wave::mean $time [dict get $data v(xdut.en)] $t0 $stop] \
+        path_ua [expr {1e6 * [wave::mean $time [dict get $data i(vpath)] $t0 $stop]}] \
+        prf_uw [expr {1e6 * [dict get $figures prf_uw]}]]
+    if {[dict exists $figures vpair_max_v]} {
+        dict set result vpair_max_v [dict get $figures vpair_max_v]
+    }
+    return $result
+}
+
+# Runs until the last two windows agree within 0.2%, restarting from the end state
+# at most twice
+proc bench::settled {folder code args} {
+    set options [dict merge {vout0 1.0 vrect20 1.0} $args]
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+        set result [harvest [file join $folder run$attempt] $code {*}$options]
+        if {[dict get $result settle_pct] <= 0.2} {
+            dict set result attempts $attempt
+            return $result
+        }
+        dict set options vout0 [dict get $result vout_v]
+        dict set options vrect20 [dict get $result vrect2_v]
+    }
+    error "VOUT did not settle: last two windows differ by [format %.3f [dict get $result settle_pct]]%"
+}
+
+# TRIM SPAN
+# Thresholds in mV by signed code, as dicts code -> mV
+
+proc bench::span_figures {off on} {
+    set codes [lsort -integer [dict keys $off]]
+    if {$codes ne [lsort -integer [dict keys $on]] || [llength $codes] < 3 || 0 ni $codes} {
+        error "both ramps need the same codes, code 0 among them: [dict keys $off] / [dict keys $on]"
+    }
+    set figures [dict create]
+    set largest 0.0
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        set step [expr {abs([dict get $off $high] - [dict get $off $low])}]
+        dict set figures [format "step_%s_mv" [Label $low]] $step
+        set largest [expr {max($largest, $step)}]
+    }
+    dict set figures step_max_mv $largest
+
+    set first [dict get $off [lindex $codes 0]]
+    set last [dict get $off [lindex $codes end]]
+    set middle [dict get $off 0]
+    dict set figures range_up_mv [expr {max($first, $last) - $middle}]
+    dict set figures range_down_mv [expr {$middle - min($first, $last)}]
+
+    set smallest {}
+    foreach code $codes {
+        set hysteresis [expr {[dict get $on $code] - [dict get $off $code]}]
+        if {$smallest eq "" || $hysteresis < $smallest} {
+            set smallest $hysteresis
+        }
+    }
+    dict set figures hysteresis_min_mv $smallest
+    return $figures
+}
+
+proc bench::Label {code} {
+    expr {$code < 0 ? "m[expr {-$code}]" : "p$code"}
+}
+
+proc bench::worst {figures names} {
+    set worst {}
+    foreach name $names {
+        set value [dict get $figures $name]
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    if {$worst eq ""} {
+        error "no figures to compare"
+    }
+    return $worst
+}

@@ -1,0 +1,122 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl bench.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# POWER AND PCE
+
+test source-peak-m8 {-8 dBm behind 50 ohm needs a 0.2518 V peak} -body {
+    near [bench::source_peak -8] 0.25179 1e-4
+} -result 1
+
+test pce-known {1 V^2 into 15 kohm at -8 dBm is 42.06%} -body {
+    near [bench::pce_pct 1.0 -8] 42.0638 1e-3
+} -result 1
+
+test pce-power-scale {the same output at -5 dBm is half the PCE of -8 dBm} -body {
+    near [expr {[bench::pce_pct 0.5 -8] / [bench::pce_pct 0.5 -5]}] 1.99526 1e-4
+} -result 1
+
+test pce-garbled {a garbled mean square fails} -body {
+    bench::pce_pct nan -8
+} -returnCodes error -match glob -result {*not a non-negative number*}
+
+test pce-negative {a negative mean square fails} -body {
+    bench::pce_pct -0.1 -8
+} -returnCodes error -match glob -result {*not a non-negative number*}
+
+# CHARGES
+
+test charges-split {+3 uA for 1 us then -1 uA for 1 us} -body {
+    set time {0 1e-6 1.000001e-6 2e-6}
+    set current {3e-6 3e-6 -1e-6 -1e-6}
+    set q [bench::charges $time $current 0 2e-6]
+    list [near [dict get $q forward] 3e-12 1e-14] [near [dict get $q reverse] 1e-12 1e-14]
+} -result {1 1}
+
+test charges-order {the sign decides the bucket, not the order} -body {
+    set time {0 1e-6 1.000001e-6 2e-6}
+    set current {-2e-6 -2e-6 5e-6 5e-6}
+    set q [bench::charges $time $current 0 2e-6]
+    list [near [dict get $q forward] 5e-12 1e-14] [near [dict get $q reverse] 2e-12 1e-14]
+} -result {1 1}
+
+test charges-outside {a window outside the data fails} -body {
+    bench::charges {0 1e-6} {1e-6 1e-6} 0 2e-6
+} -returnCodes error -match glob -result *
+
+# TRIM SPAN
+
+proc span {step offset hysteresis {kink {}}} {
+    set off [dict create]
+    set on [dict create]
+    for {set k -7} {$k <= 7} {incr k} {
+        set value [expr {$offset + $step * $k}]
+        if {$kink ne "" && $k >= [lindex $kink 0]} {
+            set value [expr {$value + [lindex $kink 1]}]
+        }
+        dict set off $k $value
+        dict set on $k [expr {$value + $hysteresis}]
+    }
+    list $off $on
+}
+
+test span-rising {7 mV steps upwards give 49 mV each way} -body {
+    set f [bench::span_figures {*}[span 7.0 10.0 6.0]]
+    list [near [dict get $f step_max_mv] 7.0 1e-9] [near [dict get $f range_up_mv] 49.0 1e-9] \
+        [near [dict get $f range_down_mv] 49.0 1e-9] [near [dict get $f hysteresis_min_mv] 6.0 1e-9] \
+        [llength [lsearch -all -regexp [dict keys $f] {^step_[mp][0-9]+_mv$}]]
+} -result {1 1 1 1 14}
+
+test span-falling {a falling trim gives the same ranges} -body {
+    set f [bench::span_figures {*}[span -7.0 10.0 6.0]]
+    list [near [dict get $f range_up_mv] 49.0 1e-9] [near [dict get $f range_down_mv] 49.0 1e-9]
+} -result {1 1}
+
+test span-largest-step {one doubled step is the largest, whichever side it is on} -body {
+    set up [bench::span_figures {*}[span 7.0 10.0 6.0 {3 7.0}]]
+    set down [bench::span_figures {*}[span 7.0 10.0 6.0 {-5 7.0}]]
+    list [near [dict get $up step_max_mv] 14.0 1e-9] [near [dict get $down step_max_mv] 14.0 1e-9] \
+        [near [dict get $up step_p2_mv] 14.0 1e-9] [near [dict get $down step_m6_mv] 14.0 1e-9]
+} -result {1 1 1 1}
+
+test span-unequal-ends {the range each way comes from its own end} -body {
+    lassign [span 7.0 10.0 6.0 {1 5.0}] off on
+    set f [bench::span_figures $off $on]
+    list [near [dict get $f range_up_mv] 54.0 1e-9] [near [dict get $f range_down_mv] 49.0 1e-9]
+} -result {1 1}
+
+test span-inverted-hysteresis {a code whose turn-on lies below its turn-off shows as negative} -body {
+    lassign [span 7.0 10.0 6.0] off on
+    dict set on 4 [expr {[dict get $off 4] - 2.0}]
+    near [dict get [bench::span_figures $off $on] hysteresis_min_mv] -2.0 1e-9
+} -result 1
+
+test span-missing-code {a code missing from one ramp fails} -body {
+    lassign [span 7.0 10.0 6.0] off on
+    dict unset on 3
+    bench::span_figures $off $on
+} -returnCodes error -match glob -result {*same codes*}
+
+# WORST
+
+test worst-both-orders {the largest wins in either order} -body {
+    list [bench::worst {a 3 b 5} {a b}] [bench::worst {a 5 b 3} {a b}]
+} -result {5 5}
+
+test worst-empty {nothing to compare fails} -body {
+    bench::worst {} {}
+} -returnCodes error -match glob -result *
+
+# TRIM PINS IN THE DECK
+
+test trim-sources {code -5 drives TRIMN to 5 from VOUT} -body {
+    bench::trim_sources -5
+} -result "etrimp0 trimp0 0 vout 0 0\netrimp1 trimp1 0 vout 0 0\netrimp2 trimp2 0 vout 0 0\netrimn0 trimn0 0 vout 0 1\netrimn1 trimn1 0 vout 0 0\netrimn2 trimn2 0 vout 0 1"
+
+cleanupTests
