@@ -1,0 +1,464 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=vrect2}
+C {iopin.sym} -600 -370 0 0 {name=p2 lab=vout}
+C {ipin.sym} -600 -340 0 0 {name=p3 lab=iref}
+C {ipin.sym} -600 -310 0 0 {name=p4 lab=en}
+C {ipin.sym} -600 -280 0 0 {name=p5 lab=en_b}
+C {ipin.sym} -600 -250 0 0 {name=p6 lab=trimp0}
+C {ipin.sym} -600 -220 0 0 {name=p7 lab=trimp1}
+C {ipin.sym} -600 -190 0 0 {name=p8 lab=trimp2}
+C {ipin.sym} -600 -160 0 0 {name=p9 lab=trimn0}
+C {ipin.sym} -600 -130 0 0 {name=p10 lab=trimn1}
+C {ipin.sym} -600 -100 0 0 {name=p11 lab=trimn2}
+C {opin.sym} -600 -70 0 0 {name=p12 lab=close}
+C {iopin.sym} -600 -40 0 0 {name=p13 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNREF0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {IREF diode as ten unit sinks (W 1, L 4), so each unit copies 10 nA. Long L for matching} 40 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=MNREF1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=iref}
+C {lab_pin.sym} 260 0 0 0 {name=l6 lab=iref}
+C {lab_pin.sym} 300 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 300 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MNREF2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -30 0 0 {name=l9 lab=iref}
+C {lab_pin.sym} 540 0 0 0 {name=l10 lab=iref}
+C {lab_pin.sym} 580 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MNREF3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 0 {name=l13 lab=iref}
+C {lab_pin.sym} 820 0 0 0 {name=l14 lab=iref}
+C {lab_pin.sym} 860 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 860 0 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=MNREF4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 -30 0 0 {name=l17 lab=iref}
+C {lab_pin.sym} 1100 0 0 0 {name=l18 lab=iref}
+C {lab_pin.sym} 1140 30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1140 0 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNREF5 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l21 lab=iref}
+C {lab_pin.sym} 1380 0 0 0 {name=l22 lab=iref}
+C {lab_pin.sym} 1420 30 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MNREF6 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l25 lab=iref}
+C {lab_pin.sym} 1660 0 0 0 {name=l26 lab=iref}
+C {lab_pin.sym} 1700 30 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1700 0 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 0 0 0 {name=MNREF7 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 -30 0 0 {name=l29 lab=iref}
+C {lab_pin.sym} 1940 0 0 0 {name=l30 lab=iref}
+C {lab_pin.sym} 1980 30 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1980 0 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNREF8 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l33 lab=iref}
+C {lab_pin.sym} -20 260 0 0 {name=l34 lab=iref}
+C {lab_pin.sym} 20 290 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 20 260 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 260 0 0 {name=MNREF9 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 230 0 0 {name=l37 lab=iref}
+C {lab_pin.sym} 260 260 0 0 {name=l38 lab=iref}
+C {lab_pin.sym} 300 290 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 300 260 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 520 0 0 {name=MNPASS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l41 lab=iref}
+C {lab_pin.sym} -20 520 0 0 {name=l42 lab=en}
+C {lab_pin.sym} 20 550 0 0 {name=l43 lab=vbn}
+C {lab_pin.sym} 20 520 0 0 {name=l44 lab=vss}
+T {lvt pass gate joins the bias line to iref when enabled. lvt so it still passes 0.45 V at low VOUT} 40 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 520 0 0 {name=MPPASS L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 550 0 0 {name=l45 lab=vbn}
+C {lab_pin.sym} 260 520 0 0 {name=l46 lab=en_b}
+C {lab_pin.sym} 300 490 0 0 {name=l47 lab=iref}
+C {lab_pin.sym} 300 520 0 0 {name=l48 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MNOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l49 lab=vbn}
+C {lab_pin.sym} -20 780 0 0 {name=l50 lab=en_b}
+C {lab_pin.sym} 20 810 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 20 780 0 0 {name=l52 lab=vss}
+T {minimum size, grounds the bias line while disabled} 40 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RP1 W=0.35 L=175 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1010 0 0 {name=l53 lab=vrect2}
+C {lab_pin.sym} 0 1070 0 0 {name=l54 lab=rp1}
+C {lab_pin.sym} -20 1040 0 0 {name=l55 lab=vss}
+T {VRECT2 side, 4 x 175 um at W 0.35, about 700 kohm, so a 10 nA unit moves the threshold 7 mV} 40 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 280 1040 0 0 {name=RP2 W=0.35 L=175 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 1010 0 0 {name=l56 lab=rp1}
+C {lab_pin.sym} 280 1070 0 0 {name=l57 lab=rp2}
+C {lab_pin.sym} 260 1040 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 560 1040 0 0 {name=RP3 W=0.35 L=175 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 1010 0 0 {name=l59 lab=rp2}
+C {lab_pin.sym} 560 1070 0 0 {name=l60 lab=rp3}
+C {lab_pin.sym} 540 1040 0 0 {name=l61 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=RP4 W=0.35 L=175 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1010 0 0 {name=l62 lab=rp3}
+C {lab_pin.sym} 840 1070 0 0 {name=l63 lab=vrs}
+C {lab_pin.sym} 820 1040 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=RN1 W=0.35 L=175 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1270 0 0 {name=l65 lab=vout}
+C {lab_pin.sym} 0 1330 0 0 {name=l66 lab=rn1}
+C {lab_pin.sym} -20 1300 0 0 {name=l67 lab=vss}
+T {VOUT side, same as the VRECT2 side} 40 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 280 1300 0 0 {name=RN2 W=0.35 L=175 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 1270 0 0 {name=l68 lab=rn1}
+C {lab_pin.sym} 280 1330 0 0 {name=l69 lab=rn2}
+C {lab_pin.sym} 260 1300 0 0 {name=l70 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 560 1300 0 0 {name=RN3 W=0.35 L=175 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 1270 0 0 {name=l71 lab=rn2}
+C {lab_pin.sym} 560 1330 0 0 {name=l72 lab=rn3}
+C {lab_pin.sym} 540 1300 0 0 {name=l73 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 1300 0 0 {name=RN4 W=0.35 L=175 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1270 0 0 {name=l74 lab=rn3}
+C {lab_pin.sym} 840 1330 0 0 {name=l75 lab=vos}
+C {lab_pin.sym} 820 1300 0 0 {name=l76 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=CP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 0 {name=l77 lab=vrect2}
+C {lab_pin.sym} 0 1590 0 0 {name=l78 lab=vrs}
+T {2 pF MIM across each resistor holds its drop through a turn-off (1.4 us time constant). Without it the CG currents degenerate the overdrive} 40 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1560 0 0 {name=CN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 280 1530 0 0 {name=l79 lab=vout}
+C {lab_pin.sym} 280 1590 0 0 {name=l80 lab=vos}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MPA L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1850 0 0 {name=l81 lab=gate_r}
+C {lab_pin.sym} -20 1820 0 0 {name=l82 lab=gate_r}
+C {lab_pin.sym} 20 1790 0 0 {name=l83 lab=vrs}
+C {lab_pin.sym} 20 1820 0 0 {name=l84 lab=vrs}
+T {falling half, 5 units: lvt W 2.5 L 1 in weak inversion leaves room for the sinks at low VOUT. L 1 keeps the DIBL offset between halves near 5 mV} 40 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 1820 0 0 {name=MPF L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 1850 0 0 {name=l85 lab=fall}
+C {lab_pin.sym} 260 1820 0 0 {name=l86 lab=gate_r}
+C {lab_pin.sym} 300 1790 0 0 {name=l87 lab=vos}
+C {lab_pin.sym} 300 1820 0 0 {name=l88 lab=vos}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1820 0 0 {name=MNA0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1790 0 0 {name=l89 lab=gate_r}
+C {lab_pin.sym} 540 1820 0 0 {name=l90 lab=vbn}
+C {lab_pin.sym} 580 1850 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 580 1820 0 0 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1820 0 0 {name=MNA1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1790 0 0 {name=l93 lab=gate_r}
+C {lab_pin.sym} 820 1820 0 0 {name=l94 lab=vbn}
+C {lab_pin.sym} 860 1850 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 860 1820 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1820 0 0 {name=MNA2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1790 0 0 {name=l97 lab=gate_r}
+C {lab_pin.sym} 1100 1820 0 0 {name=l98 lab=vbn}
+C {lab_pin.sym} 1140 1850 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 1140 1820 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1820 0 0 {name=MNA3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1790 0 0 {name=l101 lab=gate_r}
+C {lab_pin.sym} 1380 1820 0 0 {name=l102 lab=vbn}
+C {lab_pin.sym} 1420 1850 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 1420 1820 0 0 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1820 0 0 {name=MNA4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1790 0 0 {name=l105 lab=gate_r}
+C {lab_pin.sym} 1660 1820 0 0 {name=l106 lab=vbn}
+C {lab_pin.sym} 1700 1850 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1700 1820 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 1820 0 0 {name=MNF0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 1790 0 0 {name=l109 lab=fall}
+C {lab_pin.sym} 1940 1820 0 0 {name=l110 lab=vbn}
+C {lab_pin.sym} 1980 1850 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1980 1820 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MNF1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 0 {name=l113 lab=fall}
+C {lab_pin.sym} -20 2080 0 0 {name=l114 lab=vbn}
+C {lab_pin.sym} 20 2110 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 20 2080 0 0 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 2080 0 0 {name=MNF2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 2050 0 0 {name=l117 lab=fall}
+C {lab_pin.sym} 260 2080 0 0 {name=l118 lab=vbn}
+C {lab_pin.sym} 300 2110 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 300 2080 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 2080 0 0 {name=MNF3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 2050 0 0 {name=l121 lab=fall}
+C {lab_pin.sym} 540 2080 0 0 {name=l122 lab=vbn}
+C {lab_pin.sym} 580 2110 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 580 2080 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2080 0 0 {name=MNF4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2050 0 0 {name=l125 lab=fall}
+C {lab_pin.sym} 820 2080 0 0 {name=l126 lab=vbn}
+C {lab_pin.sym} 860 2110 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 860 2080 0 0 {name=l128 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2340 0 0 {name=MPB L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l129 lab=gate_o}
+C {lab_pin.sym} -20 2340 0 0 {name=l130 lab=gate_o}
+C {lab_pin.sym} 20 2310 0 0 {name=l131 lab=vos}
+C {lab_pin.sym} 20 2340 0 0 {name=l132 lab=vos}
+T {rising half, 2 units at the same current density (W 1 L 1). Only turn-off needs speed} 40 2265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2340 0 0 {name=MPR L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 2370 0 0 {name=l133 lab=rise}
+C {lab_pin.sym} 260 2340 0 0 {name=l134 lab=gate_o}
+C {lab_pin.sym} 300 2310 0 0 {name=l135 lab=vrs}
+C {lab_pin.sym} 300 2340 0 0 {name=l136 lab=vrs}
+C {sky130_fd_pr/nfet_01v8.sym} 560 2340 0 0 {name=MNB0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 2310 0 0 {name=l137 lab=gate_o}
+C {lab_pin.sym} 540 2340 0 0 {name=l138 lab=vbn}
+C {lab_pin.sym} 580 2370 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 580 2340 0 0 {name=l140 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2340 0 0 {name=MNB1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2310 0 0 {name=l141 lab=gate_o}
+C {lab_pin.sym} 820 2340 0 0 {name=l142 lab=vbn}
+C {lab_pin.sym} 860 2370 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 860 2340 0 0 {name=l144 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 2340 0 0 {name=MNR0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 2310 0 0 {name=l145 lab=rise}
+C {lab_pin.sym} 1100 2340 0 0 {name=l146 lab=vbn}
+C {lab_pin.sym} 1140 2370 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 1140 2340 0 0 {name=l148 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2340 0 0 {name=MNR1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2310 0 0 {name=l149 lab=rise}
+C {lab_pin.sym} 1380 2340 0 0 {name=l150 lab=vbn}
+C {lab_pin.sym} 1420 2370 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 1420 2340 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MNOFS L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 0 {name=l153 lab=vrs}
+C {lab_pin.sym} -20 2600 0 0 {name=l154 lab=vbn}
+C {lab_pin.sym} 20 2630 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 20 2600 0 0 {name=l156 lab=vss}
+T {W 1 L 16, about a third of a unit, puts the untrimmed turn-off threshold near 10 mV} 40 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MNHS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 0 {name=l157 lab=vrs}
+C {lab_pin.sym} -20 2860 0 0 {name=l158 lab=close_b}
+C {lab_pin.sym} 20 2890 0 0 {name=l159 lab=leg_h}
+C {lab_pin.sym} 20 2860 0 0 {name=l160 lab=vss}
+T {one unit on the VRECT2 side while the switch is open, about 8 mV of hysteresis} 40 2785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 2860 0 0 {name=MNHU L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 2830 0 0 {name=l161 lab=leg_h}
+C {lab_pin.sym} 260 2860 0 0 {name=l162 lab=vbn}
+C {lab_pin.sym} 300 2890 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 300 2860 0 0 {name=l164 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3120 0 0 {name=MNTP0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 0 {name=l165 lab=vrs}
+C {lab_pin.sym} -20 3120 0 0 {name=l166 lab=trimp0}
+C {lab_pin.sym} 20 3150 0 0 {name=l167 lab=legp0}
+C {lab_pin.sym} 20 3120 0 0 {name=l168 lab=vss}
+T {trimp legs: one unit sink per step, each its own instance, minimum-size switches} 40 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 3120 0 0 {name=MNUP0A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 3090 0 0 {name=l169 lab=legp0}
+C {lab_pin.sym} 260 3120 0 0 {name=l170 lab=vbn}
+C {lab_pin.sym} 300 3150 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 300 3120 0 0 {name=l172 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3380 0 0 {name=MNTP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3350 0 0 {name=l173 lab=vrs}
+C {lab_pin.sym} -20 3380 0 0 {name=l174 lab=trimp1}
+C {lab_pin.sym} 20 3410 0 0 {name=l175 lab=legp1}
+C {lab_pin.sym} 20 3380 0 0 {name=l176 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 3380 0 0 {name=MNUP1A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 3350 0 0 {name=l177 lab=legp1}
+C {lab_pin.sym} 260 3380 0 0 {name=l178 lab=vbn}
+C {lab_pin.sym} 300 3410 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 300 3380 0 0 {name=l180 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 3380 0 0 {name=MNUP1B L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 3350 0 0 {name=l181 lab=legp1}
+C {lab_pin.sym} 540 3380 0 0 {name=l182 lab=vbn}
+C {lab_pin.sym} 580 3410 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 580 3380 0 0 {name=l184 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3640 0 0 {name=MNTP2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 0 {name=l185 lab=vrs}
+C {lab_pin.sym} -20 3640 0 0 {name=l186 lab=trimp2}
+C {lab_pin.sym} 20 3670 0 0 {name=l187 lab=legp2}
+C {lab_pin.sym} 20 3640 0 0 {name=l188 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 3640 0 0 {name=MNUP2A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 3610 0 0 {name=l189 lab=legp2}
+C {lab_pin.sym} 260 3640 0 0 {name=l190 lab=vbn}
+C {lab_pin.sym} 300 3670 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 300 3640 0 0 {name=l192 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 3640 0 0 {name=MNUP2B L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 3610 0 0 {name=l193 lab=legp2}
+C {lab_pin.sym} 540 3640 0 0 {name=l194 lab=vbn}
+C {lab_pin.sym} 580 3670 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 580 3640 0 0 {name=l196 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 3640 0 0 {name=MNUP2C L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 3610 0 0 {name=l197 lab=legp2}
+C {lab_pin.sym} 820 3640 0 0 {name=l198 lab=vbn}
+C {lab_pin.sym} 860 3670 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 860 3640 0 0 {name=l200 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 3640 0 0 {name=MNUP2D L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 3610 0 0 {name=l201 lab=legp2}
+C {lab_pin.sym} 1100 3640 0 0 {name=l202 lab=vbn}
+C {lab_pin.sym} 1140 3670 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 1140 3640 0 0 {name=l204 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3900 0 0 {name=MNTN0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3870 0 0 {name=l205 lab=vos}
+C {lab_pin.sym} -20 3900 0 0 {name=l206 lab=trimn0}
+C {lab_pin.sym} 20 3930 0 0 {name=l207 lab=legn0}
+C {lab_pin.sym} 20 3900 0 0 {name=l208 lab=vss}
+T {trimn legs: one unit sink per step, each its own instance, minimum-size switches} 40 3825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 3900 0 0 {name=MNUN0A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 3870 0 0 {name=l209 lab=legn0}
+C {lab_pin.sym} 260 3900 0 0 {name=l210 lab=vbn}
+C {lab_pin.sym} 300 3930 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 300 3900 0 0 {name=l212 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4160 0 0 {name=MNTN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4130 0 0 {name=l213 lab=vos}
+C {lab_pin.sym} -20 4160 0 0 {name=l214 lab=trimn1}
+C {lab_pin.sym} 20 4190 0 0 {name=l215 lab=legn1}
+C {lab_pin.sym} 20 4160 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 4160 0 0 {name=MNUN1A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 4130 0 0 {name=l217 lab=legn1}
+C {lab_pin.sym} 260 4160 0 0 {name=l218 lab=vbn}
+C {lab_pin.sym} 300 4190 0 0 {name=l219 lab=vss}
+C {lab_pin.sym} 300 4160 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 4160 0 0 {name=MNUN1B L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 4130 0 0 {name=l221 lab=legn1}
+C {lab_pin.sym} 540 4160 0 0 {name=l222 lab=vbn}
+C {lab_pin.sym} 580 4190 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 580 4160 0 0 {name=l224 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4420 0 0 {name=MNTN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4390 0 0 {name=l225 lab=vos}
+C {lab_pin.sym} -20 4420 0 0 {name=l226 lab=trimn2}
+C {lab_pin.sym} 20 4450 0 0 {name=l227 lab=legn2}
+C {lab_pin.sym} 20 4420 0 0 {name=l228 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 4420 0 0 {name=MNUN2A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 4390 0 0 {name=l229 lab=legn2}
+C {lab_pin.sym} 260 4420 0 0 {name=l230 lab=vbn}
+C {lab_pin.sym} 300 4450 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 300 4420 0 0 {name=l232 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 4420 0 0 {name=MNUN2B L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 4390 0 0 {name=l233 lab=legn2}
+C {lab_pin.sym} 540 4420 0 0 {name=l234 lab=vbn}
+C {lab_pin.sym} 580 4450 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 580 4420 0 0 {name=l236 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 4420 0 0 {name=MNUN2C L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 4390 0 0 {name=l237 lab=legn2}
+C {lab_pin.sym} 820 4420 0 0 {name=l238 lab=vbn}
+C {lab_pin.sym} 860 4450 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 860 4420 0 0 {name=l240 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 4420 0 0 {name=MNUN2D L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 4390 0 0 {name=l241 lab=legn2}
+C {lab_pin.sym} 1100 4420 0 0 {name=l242 lab=vbn}
+C {lab_pin.sym} 1140 4450 0 0 {name=l243 lab=vss}
+C {lab_pin.sym} 1140 4420 0 0 {name=l244 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4680 0 0 {name=MPH L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4710 0 0 {name=l245 lab=hold}
+C {lab_pin.sym} -20 4680 0 0 {name=l246 lab=en}
+C {lab_pin.sym} 20 4650 0 0 {name=l247 lab=vout}
+C {lab_pin.sym} 20 4680 0 0 {name=l248 lab=vout}
+T {hold: 20 fF MIM precharged while disabled, one unit discharges it about 2 us after the bias is up} 40 4605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 4680 0 0 {name=MNH L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 4650 0 0 {name=l249 lab=hold}
+C {lab_pin.sym} 260 4680 0 0 {name=l250 lab=vbn}
+C {lab_pin.sym} 300 4710 0 0 {name=l251 lab=vss}
+C {lab_pin.sym} 300 4680 0 0 {name=l252 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 4680 0 0 {name=CH model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 4650 0 0 {name=l253 lab=hold}
+C {lab_pin.sym} 560 4710 0 0 {name=l254 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4940 0 0 {name=MPK L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 4970 0 0 {name=l255 lab=hold}
+C {lab_pin.sym} -20 4940 0 0 {name=l256 lab=vout}
+C {lab_pin.sym} 20 4910 0 0 {name=l257 lab=vout}
+C {lab_pin.sym} 20 4940 0 0 {name=l258 lab=vout}
+T {lvt W 1 L 1 leakage keeper holds hold high without IREF. At most a few nA against the 10 nA unit} 40 4865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5200 0 0 {name=MPBIAS L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 5230 0 0 {name=l259 lab=vbp}
+C {lab_pin.sym} -20 5200 0 0 {name=l260 lab=vbp}
+C {lab_pin.sym} 20 5170 0 0 {name=l261 lab=vout}
+C {lab_pin.sym} 20 5200 0 0 {name=l262 lab=vout}
+T {PMOS bias for the fall detector, one unit through an lvt diode (W 1 L 2)} 40 5125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 5200 0 0 {name=MNBIAS L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 5170 0 0 {name=l263 lab=vbp}
+C {lab_pin.sym} 260 5200 0 0 {name=l264 lab=vbn}
+C {lab_pin.sym} 300 5230 0 0 {name=l265 lab=vss}
+C {lab_pin.sym} 300 5200 0 0 {name=l266 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 5460 0 0 {name=MNDET L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 5430 0 0 {name=l267 lab=det}
+C {lab_pin.sym} -20 5460 0 0 {name=l268 lab=fall}
+C {lab_pin.sym} 20 5490 0 0 {name=l269 lab=vss}
+C {lab_pin.sym} 20 5460 0 0 {name=l270 lab=vss}
+T {fall detector: lvt input against a one-unit PMOS source trips well below VOUT/2} 40 5385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 5460 0 0 {name=MPDET L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 5490 0 0 {name=l271 lab=det}
+C {lab_pin.sym} 260 5460 0 0 {name=l272 lab=vbp}
+C {lab_pin.sym} 300 5430 0 0 {name=l273 lab=vout}
+C {lab_pin.sym} 300 5460 0 0 {name=l274 lab=vout}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5720 0 0 {name=MPRU L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 5750 0 0 {name=l275 lab=rise}
+C {lab_pin.sym} -20 5720 0 0 {name=l276 lab=en}
+C {lab_pin.sym} 20 5690 0 0 {name=l277 lab=vout}
+C {lab_pin.sym} 20 5720 0 0 {name=l278 lab=vout}
+T {rise and fall pulled to vout while disabled so the lvt CG devices see no drain bias} 40 5645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 5720 0 0 {name=MPFU L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 5750 0 0 {name=l279 lab=fall}
+C {lab_pin.sym} 260 5720 0 0 {name=l280 lab=en}
+C {lab_pin.sym} 300 5690 0 0 {name=l281 lab=vout}
+C {lab_pin.sym} 300 5720 0 0 {name=l282 lab=vout}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5980 0 0 {name=MPI1 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 6010 0 0 {name=l283 lab=rise_b}
+C {lab_pin.sym} -20 5980 0 0 {name=l284 lab=rise}
+C {lab_pin.sym} 20 5950 0 0 {name=l285 lab=vout}
+C {lab_pin.sym} 20 5980 0 0 {name=l286 lab=vout}
+T {logic PMOS at L 0.35, where pfet_01v8 leaks about 1 pA/um} 40 5905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 5980 0 0 {name=MNI1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 5950 0 0 {name=l287 lab=rise_b}
+C {lab_pin.sym} 260 5980 0 0 {name=l288 lab=rise}
+C {lab_pin.sym} 300 6010 0 0 {name=l289 lab=vss}
+C {lab_pin.sym} 300 5980 0 0 {name=l290 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 560 5980 0 0 {name=MPI3 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 6010 0 0 {name=l291 lab=fall_x}
+C {lab_pin.sym} 540 5980 0 0 {name=l292 lab=det}
+C {lab_pin.sym} 580 5950 0 0 {name=l293 lab=vout}
+C {lab_pin.sym} 580 5980 0 0 {name=l294 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 840 5980 0 0 {name=MNI3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 5950 0 0 {name=l295 lab=fall_x}
+C {lab_pin.sym} 820 5980 0 0 {name=l296 lab=det}
+C {lab_pin.sym} 860 6010 0 0 {name=l297 lab=vss}
+C {lab_pin.sym} 860 5980 0 0 {name=l298 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 6240 0 0 {name=MPN1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 6270 0 0 {name=l299 lab=nor1}
+C {lab_pin.sym} -20 6240 0 0 {name=l300 lab=en_b}
+C {lab_pin.sym} 20 6210 0 0 {name=l301 lab=vout}
+C {lab_pin.sym} 20 6240 0 0 {name=l302 lab=vout}
+T {NOR4 closes only when both halves agree, the hold has ended and en is high. fall_x nearest the output} 40 6165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 6240 0 0 {name=MPN2 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 6270 0 0 {name=l303 lab=nor2}
+C {lab_pin.sym} 260 6240 0 0 {name=l304 lab=hold}
+C {lab_pin.sym} 300 6210 0 0 {name=l305 lab=nor1}
+C {lab_pin.sym} 300 6240 0 0 {name=l306 lab=vout}
+C {sky130_fd_pr/pfet_01v8.sym} 560 6240 0 0 {name=MPN3 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 6270 0 0 {name=l307 lab=nor3}
+C {lab_pin.sym} 540 6240 0 0 {name=l308 lab=rise_b}
+C {lab_pin.sym} 580 6210 0 0 {name=l309 lab=nor2}
+C {lab_pin.sym} 580 6240 0 0 {name=l310 lab=vout}
+C {sky130_fd_pr/pfet_01v8.sym} 840 6240 0 0 {name=MPN4 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 6270 0 0 {name=l311 lab=close}
+C {lab_pin.sym} 820 6240 0 0 {name=l312 lab=fall_x}
+C {lab_pin.sym} 860 6210 0 0 {name=l313 lab=nor3}
+C {lab_pin.sym} 860 6240 0 0 {name=l314 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 6240 0 0 {name=MNN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 6210 0 0 {name=l315 lab=close}
+C {lab_pin.sym} 1100 6240 0 0 {name=l316 lab=en_b}
+C {lab_pin.sym} 1140 6270 0 0 {name=l317 lab=vss}
+C {lab_pin.sym} 1140 6240 0 0 {name=l318 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 6240 0 0 {name=MNN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 6210 0 0 {name=l319 lab=close}
+C {lab_pin.sym} 1380 6240 0 0 {name=l320 lab=hold}
+C {lab_pin.sym} 1420 6270 0 0 {name=l321 lab=vss}
+C {lab_pin.sym} 1420 6240 0 0 {name=l322 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 6240 0 0 {name=MNN3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 6210 0 0 {name=l323 lab=close}
+C {lab_pin.sym} 1660 6240 0 0 {name=l324 lab=rise_b}
+C {lab_pin.sym} 1700 6270 0 0 {name=l325 lab=vss}
+C {lab_pin.sym} 1700 6240 0 0 {name=l326 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 6240 0 0 {name=MNN4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 6210 0 0 {name=l327 lab=close}
+C {lab_pin.sym} 1940 6240 0 0 {name=l328 lab=fall_x}
+C {lab_pin.sym} 1980 6270 0 0 {name=l329 lab=vss}
+C {lab_pin.sym} 1980 6240 0 0 {name=l330 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 6500 0 0 {name=MPI2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 6530 0 0 {name=l331 lab=close_b}
+C {lab_pin.sym} -20 6500 0 0 {name=l332 lab=close}
+C {lab_pin.sym} 20 6470 0 0 {name=l333 lab=vout}
+C {lab_pin.sym} 20 6500 0 0 {name=l334 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 280 6500 0 0 {name=MNI2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 6470 0 0 {name=l335 lab=close_b}
+C {lab_pin.sym} 260 6500 0 0 {name=l336 lab=close}
+C {lab_pin.sym} 300 6530 0 0 {name=l337 lab=vss}
+C {lab_pin.sym} 300 6500 0 0 {name=l338 lab=vss}

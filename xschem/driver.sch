@@ -1,0 +1,43 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=close}
+C {opin.sym} -600 -370 0 0 {name=p2 lab=vsw}
+C {iopin.sym} -600 -340 0 0 {name=p3 lab=vout}
+C {iopin.sym} -600 -310 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=d1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=close}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vout}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vout}
+T {first stage small to load close lightly} 40 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=d1}
+C {lab_pin.sym} 260 0 0 0 {name=l6 lab=close}
+C {lab_pin.sym} 300 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 300 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP2 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 290 0 0 {name=l9 lab=d2}
+C {lab_pin.sym} -20 260 0 0 {name=l10 lab=d1}
+C {lab_pin.sym} 20 230 0 0 {name=l11 lab=vout}
+C {lab_pin.sym} 20 260 0 0 {name=l12 lab=vout}
+T {taper near five} 40 185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 260 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 230 0 0 {name=l13 lab=d2}
+C {lab_pin.sym} 260 260 0 0 {name=l14 lab=d1}
+C {lab_pin.sym} 300 290 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 300 260 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MP3 L=0.35 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 550 0 0 {name=l17 lab=vsw}
+C {lab_pin.sym} -20 520 0 0 {name=l18 lab=d2}
+C {lab_pin.sym} 20 490 0 0 {name=l19 lab=vout}
+C {lab_pin.sym} 20 520 0 0 {name=l20 lab=vout}
+T {P 40/0.35 gives edges under 10 ns into the switch gate at VOUT 0.9 V. Regular pfet at L 0.35 keeps static leakage near 1 pA/um} 40 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 520 0 0 {name=MN3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 490 0 0 {name=l21 lab=vsw}
+C {lab_pin.sym} 260 520 0 0 {name=l22 lab=d2}
+C {lab_pin.sym} 300 550 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 300 520 0 0 {name=l24 lab=vss}
