@@ -5,7 +5,7 @@ LEAVES := lp_rectifier hp_rectifier detector comparator driver path_switch
 CELLS := lp_rectifier hp_rectifier detector path_core
 CONFIG := signoff/aldharvest.toml
 
-.PHONY: all netlists test unit signoff sweep clean
+.PHONY: all netlists test unit signoff sweep bench clean
 
 all: netlists
 
@@ -33,6 +33,16 @@ signoff: netlists
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# DESIGN RUNS
+BENCH ?= pce_m8
+CORNER ?= tt
+
+sweep: netlists
+	signoff sim $(CONFIG) pce_sweep --corner tt
+
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build

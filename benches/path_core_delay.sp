@@ -1,8 +1,8 @@
 * path_core turn-off delay and supply current
 
-* Turn-off threshold at code 0, tt, VOUT 1.0 V, from a 1 mV/us VRECT2 ramp on the schematic.
-* Other corners keep this value, so their overdrive is not exactly 10 mV.
-.param th_off_mv = 9.7
+* Turn-off threshold at code 0, tt, VOUT 1.0 V, from the trim_span ramps on the schematic
+* (untrimmed_off_mv). Other corners keep this value, so their overdrive is not exactly 10 mV.
+.param th_off_mv = 9.97
 .param v_high = {vdd + 0.040}
 .param v_low = {vdd + th_off_mv*1e-3 - 0.010}
 .param t_step = 10u

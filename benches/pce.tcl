@@ -26,11 +26,12 @@ dict for {name value} $on {
 
 # PATH OPEN AT THE START
 # DIS holds the path open while VOUT rises from below its low-power-path value, then
-# lets go, so the detector must trip from there on its own.
+# lets go, so the detector must trip from there on its own. The comparator's start-up
+# hold keeps the switch open for up to 5.5 us after EN rises, so this run lasts 10 us.
 if {$dbm in {-8 -5}} {
     lassign [dict get $starts $dbm off] vout0 vrect20
     set off [bench::harvest [file join $folder off] $code dbm $dbm \
-        vout0 [expr {0.95 * $vout0}] vrect20 $vrect20 dis_until 1.5e-6 stop 6e-6]
+        vout0 [expr {0.95 * $vout0}] vrect20 $vrect20 dis_until 1e-6 stop 10e-6]
     foreach name {pce_pct settle_pct vout_v vsw_edges en_v} {
         dict set figures ${name}_off [dict get $off $name]
     }

@@ -16,7 +16,7 @@ set stop [expr {$step_at + 1e-6}]
 set pairs [bench::macro_pairs]
 set deck [bench::harvester_deck $code dbm -5 step_dbm -13 step_at $step_at \
     vout0 [dict get $settled vout_v] vrect20 [dict get $settled vrect2_v] \
-    stop $stop start [expr {$step_at - 1e-6}] \
+    stop $stop start [expr {$step_at - 1.05e-6}] \
     saves [vpair::saves $pairs] extra [vpair::control $pairs]\n]
 set run [spice::run [file join $folder step] $deck {harvest_done vpair_max_v}]
 set data [wave::read [file join $folder step harvest.txt]]

@@ -26,7 +26,7 @@ from IREF. The halves differ in which input carries the diode:
   VRECT2 side. Its output ``rise`` rises quickly when VRECT2 climbs. It runs at two
   units, because only the turn-off is timed.
 
-The VRECT2-side sources of both halves share the node ``vrs`` behind a 700 kohm
+The VRECT2-side sources of both halves share the node ``vrs`` behind a 660 kohm
 res_high_po resistor, and the VOUT-side sources share ``vos`` behind a matching one.
 Current sunk from ``vrs`` raises both thresholds together and current sunk from
 ``vos`` lowers them, so the halves keep one shared input offset.
@@ -36,12 +36,18 @@ Current sunk from ``vrs`` raises both thresholds together and current sunk from
   (TRIMP set) raises the threshold by about 7 mV a step.
 - A fixed leg (W 1, L 16, about a third of a unit) on ``vrs`` puts the untrimmed
   turn-off threshold near 10 mV at tt.
-- A one-unit hysteresis leg on ``vrs`` is switched on by ``close_b`` while the
-  switch is open. It lifts the turn-on threshold about 8 mV above the turn-off
-  threshold at every code.
+- A hysteresis leg of three units on ``vrs`` is switched on by ``close_b`` while
+  the switch is open. It lifts the turn-on threshold about 20 mV above the
+  turn-off threshold.
 - A 2 pF MIM capacitor across each resistor holds the resistor drops through a
   turn-off. Without it the changing CG currents move ``vrs`` and ``vos`` and eat
   most of a 10 mV overdrive.
+- A 43 fF MIM capacitor from ``kick`` into ``vrs`` applies the hysteresis at once.
+  ``kick`` follows ``close`` through ``close_b`` and one more minimum inverter. At
+  VOUT 1.0 V its charge matches the charge that the leg moves through the 2 pF,
+  so ``vrs`` steps by the full hysteresis as the decision is made and the leg then
+  holds it. The step scales with VOUT (about 14 mV at 0.7 V and 28 mV at 1.35 V),
+  while the settled hysteresis does not.
 
 The output logic closes the switch only when both halves agree. ``fall`` drives an
 lvt detector against a one-unit PMOS source, which trips well below VOUT/2, and a
@@ -96,12 +102,19 @@ Results
 -------
 
 All figures come from the schematic netlist with the kit's models in ngspice, VOUT
-1.0 V and IREF 100 nA. Thresholds are VRECT2 - VOUT at the moment VSW crosses VOUT/2
-on a VRECT2 ramp of 1 mV/us from VOUT + 50 mV down to VOUT - 30 mV and back (ends
-widened by 7 mV a code at the end codes). Every ramp made exactly one VSW edge each
-way.
+1.0 V and IREF 100 nA. Thresholds come from the ``trim_span`` bench. A tester
+source behind 100 ohm holds VRECT2 for 5 us and then ramps it at 1 mV/us between
+VOUT - 80 mV and VOUT + 100 mV, both ways at all 15 codes. The threshold is
+VRECT2 - VOUT where VSW crosses VOUT/2. Each of the 90 ramps at the three corners
+made exactly one VSW edge.
 
-.. list-table:: Thresholds at tt
+The closed switch loads the tester's 100 ohm, so VRECT2 steps by about 11% of
+VRECT2 - VOUT when VSW moves. The bench reads VRECT2 between the samples on either
+side of the edge, so its figures include part of that step. At positive codes the
+hysteresis it reports is smaller than the comparator's own, and at negative codes
+larger.
+
+.. list-table:: Thresholds at tt, ``trim_span``
    :header-rows: 1
 
    * - Code
@@ -109,25 +122,25 @@ way.
      - Turn-on (mV)
      - Hysteresis (mV)
    * - -7
-     - -40.5
-     - -31.7
-     - 8.8
+     - -39.6
+     - -15.7
+     - 23.9
    * - -1
-     - 2.5
-     - 10.7
-     - 8.2
+     - 2.8
+     - 22.5
+     - 19.7
    * - 0
-     - 9.7
-     - 17.8
-     - 8.1
+     - 10.0
+     - 28.9
+     - 18.9
    * - +1
-     - 16.7
-     - 24.8
-     - 8.1
+     - 16.9
+     - 35.1
+     - 18.2
    * - +7
-     - 58.4
-     - 66.0
-     - 7.6
+     - 58.3
+     - 71.9
+     - 13.7
 
 .. list-table:: Corners
    :header-rows: 1
@@ -136,42 +149,50 @@ way.
      - tt
      - ss_cold
      - ff_hot
-   * - Turn-off threshold at codes -7 / 0 / +7 (mV)
-     - -40.5 / 9.7 / 58.4
-     - -50.5 / 3.2 / 55.1
-     - -26.5 / 19.5 / 64.4
-   * - Mean step down / up (mV)
-     - 7.17 / 6.95
-     - 7.67 / 7.42
-     - 6.58 / 6.41
-   * - Smallest hysteresis at codes -7, 0, +7 (mV)
-     - 7.6
-     - 9.6
-     - 6.8
+   * - Turn-off threshold at codes -7 / 0 / +7 (mV), ``trim_span``
+     - -39.6 / 10.0 / 58.3
+     - -49.4 / 3.1 / 54.3
+     - -25.3 / 20.4 / 65.1
+   * - Smallest / largest step (mV), ``trim_span``
+     - 6.83 / 7.13
+     - 7.22 / 7.55
+     - 6.28 / 6.59
+   * - ``range_up_mv`` / ``range_down_mv``
+     - 48.3 / 49.6
+     - 51.1 / 52.6
+     - 44.7 / 45.7
+   * - ``hysteresis_min_mv`` (at code +7)
+     - 13.7
+     - 17.3
+     - 11.0
+   * - ``threshold.trimmed_mv`` (code found)
+     - 9.97 (0)
+     - 10.42 (+1)
+     - 7.30 (-2)
    * - ``path_core_delay.turnoff_delay_ns`` (tt threshold in the deck)
-     - 250
-     - 327
-     - 170
-   * - Turn-off delay, 10 mV below that corner's own threshold (ns)
-     - 250
-     - 247
      - 260
+     - 365
+     - 176
+   * - Turn-off delay, 10 mV below that corner's own threshold (ns)
+     - 260
+     - 265
+     - 286
    * - ``path_core_delay.supply_na``, switch closed, code 0
      - 244
-     - 240
+     - 239
      - 252
    * - Supply with VRECT2 at 0.95 V, codes -7 / 0 / +7 (nA, IREF included)
-     - 346 / 269 / 332
-     - 341 / 265 / 327
-     - 364 / 276 / 340
+     - 364 / 287 / 351
+     - 358 / 283 / 345
+     - 373 / 294 / 359
    * - Disabled, beyond the IREF that keeps flowing (nA)
      - 0.04
      - 0.04
-     - 0.52
+     - 0.53
    * - Switch closes after ``en`` rises (us)
-     - 4.1
-     - 5.5
-     - 3.6
+     - 4.2
+     - 5.7
+     - 3.7
    * - VSW fall / rise at VOUT 1.0 V (ns, 10 to 90%)
      - 1.9 / 2.1
      - 5.2 / 6.2
@@ -193,6 +214,10 @@ way.
      - 26.5 / 60.0
      - 20.9 / 48.7
 
+The delay, supply, disabled and start-up rows come from the ``path_core_delay``
+deck and from transients with VRECT2 held by a source behind 10 ohm. The driver and
+switch rows come from the first cut's runs, since neither cell has changed.
+
 With the ``iref`` pin open and VRECT2 at VOUT + 40 mV, the switch stayed open for
 30 us after ``en`` rose at all three corners, drawing under 1 nA.
 
@@ -201,17 +226,43 @@ The ``path_core_delay`` deck carries the tt turn-off threshold at code 0 as
 one below it bracket the delay. The deck must be given a new ``th_off_mv`` whenever
 the comparator changes.
 
+.. list-table:: Turn-off threshold over 30 mismatch samples at tt, ``threshold``
+   :header-rows: 1
+
+   * - Figure
+     - Mean (mV)
+     - Sigma (mV)
+     - Least (mV)
+     - Greatest (mV)
+   * - Untrimmed, code 0
+     - 15.0
+     - 9.7
+     - -1.2
+     - 36.7
+   * - Trimmed
+     - 9.8
+     - 2.3
+     - 6.7
+     - 13.7
+
+The search chose codes from -4 to +2, well inside the range of -7 to +7.
+
 Known limits
 ------------
 
-- The untrimmed threshold moves with VOUT, from -2.0 mV at 0.7 V to 19.8 mV at
-  1.35 V (tt, code 0), because the signal devices see a larger drain bias than the
-  diodes as VOUT rises. The trim is found at VOUT 1.0 V.
+- The untrimmed threshold moves with VOUT, from -2.0 mV at 0.7 V to 21.2 mV at
+  1.35 V (tt, code 0, ``trim_span`` ramps at those levels), because the signal
+  devices see a larger drain bias than the diodes as VOUT rises. The trim is found
+  at VOUT 1.0 V. The same ramps at 0.7 and 1.35 V (tt at codes -7, 0 and +7, ff_hot
+  at 0 and +7) each made one VSW edge.
+- The untrimmed turn-off threshold has a sigma of 9.7 mV over 30 samples, and its
+  mean sits 5 mV above the nominal value.
 - At ss_cold with VOUT 0.9 V the driver's edges reach 32 ns, because pfet_01v8 is
   near its threshold there.
-- The two 700 kohm resistors (1400 um of W 0.35 poly in all) and the two 2 pF
+- At ff_hot, code -7, the enabled comparator draws 373 nA, which leaves 27 nA of
+  the 400 nA budget.
+- The two 660 kohm resistors (1320 um of W 0.35 poly in all) and the two 2 pF
   capacitors dominate the layout area.
-- No mismatch run has been made yet.
 
 Design failures met
 -------------------
@@ -233,3 +284,20 @@ Design failures met
 - **Disabled leakage.** Holding ``rise`` and ``fall`` low while disabled left the lvt
   CG devices with 1 V of drain bias and 7 nA of leakage at ff_hot. Pulling both
   nodes to VOUT instead brought it to 0.5 nA.
+- **Turn-on chatter.** On the rising ramp at code +1, tt, VSW made three edges
+  near 25 mV. Closing the switch drew about 27 uA from the tester's 100 ohm and
+  dropped VRECT2 by 2.6 mV at once. The one-unit hysteresis leg acted on ``vrs``
+  only through the 700 kohm and 2 pF time constant of 1.4 us, so for about 0.3 us
+  the falling half saw VRECT2 below the threshold that had just been crossed and
+  reopened the switch. At code +7 both ramps chattered, because there the load
+  step of about 7 mV matched the whole settled hysteresis. We placed the 43 fF
+  capacitor from ``kick`` into ``vrs``, so the hysteresis arrives with the
+  decision, and widened the leg to three units, so it exceeds the load step at
+  every code. Hanging the capacitor on ``close`` itself slowed the turn-off by
+  7 ns, hence the separate inverter. The turn-off delay at tt went from 250 to
+  260 ns.
+- **Step read through the tester.** With the wider hysteresis and the original
+  700 kohm resistors, the ``trim_span`` ramps read steps up to 8.9 mV at ss_cold,
+  because the load step at each VSW edge adds up to 1.2 mV to a step. We shortened
+  the resistors from 4 x 175 to 4 x 165 um, which leaves the largest step at
+  7.55 mV (ss_cold) and the smallest at 6.28 mV (ff_hot).
