@@ -9,12 +9,12 @@ rloss x b {2*3.14159265*915e6*l/30}
 
 .subckt board src rfp rfn
 * L-MATCH
-xlm src mid board_inductor l=19.8n
-cm mid 0 1.03p
+xlm src mid board_inductor l=14.4n
+cm mid 0 1.04p
 
 * LATTICE BALUN
-xl1 mid rfp board_inductor l=191n
-c1 mid rfn 38.7f
-c2 0 rfp 38.7f
-xl2 0 rfn board_inductor l=191n
+xl1 mid rfp board_inductor l=143n
+c1 mid rfn 83.9f
+c2 0 rfp 83.9f
+xl2 0 rfn board_inductor l=143n
 .ends board

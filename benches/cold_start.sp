@@ -20,7 +20,7 @@ cload vout 0 100p
 
 .ic v(vout)=0 v(vrect2)=0
 .tran 10p 4u 0 20p uic
-.save v(vout) v(vrect2)
+.save v(vout) v(vrect2) v(xdut.xcore.xswitch.well)
 
 .control
 run
@@ -29,5 +29,13 @@ let t_cross_us = t_cross*1e6
 echo "t_cross_us = $&t_cross_us"
 meas tran vout_end find v(vout) at=4u
 echo "vout_end_v = $&vout_end"
+
+* SWITCH WELL
+* Forward bias of the switch's source junctions over the last microsecond, a vertical
+* PNP into the substrate in silicon
+let well_fwd = max(v(vrect2), v(vout)) - v(xdut.xcore.xswitch.well)
+meas tran well_fwd_max max well_fwd from=3u to=4u
+let well_fwd_mv = well_fwd_max*1e3
+echo "well_fwd_mv = $&well_fwd_mv"
 .endc
 .end

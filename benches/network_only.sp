@@ -3,7 +3,7 @@
 .include $ROOT/benches/board.spice
 
 * Fit from rect_fit at tt, and the top's estimated pin loads
-.param rfit=7.5k cfit=19f cpin=70f
+.param rfit=5.98k cfit=18.7f cpin=70f
 .param pdbm=-8
 .param vsrc={sqrt(8*50*1e-3*10**(pdbm/10))}
 

@@ -1,6 +1,7 @@
 * rect_fit: both rectifiers as a parallel R and C at the -8 dBm operating point
 
-* Operating point of pce_m8 at tt: differential peak at the pins, VOUT and VRECT2
+* Operating point of pce_m8 at tt with the first balanced board network, on which the
+* network was tuned: differential peak at the pins, VOUT and VRECT2
 .param vdiff=1.43 vo=1.05 vr2=1.08
 
 vp rfp 0 sin(0 {vdiff/2} 915e6)

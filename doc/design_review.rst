@@ -23,8 +23,8 @@ README name the run that made them.
      - high
      - The switch is sized by its on-state drop, at least 20 mV at every row power
        where the comparator is enabled.
-     - ``pce_m8`` and ``pce_m5`` print ``vsw_edges`` (must be zero) and ``vdrop_mv``
-       over the last two windows.
+     - ``pce_m8`` and ``pce_m5`` print ``vsw_edges`` and ``vdrop_mv`` over the last
+       two windows; the ``vsw_edges`` rows require zero edges from both starts.
    * - R2
      - A trim made of current legs into a weak-inversion pair is logarithmic in the
        code and grows with temperature, so either the range or the step fails.
@@ -45,8 +45,8 @@ README name the run that made them.
        supply, and the closing switch dumps Cstore below the lower trip, so it cycles.
      - high
      - The detector senses VOUT, which rises when the path closes.
-     - ``detector_trip`` prints both trips at every corner; the slow power ramp is
-       not yet run (pending).
+     - ``detector_trip`` rows hold both trips at every corner (the ff_hot trips are
+       low and pending); the slow power ramp is not yet run (pending).
    * - R5
      - A 100 ns turn-off does not fit the current budget, and Cstore had no size
        against the reverse current of hp_rectifier after a power drop.
@@ -61,8 +61,8 @@ README name the run that made them.
      - medium
      - The network must deliver at least 75% into the rectifiers, which must convert
        at least 48%, with at most 300 fF of input capacitance.
-     - ``network_only`` prints the network's efficiency into the fitted load from
-       ``rect_fit``; the PCE benches print ``prf_uw``.
+     - Rows ``network_efficiency``, ``rectifier_efficiency`` and
+       ``rectifier_input_capacitance``; the PCE benches print ``prf_uw``.
    * - R7
      - The CI arithmetic undercounted the harvester runs.
      - low
@@ -77,7 +77,8 @@ README name the run that made them.
        low-power path alone at -8 and -5 dBm.
      - ``pce_m8`` and ``pce_m5`` also start with DIS holding the path open while VOUT
        rises from below that value, then release it; ``pce_pct`` is the lower of the
-       two starts.
+       two starts, and the rows ``path_enabled_m8_off`` and ``path_enabled_m5_off``
+       require EN high at the end.
    * - R9
      - A quiescent figure that counts only the VOUT supply leaves out the comparator
        branch and trim legs that draw from VRECT2.
@@ -92,5 +93,6 @@ README name the run that made them.
      - high
      - The n-well is tied to the higher of VRECT2 and VHP by a bulk selector; no
        option of a well on VOUT remains.
-     - The source-to-well check in the -5 dBm start and the DIS-high cold start is
-       not yet built (pending).
+     - Rows ``well_forward_cold_start``, ``well_forward_m5_start`` (from 0 V at
+       -5 dBm with DIS high) and ``well_forward_m5`` hold the junction's forward bias
+       under 300 mV.

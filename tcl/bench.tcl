@@ -191,16 +191,16 @@ proc bench::harvester_deck {code args} {
     append text "cload vout 0 100p\n"
     append text ".ic v(vout)=$vout0 v(vrect2)=$vrect20\n"
     append text ".tran 10p $stop $start 25p\n"
-    append text ".save v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) v(rfp) v(rfn) i(vrfp) i(vrfn) i(vpath)\n"
+    append text ".save v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) v(xdut.xcore.xswitch.well) v(rfp) v(rfn) i(vrfp) i(vrfn) i(vpath)\n"
     if {$saves ne ""} {
         append text $saves \n
     }
     append text ".control\nrun\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
-    append text "wrdata harvest.txt v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) i(vpath)\n"
+    append text "wrdata harvest.txt v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) i(vpath) v(xdut.xcore.xswitch.well)\n"
     append text "let prf = v(rfp) * i(vrfp) + v(rfn) * i(vrfn)\n"
     append text "meas tran prf_w avg prf from=[expr {$stop - [window]}] to=$stop\n"
-    append text "echo \"prf_uw = \$&prf_w\"\n"
+    append text "print prf_w\n"
     append text $extra
     append text "echo \"harvest_done = 1\"\n.endc\n.end\n"
     return $text
@@ -233,7 +233,7 @@ proc bench::harvest {folder code args} {
         dict set deck_options saves [vpair::saves $pairs]
         dict set deck_options extra [vpair::control $pairs]\n
     }
-    set figures [spice::run $folder [harvester_deck $code {*}$deck_options] {harvest_done prf_uw}]
+    set figures [spice::run $folder [harvester_deck $code {*}$deck_options] {harvest_done prf_w}]
     set data [wave::read [file join $folder harvest.txt]]
     set time [dict get $data time]
     set vout [dict get $data v(vout)]
@@ -248,6 +248,11 @@ proc bench::harvest {folder code args} {
     foreach o $vout {
         lappend half [expr {$o / 2.0}]
     }
+    # Forward bias of the switch's source junctions into its well
+    set forward {}
+    foreach r [dict get $data v(vrect2)] o $vout w [dict get $data v(xdut.xcore.xswitch.well)] {
+        lappend forward [expr {max($r, $o) - $w}]
+    }
     set result [dict create \
         pce_pct [pce_pct [dict get $settle m2] [dict get $options dbm]] \
         settle_pct [expr {100.0 * [dict get $settle rel]}] \
@@ -257,7 +262,8 @@ proc bench::harvest {folder code args} {
         vsw_edges [wave::edges $time [dict get $data v(xdut.xcore.vsw)] $half $tp $stop] \
         en_v [wave::mean $time [dict get $data v(xdut.en)] $t0 $stop] \
         path_ua [expr {1e6 * [wave::mean $time [dict get $data i(vpath)] $t0 $stop]}] \
-        prf_uw [expr {1e6 * [dict get $figures prf_uw]}]]
+        prf_uw [expr {1e6 * [dict get $figures prf_w]}] \
+        well_fwd_mv [expr {1e3 * [Largest $time $forward $t0 $stop]}]]
     if {[dict exists $figures vpair_max_v]} {
         dict set result vpair_max_v [dict get $figures vpair_max_v]
     }
@@ -316,6 +322,19 @@ proc bench::span_figures {off on} {
 
 proc bench::Label {code} {
     expr {$code < 0 ? "m[expr {-$code}]" : "p$code"}
+}
+
+proc bench::Largest {time values t0 t1} {
+    set largest {}
+    foreach t $time value $values {
+        if {$t >= $t0 && $t <= $t1 && ($largest eq "" || $value > $largest)} {
+            set largest $value
+        }
+    }
+    if {$largest eq ""} {
+        error "no samples between $t0 and $t1"
+    }
+    return $largest
 }
 
 proc bench::worst {figures names} {

@@ -1,0 +1,37 @@
+* well_start: start from 0 V at -5 dBm with DIS high, watching the switch's well
+.include $ROOT/spice/aldharvest.spice
+.include $ROOT/benches/board.spice
+
+.param pdbm=-5
+.param vsrc={sqrt(8*50*1e-3*10**(pdbm/10))}
+
+* SOURCE AND BOARD
+vs src 0 sin(0 {vsrc} 915e6)
+rs src s1 50
+xboard s1 rfp rfn board
+
+* MACRO
+xdut rfp rfn vout vout vrect2 iref 0 0 0 0 0 0 vout 0 aldharvest
+iref vout iref {iref}
+
+* LOAD
+rload vout 0 15k
+cload vout 0 100p
+
+.ic v(vout)=0 v(vrect2)=0
+.tran 10p 3u 0 25p uic
+.save v(vout) v(vrect2) v(xdut.xcore.xswitch.well)
+
+.control
+run
+* VRECT2 runs ahead of VOUT here with the switch held open. The source junctions of
+* the switch must not stay forward biased, because in silicon they are the emitter of
+* a vertical PNP into the substrate.
+let well_fwd = max(v(vrect2), v(vout)) - v(xdut.xcore.xswitch.well)
+meas tran well_fwd_max max well_fwd from=0.5u to=3u
+let well_fwd_mv = well_fwd_max*1e3
+echo "well_fwd_mv = $&well_fwd_mv"
+meas tran vout_end find v(vout) at=3u
+meas tran vrect2_end find v(vrect2) at=3u
+.endc
+.end

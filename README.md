@@ -65,14 +65,37 @@ worst efficiency over the fitted resistance at 0.8, 1 and 2 times and the capaci
 
 | part | value |
 |---|---|
-| L-match series inductor | 19.8 nH |
-| L-match shunt capacitor | 1.03 pF |
-| balun inductors (source to rfp, ground to rfn) | 191 nH |
-| balun capacitors (source to rfn, ground to rfp) | 38.7 fF |
+| L-match series inductor | 14.4 nH |
+| L-match shunt capacitor | 1.04 pF |
+| balun inductors (source to rfp, ground to rfn) | 143 nH |
+| balun capacitors (source to rfn, ground to rfp) | 83.9 fF |
 
 ## Benches
 
-@BENCHES@
+Every bench runs under `signoff`, at tt, ss_cold (ss, 0 C) and ff_hot (ff, 70 C) unless
+its row names fewer corners. The harvester benches are Tcl command benches over the
+library in tcl/, and the rest are plain ngspice decks in benches/.
+
+| bench | what it runs |
+|---|---|
+| pce_m13, pce_m8, pce_m5, pce_m16 | trim search, then the harvester at one power from a settled start with the path closed; at -8 and -5 dBm a second start with DIS holding the path open while VOUT rises from below its low-power-path value. Prints PCE (the lower of the two starts), the power at the RF pins, VSW edges and the mean VRECT2 - VOUT over the last two 200-cycle windows, and the largest device terminal-pair voltage. A run whose two windows' VOUT^2 means differ by more than 0.2% fails |
+| pce_sweep | the same at -16, -13, -10, -8 and -5 dBm, tt, and the peak |
+| reverse_step | trim search, a settled start at -5 dBm, then a step to -13 dBm with a 5 ns envelope edge; reverse over forward path charge in the 1 us windows either side |
+| threshold | trim search on path_core alone, VOUT at 1.0 V and VRECT2 ramped at 1 mV/us; 30 mismatch samples at tt |
+| trim_span | both thresholds at all 15 codes, falling and rising ramps |
+| quiescent | detector and path_core at VOUT 1.0 V, VRECT2 held at 0.95 V, no RF, codes -7, 0 and +7; the current from both held supplies, IREF included |
+| cold_start | the harvester from 0 V at -13 dBm with DIS tied to VOUT |
+| well_start | the harvester from 0 V at -5 dBm with DIS tied to VOUT, for the switch's well |
+| rect_fit | both rectifiers at the -8 dBm operating point, fitted to a parallel R and C |
+| network_only | the board network into that fitted load |
+| hp_reverse | hp_rectifier's reverse current with VRECT2 held at 1.25 V under -13 dBm drive |
+| path_core_delay | path_core's turn-off delay at 10 mV of overdrive and its supply current, one run |
+| detector_trip | the detector's trips on a slow VOUT ramp, its current and DIS |
+
+The trim search (tcl/trim.tcl) measures codes 0 and +2, estimates the code from the step
+between them and walks until the 10 mV target is bracketed. It keeps one deck and changes
+only the sources on the trim pins, so every ramp of a sample sees the same mismatch, and
+it fails on any ramp with more than one VSW edge or a non-monotonic step.
 
 ## Building and checking
 
