@@ -250,6 +250,12 @@ The search chose codes from -4 to +2, well inside the range of -7 to +7.
 Known limits
 ------------
 
+- With the switch closed only about 30 mV lies across it, so neither selector
+  device conducts and the well floats where the junction leakages balance. In the
+  sign-off run of commit d4cffd5, settled at -5 dBm, ss_cold, the source junctions
+  stood 273 mV forward against the 300 mV row ``well_forward_m5`` (59 mV at tt,
+  11 mV at ff_hot). A third device that ties the well to VRECT2 while VSW is low
+  would remove this.
 - The untrimmed threshold moves with VOUT, from -2.0 mV at 0.7 V to 21.2 mV at
   1.35 V (tt, code 0, ``trim_span`` ramps at those levels), because the signal
   devices see a larger drain bias than the diodes as VOUT rises. The trim is found

@@ -21,7 +21,52 @@ enough for the path to matter.
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the schematic netlists (xschem leaves with the kit's
+models, junction areas and estimated wire loads; no layout is drawn yet) in one run of
+`signoff run signoff/aldharvest.toml` on a clean clone of commit d4cffd5. The sign-off
+verdict of that run was SIGNOFF OPEN: every built row was met and the open items are
+those of signoff/pending.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pce_m8_typical (PCE at -8 dBm) | at least 30% | 48.3% | | |
+| pce_m13 (PCE at -13 dBm) | at least 15% | 31.3% | 25.4% | 37.3% |
+| pce_m8 | at least 15% | 48.3% | 52.0% | 42.2% |
+| pce_m5 | at least 15% | 34.6% | 38.3% | 29.8% |
+| vpair_m5 (largest terminal-pair voltage) | at most 1.95 V | 1.66 V | 1.73 V | 1.58 V |
+| reverse_charge (after -5 to -13 dBm) | at most 5% | 0.0% | 0.0% | 0.38% |
+| vpair_step | at most 1.95 V | 1.66 V | 1.73 V | 1.58 V |
+| threshold_trimmed, 30 samples | 5 to 15 mV | 6.7 to 13.7 mV | | |
+| threshold_untrimmed, 30 samples | printed | -1.2 to 36.7 mV, sigma 9.7 mV | | |
+| trim_step | at most 8 mV | 7.13 mV | 7.55 mV | 6.59 mV |
+| trim_range_up | at least 40 mV | 48.3 mV | 51.1 mV | 44.7 mV |
+| trim_range_down | at least 40 mV | 49.6 mV | 52.6 mV | 45.7 mV |
+| quiescent (worst of codes -7, 0, +7) | at most 600 nA | 388 nA | | |
+| cold_start (VOUT through 0.2 V) | at most 3 us | 1.19 us | 1.53 us | 0.87 us |
+| model_pce_m8 | within 3 points | not built | | |
+| pce_m16_typical (stretch) | at least 20% | 15.4% (missed) | | |
+| pce_peak_typical (stretch) | at least 40% | 54.1% at -10 dBm | | |
+
+The same run gave these block figures, which the project holds as its own rows.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| network_efficiency (into the fitted load) | at least 75% | 78.7% | 78.7% | 78.7% |
+| rectifier_efficiency (at the -8 dBm point) | at least 48% | 64.0% | 67.3% | 54.7% |
+| rectifier_input_capacitance | at most 300 fF | 18.7 fF | 17.4 fF | 20.4 fF |
+| hp_reverse_current (VRECT2 at 1.25 V, -13 dBm) | printed | 26.9 uA | 10.6 uA | 64.4 uA |
+| core_turnoff_delay (10 mV below the tt threshold) | at most 400 ns | 260 ns | 365 ns | 176 ns |
+| core_supply (enabled, closed, code 0) | at most 400 nA | 244 nA | 239 nA | 252 nA |
+| detector_trip_up | 0.65 to 0.85 V | 0.747 V | 0.845 V | 0.565 V (missed) |
+| detector_trip_down | at least 0.55 V | 0.612 V | 0.714 V | 0.424 V (missed) |
+| detector_current | at most 50 nA | 24.3 nA | 21.3 nA | 48.3 nA |
+| well_forward_m5 (switch source junctions, settled) | at most 300 mV | 59 mV | 273 mV | 11 mV |
+| vsw_edges at -8 and -5 dBm, both starts | zero | 0 | 0 | 0 |
+
+At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
+path carries 43 uA with a mean drop of 33 mV across the switch, and VOUT settles at
+1.07 V. The typical sweep (pce_sweep) gives 15.4%, 31.3%, 54.1%, 48.3% and 34.6% at
+-16, -13, -10, -8 and -5 dBm.
 
 ## Pins
 
