@@ -5,7 +5,7 @@ for the supply of a batteryless sensor tag. Two complementary cross-coupled rect
 share the differential RF input. The low-power rectifier drives VOUT directly. The wider
 high-power rectifier charges its own node VRECT2, which reaches VOUT through a PMOS path
 switch. A trimmed complementary common-gate comparator closes the switch while VRECT2 is
-above VOUT and opens it as VRECT2 falls, before the current reverses. A diode-stack
+above VOUT and opens it as VRECT2 falls, before the current reverses. A voltage
 detector with a Schmitt output on VOUT powers the comparator only when VOUT is high
 enough for the path to matter.
 
@@ -24,8 +24,9 @@ enough for the path to matter.
 Every figure below comes from the schematic netlists (xschem leaves with the kit's
 models, junction areas and estimated wire loads; no layout is drawn yet) in one run of
 `signoff run signoff/aldharvest.toml` on a clean clone of commit d4cffd5. The sign-off
-verdict of that run was SIGNOFF OPEN: every built row was met and the open items are
-those of signoff/pending.
+verdict of that run was SIGNOFF OPEN. Every row of the specification that is built was
+met. The model row is not built, and the detector's own rows miss at ff_hot; both stand
+in signoff/pending with the other open items.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -90,7 +91,7 @@ comparator's thresholds by about 7 mV a step.
 |---|---|---|
 | lp_rectifier | xschem/lp_rectifier.sch | cross-coupled rectifier, nfet_01v8_lvt 2 um and pfet_01v8 4 um, 1 pF MIM couplers |
 | hp_rectifier | xschem/hp_rectifier.sch | the same at twice the width, 2 pF couplers |
-| detector | xschem/detector.sch | diode stack on VOUT into a small sink, Schmitt trigger, DIS gating |
+| detector | xschem/detector.sch | pfet_01v8 pull-up on VOUT against a long lvt sink, Schmitt trigger, DIS gating (not yet the diode stack of the specification) |
 | comparator | xschem/comparator.sch | two PMOS common-gate halves with one trimmed input offset, hysteresis leg, start-up hold |
 | driver | xschem/driver.sch | three tapered inverters on VOUT |
 | path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector |
