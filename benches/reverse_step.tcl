@@ -13,11 +13,9 @@ set settled [bench::settled [file join $folder settle] $code dbm -5 vout0 1.24 v
 # One microsecond either side of the step, with 0.5 us ahead to let the restart fade
 set step_at 1.5e-6
 set stop [expr {$step_at + 1e-6}]
-set pairs [bench::macro_pairs]
 set deck [bench::harvester_deck $code dbm -5 step_dbm -13 step_at $step_at \
     vout0 [dict get $settled vout_v] vrect20 [dict get $settled vrect2_v] \
-    stop $stop start [expr {$step_at - 1.05e-6}] \
-    saves [vpair::saves $pairs] extra [vpair::control $pairs]\n]
+    stop $stop start [expr {$step_at - 1.05e-6}] vpair 1]
 set run [spice::run [file join $folder step] $deck {harvest_done vpair_max_v}]
 set data [wave::read [file join $folder step harvest.txt]]
 set time [dict get $data time]
@@ -32,12 +30,8 @@ if {$forward <= 0} {
 
 # Turn-off delay: from the step to VSW rising through VOUT/2. While the path still
 # carries forward current the switch rightly stays closed, and no delay is printed.
-set half {}
-foreach value [dict get $data v(vout)] {
-    lappend half [expr {$value / 2.0}]
-}
 set delay_ns -1
-foreach edge [wave::crossings $time [dict get $data v(xdut.xcore.vsw)] $half] {
+foreach edge [wave::crossings $time [dict get $data v(xdut.xcore.vsw)] [bench::halves [dict get $data v(vout)]]] {
     lassign $edge t direction
     if {$t > $step_at && $direction eq "rise"} {
         set delay_ns [expr {1e9 * ($t - $step_at)}]
@@ -45,12 +39,11 @@ foreach edge [wave::crossings $time [dict get $data v(xdut.xcore.vsw)] $half] {
     }
 }
 
-set peak 0.0
-foreach t $time value $path {
-    if {$t >= $step_at && -$value > $peak} {
-        set peak [expr {-$value}]
-    }
+set reverse {}
+foreach value $path {
+    lappend reverse [expr {-$value}]
 }
+set peak [expr {max(0.0, [bench::Largest $time $reverse $step_at $stop])}]
 
 set figures [dict create \
     reverse_pct [expr {100.0 * [dict get $after reverse] / $forward}] \

@@ -1,24 +1,6 @@
 * well_start: start from 0 V at -5 dBm with DIS high, watching the switch's well
-.include $ROOT/spice/aldharvest.spice
-.include $ROOT/benches/board.spice
-
 .param pdbm=-5
-.param vsrc={sqrt(8*50*1e-3*10**(pdbm/10))}
-
-* SOURCE AND BOARD
-vs src 0 sin(0 {vsrc} 915e6)
-rs src s1 50
-xboard s1 rfp rfn board
-
-* MACRO
-xdut rfp rfn vout vout vrect2 iref 0 0 0 0 0 0 vout 0 aldharvest
-iref vout iref {iref}
-
-* LOAD
-rload vout 0 15k
-cload vout 0 100p
-
-.ic v(vout)=0 v(vrect2)=0
+.include $ROOT/benches/start.spice
 .tran 10p 3u 0 25p uic
 .save v(vout) v(vrect2) v(xdut.xcore.xswitch.well)
 

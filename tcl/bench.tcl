@@ -150,7 +150,7 @@ proc bench::trim_search {folder} {
 proc bench::harvester_deck {code args} {
     set options [dict merge {
         dbm -8 step_dbm {} step_at 0 vout0 1.0 vrect20 1.0 stop 3e-6 start 2.5e-6
-        dis_until 0 saves {} extra {}
+        dis_until 0 vpair 0
     } $args]
     dict with options {}
     set peak [source_peak $dbm]
@@ -192,16 +192,18 @@ proc bench::harvester_deck {code args} {
     append text ".ic v(vout)=$vout0 v(vrect2)=$vrect20\n"
     append text ".tran 10p $stop $start 25p\n"
     append text ".save v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) v(xdut.xcore.xswitch.well) v(rfp) v(rfn) i(vrfp) i(vrfn) i(vpath)\n"
-    if {$saves ne ""} {
-        append text $saves \n
+    if {$vpair} {
+        set pairs [macro_pairs]
+        append text [vpair::saves $pairs] \n
     }
     append text ".control\nrun\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "wrdata harvest.txt v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) i(vpath) v(xdut.xcore.xswitch.well)\n"
     append text "let prf = v(rfp) * i(vrfp) + v(rfn) * i(vrfn)\n"
     append text "meas tran prf_w avg prf from=[expr {$stop - [window]}] to=$stop\n"
-    append text "print prf_w\n"
-    append text $extra
+    if {$vpair} {
+        append text [vpair::control $pairs] \n
+    }
     append text "echo \"harvest_done = 1\"\n.endc\n.end\n"
     return $text
 }
@@ -227,12 +229,6 @@ proc bench::harvest {folder code args} {
     set stop [dict get $options stop]
     set start [expr {$stop - 2.0 * [window] - 20e-9}]
     set deck_options [dict merge $options [dict create start $start]]
-    dict unset deck_options vpair
-    if {[dict get $options vpair]} {
-        set pairs [macro_pairs]
-        dict set deck_options saves [vpair::saves $pairs]
-        dict set deck_options extra [vpair::control $pairs]\n
-    }
     set figures [spice::run $folder [harvester_deck $code {*}$deck_options] {harvest_done prf_w}]
     set data [wave::read [file join $folder harvest.txt]]
     set time [dict get $data time]
@@ -244,10 +240,7 @@ proc bench::harvest {folder code args} {
     foreach r [dict get $data v(vrect2)] o $vout {
         lappend vdiff [expr {$r - $o}]
     }
-    set half {}
-    foreach o $vout {
-        lappend half [expr {$o / 2.0}]
-    }
+    set half [halves $vout]
     # Forward bias of the switch's source junctions into its well
     set forward {}
     foreach r [dict get $data v(vrect2)] o $vout w [dict get $data v(xdut.xcore.xswitch.well)] {
@@ -322,6 +315,15 @@ proc bench::span_figures {off on} {
 
 proc bench::Label {code} {
     expr {$code < 0 ? "m[expr {-$code}]" : "p$code"}
+}
+
+# VOUT/2 at every sample, the level at which VSW is read
+proc bench::halves {vout} {
+    set half {}
+    foreach value $vout {
+        lappend half [expr {$value / 2.0}]
+    }
+    return $half
 }
 
 proc bench::Largest {time values t0 t1} {
