@@ -73,8 +73,11 @@ README name the run that made them.
        low-power path alone, settles between the detector's trips and never enables
        the path.
      - high
-     - The detector's upper trip is placed near 0.70 V, below the settled VOUT of the
-       low-power path alone at -8 and -5 dBm.
+     - The detector's upper trip (0.747 V tt, 0.845 V ss_cold, 0.565 V ff_hot in the
+       sign-off run) lies below the settled VOUT of the low-power path alone. Scratch
+       harvester runs on the schematic, 12 us with DIS held high and code 0, settle it
+       at 0.951, 0.976 and 0.902 V at -8 dBm and 1.175, 1.231 and 1.097 V at -5 dBm
+       (tt, ss_cold, ff_hot): at least 131 mV of margin, at ss_cold and -8 dBm.
      - ``pce_m8`` and ``pce_m5`` also start with DIS holding the path open while VOUT
        rises from below that value, then release it; ``pce_pct`` is the lower of the
        two starts, and the rows ``path_enabled_m8_off`` and ``path_enabled_m5_off``
