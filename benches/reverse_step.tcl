@@ -43,7 +43,7 @@ set reverse {}
 foreach value $path {
     lappend reverse [expr {-$value}]
 }
-set peak [expr {max(0.0, [bench::Largest $time $reverse $step_at $stop])}]
+set peak [expr {max(0.0, [wave::largest $time $reverse $step_at $stop])}]
 
 set figures [dict create \
     reverse_pct [expr {100.0 * [dict get $after reverse] / $forward}] \

@@ -256,7 +256,7 @@ proc bench::harvest {folder code args} {
         en_v [wave::mean $time [dict get $data v(xdut.en)] $t0 $stop] \
         path_ua [expr {1e6 * [wave::mean $time [dict get $data i(vpath)] $t0 $stop]}] \
         prf_uw [expr {1e6 * [dict get $figures prf_w]}] \
-        well_fwd_mv [expr {1e3 * [Largest $time $forward $t0 $stop]}]]
+        well_fwd_mv [expr {1e3 * [wave::largest $time $forward $t0 $stop]}]]
     if {[dict exists $figures vpair_max_v]} {
         dict set result vpair_max_v [dict get $figures vpair_max_v]
     }
@@ -324,19 +324,6 @@ proc bench::halves {vout} {
         lappend half [expr {$value / 2.0}]
     }
     return $half
-}
-
-proc bench::Largest {time values t0 t1} {
-    set largest {}
-    foreach t $time value $values {
-        if {$t >= $t0 && $t <= $t1 && ($largest eq "" || $value > $largest)} {
-            set largest $value
-        }
-    }
-    if {$largest eq ""} {
-        error "no samples between $t0 and $t1"
-    }
-    return $largest
 }
 
 proc bench::worst {figures names} {

@@ -179,6 +179,22 @@ proc wave::mean_square {time values t0 t1} {
     return [expr {[Integral $time $values $t0 $t1 1] / ($t1 - $t0)}]
 }
 
+# Largest sample inside the window, end points included, with no interpolation
+proc wave::largest {time values t0 t1} {
+    Check $time $values
+    Window $time $t0 $t1
+    set largest {}
+    foreach t $time value $values {
+        if {$t >= $t0 && $t <= $t1 && ($largest eq "" || $value > $largest)} {
+            set largest $value
+        }
+    }
+    if {$largest eq ""} {
+        error "no samples between $t0 and $t1"
+    }
+    return $largest
+}
+
 proc wave::settle {time values t_end period cycles} {
     if {![string is double -strict $period] || $period <= 0} {
         error "period '$period' must be a positive number"

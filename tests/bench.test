@@ -113,16 +113,6 @@ test worst-empty {nothing to compare fails} -body {
     bench::worst {} {}
 } -returnCodes error -match glob -result *
 
-# LARGEST IN A WINDOW
-
-test largest-both-orders {the largest inside the window wins in either order} -body {
-    list [bench::Largest {0 1 2 3} {9 2 5 9} 1 2] [bench::Largest {0 1 2 3} {9 5 2 9} 1 2]
-} -result {5 5}
-
-test largest-empty {a window with no samples fails} -body {
-    bench::Largest {0 1 2 3} {1 2 3 4} 1.2 1.8
-} -returnCodes error -match glob -result {*no samples*}
-
 # TRIM PINS IN THE DECK
 
 test trim-sources {code -5 drives TRIMN to 5 from VOUT} -body {

@@ -115,6 +115,24 @@ test settle-4 {dead last window} -body {
     wave::settle {0 1 2 3 4} {1 1 1 0 0} 4 1 1
 } -returnCodes error -match glob -result {*zero mean square*}
 
+# LARGEST IN A WINDOW
+
+test largest-both-orders {the largest inside the window wins in either order} -body {
+    list [wave::largest {0 1 2 3} {9 2 5 9} 1 2] [wave::largest {0 1 2 3} {9 5 2 9} 1 2]
+} -result {5 5}
+
+test largest-empty {a window with no samples fails} -body {
+    wave::largest {0 1 2 3} {1 2 3 4} 1.2 1.8
+} -returnCodes error -match glob -result {*no samples*}
+
+test largest-short {fewer values than time points fails} -body {
+    wave::largest {0 1 2 3} {1 2 3} 0 3
+} -returnCodes error -match glob -result {*3 values for 4 time points*}
+
+test largest-outside {a window past the data fails} -body {
+    wave::largest {0 1 2 3} {1 2 3 4} 1 4
+} -returnCodes error -match glob -result {*outside*}
+
 # EDGES
 
 test crossings-1 {both directions with interpolated times} -body {
