@@ -5,7 +5,7 @@ LEAVES := lp_rectifier hp_rectifier detector comparator driver path_switch
 CELLS := lp_rectifier hp_rectifier detector path_core
 CONFIG := signoff/aldharvest.toml
 
-.PHONY: all netlists test unit signoff sweep bench clean
+.PHONY: all netlists test unit signoff sweep bench crossings power-ramp clean
 
 all: netlists
 
@@ -43,6 +43,38 @@ sweep: netlists
 
 bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# RECORDED RUNS
+# Outside CI. Logs and tables stay under build/records, and every run goes to the end
+# before a failure is reported.
+RECORDS := build/records
+CROSSINGS := records/crossings.toml
+JOBS ?= 2
+CROSSING_BENCHES := rect_fit hp_reverse detector_trip path_core_delay core_levels
+
+# ff_hot_low runs a second time with VOUT held at the lower trip that detector_trip
+# measured there at 1.0 V
+crossings: netlists
+	@rm -rf $(RECORDS)/crossings && mkdir -p $(RECORDS)/crossings
+	@set -o pipefail; status=0; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(JOBS) --out $(RECORDS)/crossings/vdd_1v0 2>&1 \
+	  | tee $(RECORDS)/crossings/vdd_1v0.log || status=1; \
+	trip=$$(awk -F, '$$1 == "detector_trip_down" && $$2 == "ff_hot_low" {print $$3}' \
+	  $(RECORDS)/crossings/vdd_1v0/spec/values.csv); \
+	if [ -z "$$trip" ]; then echo "crossings: no lower trip at ff_hot_low"; exit 1; fi; \
+	echo "crossings: ff_hot_low with VOUT at the lower trip, $$trip V"; \
+	signoff sim $(CROSSINGS) path_core_delay --corner ff_hot_low --at vdd=$$trip -j $(JOBS) \
+	  --out $(RECORDS)/crossings/vdd_trip 2>&1 | tee $(RECORDS)/crossings/vdd_trip.log || status=1; \
+	git describe --always --dirty > $(RECORDS)/crossings/commit; \
+	exit $$status
+
+# The three corners run together, one core each
+power-ramp: netlists
+	@rm -rf $(RECORDS)/power_ramp && mkdir -p $(RECORDS)/power_ramp
+	@set -o pipefail; \
+	git describe --always --dirty > $(RECORDS)/power_ramp/commit; \
+	signoff sim records/power_ramp.toml power_ramp -j 3 --out $(RECORDS)/power_ramp/run 2>&1 \
+	  | tee $(RECORDS)/power_ramp/run.log
 
 clean:
 	rm -rf build

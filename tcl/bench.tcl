@@ -8,7 +8,7 @@ namespace eval bench {
     variable pins {trimp0 trimp1 trimp2 trimn0 trimn1 trimn2}
 }
 
-foreach part {spice wave trim vpair} {
+foreach part {spice wave trim vpair opening ramp} {
     source [file join $bench::root tcl $part.tcl]
 }
 
@@ -71,12 +71,12 @@ proc bench::header {} {
 }
 
 # CORE RAMP
-# VOUT is held at vdd and VRECT2 is swept through the thresholds by a tester source
-# behind 100 ohm. The comparator is enabled from the start, so a hold ahead of the
-# ramp lets it settle before anything is measured.
+# VOUT is held at vdd, or at the level given, and VRECT2 is swept through the
+# thresholds by a tester source behind 100 ohm. The comparator is enabled from the
+# start, so a hold ahead of the ramp lets it settle before anything is measured.
 
 proc bench::ramp_deck {code direction args} {
-    set options [dict merge {hi 0.10 lo -0.08 rate 1e3 hold 5e-6} $args]
+    set options [dict merge {hi 0.10 lo -0.08 rate 1e3 hold 5e-6 level vdd} $args]
     dict with options {}
     set span [expr {$hi - $lo}]
     set ramp [expr {$span / $rate}]
@@ -92,13 +92,16 @@ proc bench::ramp_deck {code direction args} {
     set stop [expr {$hold + $ramp}]
     set text "* core ramp, code $code, $direction\n"
     append text [header] \n
-    append text [string map [list @START@ $start @END@ $end @HOLD@ $hold @STOP@ $stop] {
-.param ramp_start=@START@ ramp_end=@END@
-vout vout 0 {vdd}
+    if {$level ne "vdd" && !([string is double -strict $level] && $level > 0)} {
+        error "VOUT level must be vdd or a positive number of volts, not '$level'"
+    }
+    append text [string map [list @START@ $start @END@ $end @HOLD@ $hold @STOP@ $stop @LEVEL@ $level] {
+.param ramp_start=@START@ ramp_end=@END@ vlevel={@LEVEL@}
+vout vout 0 {vlevel}
 iref vout iref {iref}
-ven en 0 {vdd}
+ven en 0 {vlevel}
 ven_b en_b 0 0
-vtester tester 0 pwl(0 {vdd+ramp_start} @HOLD@ {vdd+ramp_start} @STOP@ {vdd+ramp_end})
+vtester tester 0 pwl(0 {vlevel+ramp_start} @HOLD@ {vlevel+ramp_start} @STOP@ {vlevel+ramp_end})
 rtester tester vrect2 100
 xcore vrect2 vout vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 0 path_core
 }]
