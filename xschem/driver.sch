@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=close}
 C {opin.sym} -600 -370 0 0 {name=p2 lab=vsw}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=vout}
+C {ipin.sym} -600 -325 0 0 {name=p5 lab=en}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=d1}
@@ -39,5 +40,17 @@ T {P 40/0.35 gives edges under 10 ns into the switch gate at VOUT 0.9 V. Regular
 C {sky130_fd_pr/nfet_01v8.sym} 280 520 0 0 {name=MN3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 490 0 0 {name=l21 lab=vsw}
 C {lab_pin.sym} 260 520 0 0 {name=l22 lab=d2}
-C {lab_pin.sym} 300 550 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 300 550 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 300 520 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 780 0 0 {name=MN4 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 750 0 0 {name=l25 lab=tail}
+C {lab_pin.sym} 260 780 0 0 {name=l26 lab=en}
+C {lab_pin.sym} 300 810 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 300 780 0 0 {name=l28 lab=vss}
+T {enable foot under MN3: off while disabled, so nothing fights the pull-up below. W 20 costs a third more on the closing edge only} 320 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MP4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 810 0 0 {name=l29 lab=vsw}
+C {lab_pin.sym} -20 780 0 0 {name=l30 lab=en}
+C {lab_pin.sym} 20 750 0 0 {name=l31 lab=vout}
+C {lab_pin.sym} 20 780 0 0 {name=l32 lab=vout}
+T {lvt pull-up holds VSW at VOUT whenever en is low, down to the lower trip where the regular inverters barely conduct. L 1 keeps its leakage near 5 nA at ff_hot (160 nA per um at L 0.35); 0.2 us to VOUT/2 at ss_cold, 0.55 V} 40 705 0 0 0.2 0.2 {}

@@ -24,3 +24,9 @@ C {lab_pin.sym} 300 290 0 0 {name=l9 lab=well}
 C {lab_pin.sym} 260 260 0 0 {name=l10 lab=vrect2}
 C {lab_pin.sym} 300 230 0 0 {name=l11 lab=vhp}
 C {lab_pin.sym} 300 260 0 0 {name=l12 lab=well}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 260 0 0 {name=MPS3 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 290 0 0 {name=l13 lab=well}
+C {lab_pin.sym} 540 260 0 0 {name=l14 lab=vsw}
+C {lab_pin.sym} 580 230 0 0 {name=l15 lab=vrect2}
+C {lab_pin.sym} 580 260 0 0 {name=l16 lab=well}
+T {ties the well to vrect2 while the switch is closed, where only tens of mV lie across it and neither selector device conducts} 600 185 0 0 0.2 0.2 {}
