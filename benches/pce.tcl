@@ -19,19 +19,27 @@ set figures [dict create code $code trimmed_mv [dict get $search mv] \
 
 # PATH CLOSED AT THE START
 lassign [dict get $starts $dbm on] vout0 vrect20
-set on [bench::settled [file join $folder on] $code dbm $dbm vout0 $vout0 vrect20 $vrect20 vpair 1]
-dict for {name value} $on {
-    dict set figures $name $value
-}
+set runs [list [list bench::settled [file join $folder on] $code dbm $dbm \
+    vout0 $vout0 vrect20 $vrect20 vpair 1]]
 
 # PATH OPEN AT THE START
 # DIS holds the path open while VOUT rises from below its low-power-path value, then
 # lets go, so the detector must trip from there on its own. The comparator's start-up
 # hold keeps the switch open for up to 5.5 us after EN rises, so this run lasts 10 us.
+# Both starts run at once.
 if {$dbm in {-8 -5}} {
     lassign [dict get $starts $dbm off] vout0 vrect20
-    set off [bench::harvest [file join $folder off] $code dbm $dbm \
+    lappend runs [list bench::harvest [file join $folder off] $code dbm $dbm \
         vout0 [expr {0.95 * $vout0}] vrect20 $vrect20 dis_until 1e-6 stop 10e-6]
+}
+set results [bench::together $runs]
+
+set on [lindex $results 0]
+dict for {name value} $on {
+    dict set figures $name $value
+}
+if {[llength $results] > 1} {
+    set off [lindex $results 1]
     foreach name {pce_pct settle_pct vout_v vsw_edges en_v} {
         dict set figures ${name}_off [dict get $off $name]
     }

@@ -6,12 +6,19 @@ set folder $env(SIGNOFF_DIR)
 set starts {-16 {0.24 0.80} -13 {0.47 0.94} -10 {0.80 0.95} -8 {1.05 1.08} -5 {1.24 1.27}}
 
 set code [dict get [bench::trim_search $folder] code]
-set figures [dict create code $code]
-set peak {}
+
+# One harvester run per power, all at once
+set runs {}
 foreach {dbm start} $starts {
     lassign $start vout0 vrect20
-    set result [bench::settled [file join $folder [format "dbm%+d" $dbm]] $code \
+    lappend runs [list bench::settled [file join $folder [format "dbm%+d" $dbm]] $code \
         dbm $dbm vout0 $vout0 vrect20 $vrect20]
+}
+set results [bench::together $runs]
+
+set figures [dict create code $code]
+set peak {}
+foreach {dbm start} $starts result $results {
     set pce [dict get $result pce_pct]
     dict set figures [format "pce_%s_pct" [bench::Label $dbm]] $pce
     if {$peak eq "" || $pce > $peak} {

@@ -279,6 +279,33 @@ proc bench::settled {folder code args} {
     error "VOUT did not settle: last two windows differ by [format %.3f [dict get $result settle_pct]]%"
 }
 
+# PARALLEL RUNS
+# Each command runs in a tclsh of its own over this library, so independent harvester
+# runs of one bench share the cores. Results come back in the order given, and any
+# failure fails the whole set once every child has finished.
+
+proc bench::together {commands} {
+    set worker [file join $bench::root tcl worker.tcl]
+    set channels {}
+    foreach command $commands {
+        lappend channels [open |[list [info nameofexecutable] $worker {*}$command 2>@1] r]
+    }
+    set results {}
+    set failures {}
+    foreach channel $channels command $commands {
+        set output [string trimright [read $channel]]
+        if {[catch {close $channel} message]} {
+            lappend failures "[lindex $command 0] failed: $output"
+            continue
+        }
+        lappend results $output
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $results
+}
+
 # TRIM SPAN
 # Thresholds in mV by signed code, as dicts code -> mV
 

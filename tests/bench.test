@@ -113,6 +113,36 @@ test worst-empty {nothing to compare fails} -body {
     bench::worst {} {}
 } -returnCodes error -match glob -result *
 
+# PARALLEL RUNS
+
+test together-order {results come back in the order given, whichever child ends first} -body {
+    bench::together {
+        {apply {{} {after 400; expr {2 * 3}}}}
+        {expr {10 - 3}}
+        {apply {{} {after 100; string repeat ab 2}}}
+    }
+} -result {6 7 abab}
+
+test together-overlap {the children run at the same time} -body {
+    lassign [bench::together {
+        {apply {{} {set t0 [clock milliseconds]; after 600; list $t0 [clock milliseconds]}}}
+        {apply {{} {set t0 [clock milliseconds]; after 600; list $t0 [clock milliseconds]}}}
+    }] first second
+    expr {[lindex $second 0] < [lindex $first 1] && [lindex $first 0] < [lindex $second 1]}
+} -result 1
+
+test together-library {a child has the bench library loaded} -body {
+    bench::together {{bench::Label -13}}
+} -result m13
+
+test together-failure {a failing child fails the set with its message, after the others} -body {
+    bench::together {{expr {1 + 1}} {error "no such corner"}}
+} -returnCodes error -match glob -result {*error failed: no such corner*}
+
+test together-garbled {a command that is not Tcl fails} -body {
+    bench::together {{nosuchcommand 1 2}}
+} -returnCodes error -match glob -result {*invalid command name*}
+
 # TRIM PINS IN THE DECK
 
 test trim-sources {code -5 drives TRIMN to 5 from VOUT} -body {

@@ -73,10 +73,18 @@ Driver and switch
 ~~~~~~~~~~~~~~~~~
 
 The driver is three tapered inverters (PMOS 1.5, 8 and 40 um at L 0.35), so VSW is
-the complement of ``close``. The switch is a pfet_01v8_lvt of W 16, L 0.5 between
-VRECT2 (source) and VHP. Its n-well is held by two cross-coupled lvt PMOS at the
-higher of VRECT2 and VHP. In the closed state of the delay bench the well sits
-8 mV below VRECT2.
+the complement of ``close``. The last stage's NMOS sits on a foot of W 20 gated by
+``en``, and an lvt PMOS of W 2, L 1 pulls VSW to VOUT whenever ``en`` is low. The
+regular-threshold inverters barely conduct near the detector's lower trip, so this
+pair, and not the chain, opens the switch when the detector disables the path. Its
+L of 1 keeps its leakage near 2.5 nA at ff_hot, where an lvt PMOS at L 0.35 leaks
+160 nA per um.
+
+The switch is a pfet_01v8_lvt of W 16, L 0.5 between VRECT2 (source) and VHP. Its
+n-well is held by two cross-coupled lvt PMOS at the higher of VRECT2 and VHP, and a
+third lvt PMOS, gated by VSW, ties it to VRECT2 while the switch is closed. With only
+tens of millivolts across the closed switch neither selector device conducts, and the
+well would float where the junction leakages balance.
 
 Ports
 -----
@@ -89,7 +97,7 @@ Ports
    * - comparator
      - vrect2 vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 close vss
    * - driver
-     - close vsw vout vss
+     - close vsw vout en vss
    * - path_switch
      - vrect2 vhp vsw
    * - path_core
@@ -250,12 +258,6 @@ The search chose codes from -4 to +2, well inside the range of -7 to +7.
 Known limits
 ------------
 
-- With the switch closed only about 30 mV lies across it, so neither selector
-  device conducts and the well floats where the junction leakages balance. In the
-  sign-off run of commit d4cffd5, settled at -5 dBm, ss_cold, the source junctions
-  stood 273 mV forward against the 300 mV row ``well_forward_m5`` (59 mV at tt,
-  11 mV at ff_hot). A third device that ties the well to VRECT2 while VSW is low
-  would remove this.
 - The untrimmed threshold moves with VOUT, from -2.0 mV at 0.7 V to 21.2 mV at
   1.35 V (tt, code 0, ``trim_span`` ramps at those levels), because the signal
   devices see a larger drain bias than the diodes as VOUT rises. The trim is found
@@ -263,8 +265,10 @@ Known limits
   at 0 and +7) each made one VSW edge.
 - The untrimmed turn-off threshold has a sigma of 9.7 mV over 30 samples, and its
   mean sits 5 mV above the nominal value.
-- At ss_cold with VOUT 0.9 V the driver's edges reach 32 ns, because pfet_01v8 is
-  near its threshold there.
+- At ss_cold with VOUT 0.9 V the driver's edges reach 28.5 ns against the 10 ns
+  budget (5.3 ns at 1.0 V), in a driver-only transient with the switch as its load.
+  pfet_01v8 is near its threshold there. An lvt chain would be fast enough but leaks
+  160 nA per um at ff_hot at L 0.35, which the 20 nA driver budget cannot carry.
 - At ff_hot, code -7, the enabled comparator draws 373 nA, which leaves 27 nA of
   the 400 nA budget.
 - The two 660 kohm resistors (1320 um of W 0.35 poly in all) and the two 2 pF
@@ -307,3 +311,18 @@ Design failures met
   because the load step at each VSW edge adds up to 1.2 mV to a step. We shortened
   the resistors from 4 x 175 to 4 x 165 um, which leaves the largest step at
   7.55 mV (ss_cold) and the smallest at 6.28 mV (ff_hot).
+- **Switch left closed by a disabled comparator.** A step from -8 to -13 dBm at tt
+  took VOUT through the detector's lower trip at 0.593 V, but VSW stayed near 0 V for
+  6.6 us after ``en`` fell, so the switch carried 22.7 uA with the comparator off. The
+  regular-threshold inverters of the driver barely conduct at that supply. We gave the
+  last stage an ``en``-gated foot and an lvt pull-up on VSW (W 2, L 1). In a
+  path_core transient with VOUT ramped from 0.9 V down to 0.5, 0.55 and 0.6 V and
+  ``en`` then dropped, VSW now reaches VOUT/2 in 17 to 18 ns at tt, 22 to 30 ns at
+  ss_cold and 12 ns at ff_hot. Before the change it never rose at tt and 0.55 V or at
+  ss_cold and 0.6 V, and took 1.0 us at ff_hot and 0.55 V.
+- **Floating switch well.** With only about 30 mV across the closed switch neither
+  selector device conducts, and in the sign-off run of commit d4cffd5, settled at
+  -5 dBm, ss_cold, the source junctions stood 273 mV forward against the 300 mV row
+  ``well_forward_m5``. A third lvt PMOS gated by VSW now ties the well to VRECT2 while
+  the switch is closed. ``signoff sim`` of ``pce_m5`` at ss_cold on the schematic of
+  commit 8cfbd11 gives 0.66 mV.
