@@ -126,7 +126,9 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 |---|---|
 | pce_m13, pce_m8, pce_m5, pce_m16 | trim search, then the harvester at one power from a settled start with the path closed; at -8 and -5 dBm a second start with DIS holding the path open while VOUT rises from below its low-power-path value. Prints PCE (the lower of the two starts), the power at the RF pins, VSW edges and the mean VRECT2 - VOUT over the last two 200-cycle windows, and the largest device terminal-pair voltage. A run whose two windows' VOUT^2 means differ by more than 0.2% fails |
 | pce_sweep | the same at -16, -13, -10, -8 and -5 dBm, tt, and the peak |
-| reverse_step | trim search, a settled start at -5 dBm, then a step to -13 dBm with a 5 ns envelope edge; reverse over forward path charge in the 1 us windows either side |
+| reverse_step | trim search, a settled start at -5 dBm, then a step to -13 dBm with a 5 ns envelope edge; reverse over forward path charge in the 1 us windows either side. The run goes on for 8 us after the step and also prints whether the switch opens, which block opened it (`opened_by`: 1 the comparator, 2 the detector, 0 none), the reverse charge over the whole 8 us and, where EN falls, the time from EN to VSW |
+| disable | detector and path_core, no RF, code 0: VRECT2 80 mV above VOUT behind 1.5 kohm holds the switch closed while VOUT falls at 10 mV/us from 1.0 V; the time from EN falling to VSW rising, both through VOUT/2, and VOUT where EN falls. It fails if EN never falls or the switch never opens |
+| missing_iref | detector and path_core with the iref pin open, DIS low, VOUT at 1.0 V: VRECT2 ramped at 1 mV/us from VOUT - 80 mV to VOUT + 100 mV and back through 100 ohm; the lowest VSW as a share of VOUT. It stops unless EN stays high over both ramps |
 | threshold | trim search on path_core alone, VOUT at 1.0 V and VRECT2 ramped at 1 mV/us; 30 mismatch samples at tt |
 | trim_span | both thresholds at all 15 codes, falling and rising ramps |
 | quiescent | detector and path_core at VOUT 1.0 V, VRECT2 held at 0.95 V, no RF, codes -7, 0 and +7; the current from both held supplies, IREF included |
@@ -155,6 +157,8 @@ specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off
 | `make test` | runs the project's own tests, then `signoff run signoff/aldharvest.toml` |
 | `make sweep` | prints the typical PCE against input power |
 | `make bench BENCH=pce_m8 CORNER=tt` | one bench at one corner while designing |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (records/crossings.toml), outside CI; see the crossings note |
+| `make power-ramp` | the harvester on a slow input ramp from -13 to -5 dBm and back at tt, ss_cold and ff_hot (records/power_ramp.toml), about an hour on three cores, outside CI; see the power ramp note |
 
 `.ci/run` installs what is missing, runs `make test` and prints its wall time.
 Open items are listed in signoff/pending, which the sign-off run prints.
