@@ -19,10 +19,10 @@ set code [dict get $search code]
 set figures [dict create code $code trimmed_mv [dict get $search mv] \
     untrimmed_mv [dict get $search untrimmed_mv] trip_down_v $trip]
 
-# THRESHOLD AND STEP AT THE OTHER LEVELS
+# THRESHOLD AND STEP AT EACH LEVEL
 # A level at which a ramp makes no clean edge is printed as not working, and the
-# other level is still measured.
-foreach {name level} [list trip $trip 1p45 1.45] {
+# other levels are still measured. The ramps at 1.0 V repeat codes of the search.
+foreach {name level} [list 1p0 1.0 trip $trip 1p45 1.45] {
     set sub [file join $folder at_$name]
     set codes {}
     foreach k [list [expr {$code - 1}] $code [expr {$code + 1}]] {

@@ -255,6 +255,47 @@ the comparator changes.
 
 The search chose codes from -4 to +2, well inside the range of -7 to +7.
 
+Release at low VOUT and missing IREF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``disable`` testbench joins the detector to path_core at code 0 with no RF. A
+tester source holds VRECT2 80 mV above VOUT behind 1.5 kohm, so the closed switch
+carries forward current with a drop near 30 mV, above the untrimmed turn-off
+threshold at every corner. VOUT is held at 1.0 V for 15 us and then falls at
+10 mV/us. The figure is the time from ``en`` falling through VOUT/2 to VSW rising
+through VOUT/2, and the bench fails if either edge is missing or if the comparator
+opens the switch first.
+
+.. list-table:: ``disable``, schematic, ``signoff sim`` at commit eb56574
+   :header-rows: 1
+
+   * - Corner
+     - VOUT where ``en`` falls
+     - Path current before
+     - ``en`` to VSW at VOUT/2
+   * - tt
+     - 0.567 V
+     - 14.4 uA
+     - 52 ns
+   * - ss_cold
+     - 0.618 V
+     - 9.2 uA
+     - 138 ns
+   * - ff_hot
+     - 0.452 V
+     - 15.4 uA
+     - 38 ns
+
+On the first-cut driver (commit 268d187) the bench failed at tt and ff_hot, because
+VSW was still at 0 V 1 us after ``en`` fell at 0.568 and 0.452 V.
+
+The ``missing_iref`` testbench leaves the ``iref`` pin on path_core alone, holds
+VOUT at 1.0 V with DIS low, and ramps VRECT2 at 1 mV/us from VOUT - 80 mV to
+VOUT + 100 mV and back through 100 ohm. ``en`` stayed high over both ramps and VSW
+stayed at VOUT at every corner (``vsw_min_pct`` 100). The largest path current
+was 2.6 nA at tt, 0.04 nA at ss_cold and 0.23 uA at ff_hot, the subthreshold current
+of the open lvt switch with VRECT2 100 mV above VOUT.
+
 Known limits
 ------------
 
@@ -271,6 +312,12 @@ Known limits
   160 nA per um at ff_hot at L 0.35, which the 20 nA driver budget cannot carry.
 - At ff_hot, code -7, the enabled comparator draws 373 nA, which leaves 27 nA of
   the 400 nA budget.
+- At VOUT equal to the first-cut detector's lower trip, the trimmed turn-off
+  threshold falls below zero: -22.8 mV at ff and 70 C (0.424 V) and -0.9 mV at ss,
+  0 C and low passives (0.715 V), so the switch opens only after the current has
+  reversed. The trim step there is 1.5 to 4.7 mV at ff. At 1.45 V, ff, 70 C and high
+  passives the step reaches 9.9 mV against 8 mV. These come from the crossings run
+  in the note *Corner crossings*.
 - The two 660 kohm resistors (1320 um of W 0.35 poly in all) and the two 2 pF
   capacitors dominate the layout area.
 
