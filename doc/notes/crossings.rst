@@ -40,14 +40,14 @@ trip, so none of them is repeated at the low supply.
 
 ``core_levels`` finds the trim code at VOUT 1.0 V with the trim search of the
 sign-off benches, then measures the turn-off threshold at that code and its two
-neighbours at VOUT equal to the lower trip (taken from its own run of the
+neighbours at 1.0 V, at VOUT equal to the lower trip (taken from its own run of the
 ``detector_trip`` deck at the same corner) and at 1.45 V, the top of the detector's
 range. The trim step at each level is the larger of the two steps around the code.
 
 Results
 -------
 
-Run: ``make crossings`` at commit 30b7c03, on the schematic netlists (no layout is
+Run: ``make crossings`` at commit 7ebf730, on the schematic netlists (no layout is
 drawn yet). The configuration is records/crossings.toml, and its rows repeat the
 project's block rows of the sign-off configuration. Rows marked missed are listed
 below.
@@ -120,6 +120,11 @@ below.
      - 8.2 mV (+1)
      - 12.6 mV (-1)
      - 7.3 mV (-2)
+   * - trim_step_1v0 (smallest step)
+     - at most 8 mV
+     - 5.5 mV (5.5 mV)
+     - 8.8 mV (8.7 mV, missed)
+     - 6.5 mV (6.5 mV)
    * - threshold_trip, at the lower trip
      - printed
      - -0.9 mV
@@ -161,9 +166,11 @@ Findings
   at ff (see the voltage detector note) together with the drift of the threshold
   with VOUT (see the path_core note). A lower trip of 0.55 V or more would take the
   comparator out of this region, and the detector is being redrawn for it.
-- **Trim step at 1.45 V, ff_hot_rchigh.** 9.9 mV against 8 mV. The step grows
-  with the resistor corner (7.6 mV at ff_hot_low against 9.9 mV here, both at
-  1.45 V) and with VOUT (@STEP1V0@ at 1.0 V here). The trim search runs at 1.0 V,
-  but the specification's step limit is not met over the whole VOUT range.
+- **Trim step at ff_hot_rchigh.** 8.8 mV at 1.0 V and 9.9 mV at 1.45 V, against
+  the specification's 8 mV. The step is a unit current copied from IREF times a
+  res_high_po resistor, so it follows the resistor corner: at ff and 70 C it is
+  6.5 mV with low passives and 8.8 mV with high ones. The sign-off corners pair
+  high resistance with ss and 0 C only, where the step is 7.55 mV, so they do not
+  show this. It also grows with VOUT.
 - **Detector trips at ff.** Both ff crossings miss both trip rows, as the sign-off
   corner ff_hot does. The resistor and capacitor corner moves them by 3 mV at most.

@@ -315,9 +315,11 @@ Known limits
 - At VOUT equal to the first-cut detector's lower trip, the trimmed turn-off
   threshold falls below zero: -22.8 mV at ff and 70 C (0.424 V) and -0.9 mV at ss,
   0 C and low passives (0.715 V), so the switch opens only after the current has
-  reversed. The trim step there is 1.5 to 4.7 mV at ff. At 1.45 V, ff, 70 C and high
-  passives the step reaches 9.9 mV against 8 mV. These come from the crossings run
+  reversed. The trim step there is 1.5 to 4.7 mV at ff. These come from the crossings run
   in the note *Corner crossings*.
+- At ff, 70 C and high passives the trim step is 8.8 mV at VOUT 1.0 V and 9.9 mV
+  at 1.45 V against the specification's 8 mV, because the step scales with the
+  res_high_po corner (crossings run, note *Corner crossings*).
 - The two 660 kohm resistors (1320 um of W 0.35 poly in all) and the two 2 pF
   capacitors dominate the layout area.
 
