@@ -83,8 +83,7 @@ set en_up [ramp::count $en_edges $start $turn]
 set en_down [ramp::count $en_edges $turn $stop]
 set vsw_up [ramp::count $vsw_edges $start $turn]
 set vsw_down [ramp::count $vsw_edges $turn $stop]
-set chatter [expr {max(0, [dict get $vsw_up fall] - 1) + [dict get $vsw_up rise] \
-    + max(0, [dict get $vsw_down rise] - 1) + [dict get $vsw_down fall]}]
+set chatter [ramp::chatter $vsw_up $vsw_down]
 
 set early [ramp::count $en_edges 0 $start]
 set figures [dict create code $code \

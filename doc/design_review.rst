@@ -54,7 +54,9 @@ README name the run that made them.
      - Turn-off budget of 300 ns (400 ns at ss_cold); Cstore sized so that
        (I_rev - Cstore x 0.6 V/us) x t_d stays at or below 1.5 pC.
      - ``hp_reverse`` prints I_rev, ``path_core_delay`` prints delay and current,
-       ``reverse_step`` prints peak reverse current and delay.
+       ``reverse_step`` prints peak reverse current and delay, and over 8 us after
+       the step which block opened the switch and the reverse charge (row
+       ``reverse_long``).
    * - R6
      - The loss of an L-match from 50 ohm into a few kilohm with Q 30 inductors leaves
        almost no margin on the 30% row.

@@ -85,6 +85,21 @@ proc ramp::count {crossings t0 t1} {
     return $result
 }
 
+# VSW edges beyond one closing (VSW falling) on the way up and one opening on the way
+# down, from the counts of ramp::count over each half
+proc ramp::chatter {up down} {
+    foreach half [list $up $down] {
+        foreach direction {rise fall} {
+            set value [dict get $half $direction]
+            if {![string is integer -strict $value] || $value < 0} {
+                error "edge count '$value' is not a non-negative integer"
+            }
+        }
+    }
+    expr {max(0, [dict get $up fall] - 1) + [dict get $up rise] \
+        + max(0, [dict get $down rise] - 1) + [dict get $down fall]}
+}
+
 # REVERSE PULSES
 # Each stretch where the current is negative, with its peak and charge as positive
 # numbers. Zero crossings are interpolated, and pulses whose peak stays below floor

@@ -76,6 +76,34 @@ test count-garbled {a crossing with no direction fails} -body {
     ramp::count {{1e-6 up}} 0 2e-6
 } -returnCodes error -match glob -result {*no direction*}
 
+test chatter-clean {one closing up and one opening down is no chatter} -body {
+    ramp::chatter {rise 0 fall 1} {rise 1 fall 0}
+} -result 0
+
+test chatter-up {two closings and one opening on the way up are two extra edges} -body {
+    ramp::chatter {rise 1 fall 2} {rise 1 fall 0}
+} -result 2
+
+test chatter-down {the same pair on the way down counts the same} -body {
+    ramp::chatter {rise 0 fall 1} {rise 2 fall 1}
+} -result 2
+
+test chatter-swapped {an opening up and a closing down are chatter, not the expected edges} -body {
+    ramp::chatter {rise 1 fall 0} {rise 0 fall 1}
+} -result 2
+
+test chatter-none {a switch that never moves shows no chatter} -body {
+    ramp::chatter {rise 0 fall 0} {rise 0 fall 0}
+} -result 0
+
+test chatter-garbled {a negative count fails} -body {
+    ramp::chatter {rise -1 fall 1} {rise 1 fall 0}
+} -returnCodes error -match glob -result {*non-negative*}
+
+test chatter-missing {a half without its rise count fails} -body {
+    ramp::chatter {fall 1} {rise 1 fall 0}
+} -returnCodes error -match glob -result *
+
 # REVERSE PULSES
 
 # Forward 10 uA, a triangle to -4 uA over 1 to 3 us, forward again, and a second

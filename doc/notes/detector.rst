@@ -103,6 +103,9 @@ Open items
 - Power-up into the off state has only been shown on the slow testbench ramp.
   The cold start at -13 dBm should be checked with the detector in place.
 - No mismatch run has been made.
+- At ff and 70 C the resistor and capacitor corner moves the trips by 3 mV at most
+  (note *Corner crossings*), so both crossings at ff miss the trip rows as ff_hot
+  does. At ss and 0 C with low passives the trips are 0.844 and 0.715 V.
 
 Design problems met
 -------------------

@@ -64,6 +64,28 @@ The same run gave these block figures, which the project holds as its own rows.
 | well_forward_m5 (switch source junctions, settled) | at most 300 mV | 59 mV | 273 mV | 11 mV |
 | vsw_edges at -8 and -5 dBm, both starts | zero | 0 | 0 | 0 |
 
+Three rows were added after that run. Their figures come from `signoff sim` of each
+bench at the three corners on the schematic netlists of commit eb56574, which carries
+the driver's `en` input and the switch's well tie (reverse_step at ff_hot from
+commit 7ebf730, the same circuit).
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.38% |
+| disable_release (EN to VSW at VOUT/2) | at most 1 us | 52 ns | 138 ns | 38 ns |
+| missing_iref_open (lowest VSW over VOUT) | at least 90% | 100% | 100% | 100% |
+
+In the 8 us after the step to -13 dBm the comparator never opens the switch. At tt
+and ss_cold VOUT falls through the detector's lower trip 3.16 and 3.42 us after the
+step (at 0.624 and 0.582 V), and the driver opens the switch 26 and 159 ns later
+(`opened_by` 2). VOUT then settles near 0.49 and 0.44 V, while VRECT2 rises to 0.91
+and 0.98 V and 3.7 and 2.6 uA still reach VOUT through the open switch's channel.
+At ff_hot VOUT settles at 0.610 V, above the first-cut detector's lower trip of
+0.424 V, so EN stays high and the closed switch still carries 24.7 uA at the end of
+the run. The only reverse current is the dip to 4.9 uA (0.18 pC) at ff_hot inside
+the first microsecond. One corner of reverse_step takes 7.5 to 10 minutes of one
+core, of which the 8 us continuation is about 4 to 5 minutes.
+
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
 path carries 43 uA with a mean drop of 33 mV across the switch, and VOUT settles at
 1.07 V. The typical sweep (pce_sweep) gives 15.4%, 31.3%, 54.1%, 48.3% and 34.6% at
