@@ -3,28 +3,13 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 set folder $env(SIGNOFF_DIR)
 
 # PROFILE
-# A start from 0 V at -13 dBm, 25 us up to -5 dBm, 4 us there, 25 us back and 6 us at
-# -13 dBm. With the path closed VOUT settles with about 2 us (15 kohm against 100 pF
-# and Cstore), so at 0.32 dB/us it trails the input by about 0.6 dB, while the
-# comparator's band between turn-off and turn-on spans several dB of input and a
-# chatter cycle takes well under 1 us.
+# With the path closed VOUT settles with about 2 us, so at 0.32 dB/us it trails the
+# input by about 0.6 dB, while the comparator's band spans several dB of input.
 set profile {{0 -13} {6e-6 -13} {31e-6 -5} {35e-6 -5} {60e-6 -13} {66e-6 -13}}
 set start 6e-6
 set turn 33e-6
 set stop 66e-6
 set floor 0.1e-6
-if {[info exists env(POWER_RAMP_SCALE)]} {
-    # Shorter trial runs of the same profile, never a recorded one
-    set scale $env(POWER_RAMP_SCALE)
-    set scaled {}
-    foreach corner $profile {
-        lappend scaled [list [expr {[lindex $corner 0] * $scale}] [lindex $corner 1]]
-    }
-    set profile $scaled
-    set start [expr {$start * $scale}]
-    set turn [expr {$turn * $scale}]
-    set stop [expr {$stop * $scale}]
-}
 
 # TRIM
 set search [bench::trim_search $folder]

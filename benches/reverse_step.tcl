@@ -11,8 +11,8 @@ set settled [bench::settled [file join $folder settle] $code dbm -5 vout0 1.24 v
 
 # STEP TO -13 dBm
 # One microsecond before the step, with 0.5 us ahead to let the restart fade. The run
-# goes on for 8 us after the step, so that the same run shows whether the comparator
-# or the detector ever opens the switch; the locked figures keep their 1 us windows.
+# goes on for 8 us after the step to show whether the comparator or the detector ever
+# opens the switch. The locked figures keep their 1 us windows.
 set step_at 1.5e-6
 set window_end [expr {$step_at + 1e-6}]
 set stop [expr {$step_at + 8e-6}]
