@@ -46,7 +46,8 @@ README name the run that made them.
      - high
      - The detector senses VOUT, which rises when the path closes.
      - ``detector_trip`` rows hold both trips at every corner (the ff_hot trips are
-       low and pending); the slow power ramp is not yet run (pending).
+       low and pending). The slow power ramp (``make power-ramp``) shows one EN edge
+       each way and no chatter at tt and ss_cold; at ff_hot EN never falls (pending).
    * - R5
      - A 100 ns turn-off does not fit the current budget, and Cstore had no size
        against the reverse current of hp_rectifier after a power drop.

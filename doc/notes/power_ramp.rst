@@ -121,3 +121,127 @@ The waveforms show three things:
 - On the way down EN fell at tt and ss_cold at -13 dBm, but VSW stayed at 0 V and
   the switch stayed closed with 22.7 and 19.2 uA forward. At ff_hot VOUT stayed at
   0.61 V, above the detector's 0.424 V lower trip, so EN never fell.
+
+Results with the driver's enable
+--------------------------------
+
+Run: ``make power-ramp`` at commit 51e6b0d, schematic netlists, with the driver's
+``en`` input and the switch's well tie from the path_core note. Wall time 46 minutes
+for the three corners together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code found
+     - 0
+     - +1
+     - -2
+   * - EN rises (dBm, VOUT)
+     - 1 (-9.65, 0.775 V)
+     - 1 (-8.52, 0.889 V)
+     - 1 (-12.41, 0.555 V)
+   * - Comparator closes the switch (dBm, after EN)
+     - -8.36, 4.0 us
+     - -6.87, 5.2 us
+     - -11.14, 4.0 us
+   * - EN falls (dBm, VOUT)
+     - 1 (-13.0, 0.574 V)
+     - 1 (-13.0, 0.525 V)
+     - 0 (missed)
+   * - Switch opens on the way down (after EN)
+     - 1 (42 ns)
+     - 1 (416 ns)
+     - 0 (missed)
+   * - ``vsw_chatter_edges``
+     - 0
+     - 0
+     - 0
+   * - Reverse pulses, peak, charge
+     - none
+     - 1, 1.17 uA, 1.2 fC
+     - none
+
+There is no chatter at any power or corner. The table below gives 1 us means from
+the same run as VOUT in V / VRECT2 - VOUT in mV / path current in uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (dBm)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -13.0, start
+     - 0.476 / 427 / 4.0, open, EN low
+     - 0.427 / 548 / 3.0, open, EN low
+     - 0.527 / 287 / 5.7, open, EN low
+   * - -10.9, up
+     - 0.648 / 369 / 1.5, open, EN low
+     - 0.612 / 471 / 0.7, open, EN low
+     - 0.744 / 45 / 32.8, closed, EN high
+   * - -9.0, up
+     - 0.840 / 290 / 0.3, open, EN high
+     - 0.835 / 357 / 0.1, open, EN low
+     - 0.922 / 36 / 37.3, closed, EN high
+   * - -7.1, up
+     - 1.128 / 33 / 46.0, closed, EN high
+     - 1.040 / 273 / 0.0, open, EN high
+     - 1.052 / 32 / 41.8, closed, EN high
+   * - -5.0
+     - 1.281 / 28 / 50.4, closed, EN high
+     - 1.348 / 29 / 53.5, closed, EN high
+     - 1.189 / 29 / 45.8, closed, EN high
+   * - -7.1, down
+     - 1.149 / 30 / 44.4, closed, EN high
+     - 1.204 / 32 / 47.1, closed, EN high
+     - 1.067 / 30 / 40.3, closed, EN high
+   * - -9.0, down
+     - 1.008 / 35 / 39.1, closed, EN high
+     - 1.041 / 38 / 40.8, closed, EN high
+     - 0.946 / 33 / 35.9, closed, EN high
+   * - -10.9, down
+     - 0.839 / 43 / 32.5, closed, EN high
+     - 0.835 / 57 / 32.3, closed, EN high
+     - 0.812 / 37 / 31.0, closed, EN high
+   * - -12.8, down
+     - 0.635 / 65 / 24.0, closed, EN high
+     - 0.585 / 137 / 20.5, closed, EN high
+     - 0.657 / 44 / 25.1, closed, EN high
+   * - -13.0, end
+     - 0.485 / 423 / 3.7, open, EN low
+     - 0.438 / 542 / 2.7, open, EN low
+     - 0.610 / 50 / 24.7, closed, EN high
+
+What the waveforms show:
+
+- With the switch closed the drop is smallest at -5 dBm, 28 to 29 mV, and grows as
+  the power falls, to 44 to 137 mV at -12.8 dBm. The path current falls from about
+  50 uA to 20 to 25 uA over the same range, but the on-resistance rises faster as
+  VOUT falls. The drop therefore stays above the turn-off threshold, the comparator
+  never opens the switch, and the loop never reaches the state in which it could
+  chatter. The closest approach is at the top of the range, where the threshold
+  itself has risen with VOUT (21.2 mV at 1.35 V, tt, code 0, in the path_core note),
+  so the margin there is roughly 10 mV.
+- While EN is low VSW follows VOUT. The switch then still passes up to 5.7 uA
+  forward, because VRECT2 stands 0.29 to 0.55 V above VOUT.
+- At tt and ss_cold the detector opens the switch when EN falls in the -13 dBm hold,
+  42 and 416 ns after EN, with 23.9 and 20.5 uA flowing forward just before. Here
+  VOUT falls at tens of millivolts per microsecond and EN falls late, at 0.574 and
+  0.525 V, so at ss_cold the release takes three times as long as in the
+  ``disable`` testbench (138 ns at 0.618 V).
+- At ff_hot VOUT settles at 0.61 V at -13 dBm, above the first-cut detector's lower
+  trip of 0.424 V, so EN never falls and the switch stays closed with 24.7 uA. The
+  rows enable_down and switch_opens_down miss there for the detector's trips.
+- The one reverse pulse, at ss_cold, comes with the comparator's closing edge at
+  -6.9 dBm as VSW falls.
+- At ff_hot EN rose above VOUT/2 for 1.2 us early in the cold start, while VOUT was
+  below 0.33 V, and fell again without a VSW edge. These edges lie before the ramp
+  and are printed only as ``en_edges_start``.
+
+The EN trips on the ramp lie above the ``detector_trip`` figures (0.775 against
+0.747 V at tt, 0.889 against 0.845 V at ss_cold) because VOUT rises at tens of
+millivolts per microsecond here against 0.12 mV/us there.

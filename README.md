@@ -86,6 +86,14 @@ the run. The only reverse current is the dip to 4.9 uA (0.18 pC) at ff_hot insid
 the first microsecond. One corner of reverse_step takes 7.5 to 10 minutes of one
 core, of which the 8 us continuation is about 4 to 5 minutes.
 
+Two recorded runs stand outside CI. On the slow power ramp (`make power-ramp`, commit
+51e6b0d) the switch makes no chatter at any corner, and EN makes one edge each way at
+tt and ss_cold, while at ff_hot EN never falls. The crossings run (`make crossings`,
+commit 7ebf730) misses the trim step at ff, 70 C with high passives (8.8 mV at 1.0 V),
+the turn-off delay at ss, 0 C with low passives (445 ns, at only 2.7 mV of
+overdrive), and finds the turn-off threshold below zero at VOUT equal to the ff lower
+trip. Both are described in doc/notes, and their open items stand in signoff/pending.
+
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
 path carries 43 uA with a mean drop of 33 mV across the switch, and VOUT settles at
 1.07 V. The typical sweep (pce_sweep) gives 15.4%, 31.3%, 54.1%, 48.3% and 34.6% at
