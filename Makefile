@@ -5,7 +5,7 @@ LEAVES := lp_rectifier hp_rectifier detector comparator driver path_switch
 CELLS := lp_rectifier hp_rectifier detector path_core
 CONFIG := signoff/aldharvest.toml
 
-.PHONY: all netlists test unit signoff sweep bench clean
+.PHONY: all netlists layout test unit signoff sweep bench clean
 
 all: netlists
 
@@ -25,12 +25,25 @@ $(NETLIST)/%.spice: $(NETLIST)/leaf/%.spice
 $(NETLIST)/path_core.spice: $(NETLIST)/leaf/comparator.spice $(NETLIST)/leaf/driver.spice $(NETLIST)/leaf/path_switch.spice spice/path_core.spice
 	cat $^ > $@
 
+# LAYOUT
+# Magic exits 0 even when the script stops on an error, so the GDS is the proof; the
+# script empties build/layout before it draws.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := build/layout/path_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/path_core.tcl
+	$(MAGIC) layout/path_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout.log; echo "Magic wrote no $@"; exit 1; }
+
 # TESTS
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/path_core.toml
 
 test: unit signoff
 

@@ -2,9 +2,4 @@
 Xcomparator vrect2 vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 close vss comparator
 Xdriver close vsw vout vss driver
 Xswitch vrect2 vhp vsw path_switch
-
-* ESTIMATED WIRE LOADS
-* Plain capacitors until the layout is extracted.
-Cwire_close close vss 2f
-Cwire_vsw vsw vss 5f
 .ends
