@@ -5,7 +5,7 @@ LEAVES := lp_rectifier hp_rectifier detector comparator driver path_switch
 CELLS := lp_rectifier hp_rectifier detector path_core
 CONFIG := signoff/aldharvest.toml
 
-.PHONY: all netlists layout test unit signoff sweep bench clean
+.PHONY: all netlists layout picture test unit signoff sweep bench clean
 
 all: netlists
 
@@ -34,16 +34,25 @@ GDS := build/layout/path_core.gds
 layout: $(GDS)
 
 $(GDS): layout/path_core.tcl
+	@mkdir -p build
 	$(MAGIC) layout/path_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout.log; echo "Magic wrote no $@"; exit 1; }
+
+# The picture in doc/ is generated here and committed
+PYTHON_EXE ?= python3
+picture: $(GDS)
+	$(PYTHON_EXE) layout/picture.py
 
 # TESTS
 unit:
 	tclsh tests/all.tcl
 
+# Both configurations run even when the first fails
 signoff: netlists layout
-	signoff run $(CONFIG)
-	signoff run signoff/path_core.toml
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/path_core.toml || status=1; \
+	exit $$status
 
 test: unit signoff
 

@@ -2,7 +2,7 @@
 .param pdbm=-13
 .include $ROOT/benches/start.spice
 .tran 10p 4u 0 20p uic
-.save v(vout) v(vrect2) v(xdut.xcore.xswitch.well)
+.save v(vout) v(vrect2) v(xdut.xcore.well)
 
 .control
 run
@@ -15,7 +15,7 @@ echo "vout_end_v = $&vout_end"
 * SWITCH WELL
 * Forward bias of the switch's source junctions over the last microsecond, a vertical
 * PNP into the substrate in silicon
-let well_fwd = max(v(vrect2), v(vout)) - v(xdut.xcore.xswitch.well)
+let well_fwd = max(v(vrect2), v(vout)) - v(xdut.xcore.well)
 meas tran well_fwd_max max well_fwd from=3u to=4u
 let well_fwd_mv = well_fwd_max*1e3
 echo "well_fwd_mv = $&well_fwd_mv"

@@ -65,7 +65,6 @@ proc stack {x y top} {
 # Substrate tie or n-well tie strip with its metal1 rail
 proc tap {kind x1 x2 y {height 0.5}} {
     set half [expr {$height / 2.0}]
-    set cut [expr {$half - 0.165}]
     if {$kind eq "n"} {
         rect nwell [expr {$x1 - 0.4}] [expr {$y - $half - 0.4}] [expr {$x2 + 0.4}] [expr {$y + $half + 0.4}]
         rect nsd $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -194,11 +193,6 @@ proc gatevia {name {top 2}} {
     list $x $y
 }
 
-proc label_on {text layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    label $text c $layer
-}
 
 # RESISTORS
 # Eight straight 165 um res_high_po, interleaved P N P N ..., all with the same
@@ -206,7 +200,6 @@ proc label_on {text layer x1 y1 x2 y2} {
 
 set resistors {XRP1 XRN1 XRP2 XRN2 XRP3 XRN3 XRP4 XRN4}
 set res_y 90.0
-set res_pad 83.5
 for {set i 0} {$i < 8} {incr i} {
     set name [lindex $resistors $i]
     set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
@@ -262,7 +255,7 @@ proc mim {name w x y {mirror 0}} {
     move to [expr {$x - $w / 2.0 - 0.93}] [expr {$y - ($y2 - $y1) / 2.0}]
 }
 
-set cap_y 115.0
+set cap_y 117.0
 set xcp 62.57
 set xcn 99.43
 mim XCP 32 $xcp $cap_y
@@ -274,11 +267,12 @@ mim XCN 32 $xcn $cap_y 1
 # common-gate device has its body on its source. Both halves of a device share one
 # centroid with every other device. Each well holds a dummy at either end.
 
-set quad_bottom_tap 86.0
-set quad_top_tap 93.8
-set quad_low_edge 88.0
-set quad_high_edge 91.8
-set quad_tracks {gate_o 89.05 rise 89.6 fall 90.15 gate_r 90.7}
+set quad_bottom_tap 88.0
+set quad_top_tap 95.8
+set quad_low_edge 90.0
+set quad_high_edge 93.8
+# fall sits on the track next to the bottom row and spans only its two drains
+set quad_tracks {fall 91.05 gate_o 91.6 rise 92.15 gate_r 92.7}
 
 # name x row net-of-gate net-of-drain width
 set quad {
@@ -331,24 +325,30 @@ foreach {name x row gnet dnet w} $quad {
 
 # Wells and their ties
 foreach {x1 x2 y1 y2 tap_y} [list \
-        68.1 78.5 91.2 94.45 $quad_top_tap \
-        83.5 93.9 91.2 94.45 $quad_top_tap \
-        69.4 79.8 85.35 88.6 $quad_bottom_tap \
-        84.8 95.2 85.35 88.6 $quad_bottom_tap] {
+        68.1 78.5 93.2 96.45 $quad_top_tap \
+        83.5 93.9 93.2 96.45 $quad_top_tap \
+        69.4 79.8 87.35 90.6 $quad_bottom_tap \
+        84.8 95.2 87.35 90.6 $quad_bottom_tap] {
     rect nwell $x1 $y1 $x2 $y2
     tap n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $tap_y
 }
 
-# Channel tracks and their exits to the array below
-set row_a_tracks {L1 79.4 L2 80.0 L3 80.6}
-foreach {net y} $quad_tracks {
-    hline metal1 $y 65.6 97.4
+# Channel tracks and their exits to the array below. fall leaves through the drain of
+# XMPF_2 straight down onto its row A track.
+set row_a_tracks {fall 79.2 leg_h 79.8 gate_r 80.4 gate_o 81.0 rise 81.6}
+foreach {net x1 x2} [list gate_r 66.5 [col XMPA_2 1] gate_o [dv XMPB_2 x] 96.5 \
+                         rise [col XMPR_1 1] 97.2] {
+    hline metal1 [dict get $quad_tracks $net] $x1 $x2
 }
-foreach {net x track} {gate_r 66.5 L1 fall 65.8 L2 gate_o 96.5 L1 rise 97.2 L2} {
+# fall runs on metal2, which no other wire crosses over its length
+hline metal2 [dict get $quad_tracks fall] [col XMPF_2 1] [col XMPF_1 1]
+foreach {net x} {gate_r 66.5 gate_o 96.5 rise 97.2} {
     set y [dict get $quad_tracks $net]
     via1 $x $y
-    drop [list $x $y] [dict get $row_a_tracks $track]
+    drop [list $x $y] [dict get $row_a_tracks $net]
 }
+vline metal2 [col XMPF_2 1] [dict get $row_a_tracks fall] [mid XMPF_2] 0.2
+via1 [col XMPF_2 1] [dict get $row_a_tracks fall]
 
 # vrs and vos come down from the bottom plates of XCP and XCN as metal3 and reach the
 # four wells by mirrored paths
@@ -358,9 +358,9 @@ hline metal1 $quad_top_tap 78.0 79.4 0.5
 hline metal1 $quad_top_tap 82.6 84.0 0.5
 stack $vrs_x $quad_top_tap 3
 stack $vos_x $quad_top_tap 3
-via2 $vrs_x 85.0
-hline metal2 85.0 $vrs_x 85.6 0.3
-vline metal2 85.6 85.0 $quad_bottom_tap 0.3
+via2 $vrs_x 87.0
+hline metal2 87.0 $vrs_x 85.6 0.3
+vline metal2 85.6 87.0 $quad_bottom_tap 0.3
 via1 85.6 $quad_bottom_tap
 via2 $vos_x $quad_bottom_tap
 hline metal2 $quad_bottom_tap 79.0 $vos_x 0.3
@@ -378,8 +378,10 @@ set t1_y 71.6
 set t2_y 72.4
 set ref_y 73.6
 
-set row_a {XMNDA0 XMNHUA XMNHUB XMNA0 XMNF0 XMNA1 XMNF1 XMNA2 XMNF2 XMNA3 XMNF3 XMNA4 XMNF4
-           XMNB0 XMNR0 XMNR1 XMNB1 XMNHUC XMNH XMNBIAS XMNDA1}
+# The five fall sinks stand together under the quad, so that fall stays short: its
+# wiring is the slowest load of the turn-off.
+set row_a {XMNDA0 XMNHUA XMNHUB XMNB0 XMNR0 XMNA0 XMNA1 XMNA2 XMNF0 XMNF1 XMNF2 XMNF3 XMNF4
+           XMNA3 XMNA4 XMNR1 XMNB1 XMNHUC XMNH XMNBIAS XMNDA1}
 set row_b {XMNDB0 XMNUP2A XMNUP2B XMNUP2C XMNUP2D XMNUP1A XMNUP1B XMNUP0A
            XMNREF0 XMNREF1 XMNREF2 XMNREF3 XMNREF4 XMNREF5 XMNREF6 XMNREF7 XMNREF8 XMNREF9
            XMNUN0A XMNUN1A XMNUN1B XMNUN2A XMNUN2B XMNUN2C XMNUN2D XMNDB1}
@@ -419,24 +421,22 @@ proc tab {name y} {
     list $x $y
 }
 
-# Row A drains
+# Row A drains, each to its own track; fall on the lowest
 foreach {names track} {
-    {XMNA0 XMNA1 XMNA2 XMNA3 XMNA4 XMNB0 XMNB1 XMNH XMNBIAS} L1
-    {XMNF0 XMNF1 XMNF2 XMNF3 XMNF4 XMNR0 XMNR1} L2
-    {XMNHUA XMNHUB XMNHUC} L3} {
+    {XMNF0 XMNF1 XMNF2 XMNF3 XMNF4 XMNH XMNBIAS} fall
+    {XMNHUA XMNHUB XMNHUC} leg_h
+    {XMNA0 XMNA1 XMNA2 XMNA3 XMNA4} gate_r
+    {XMNB0 XMNB1} gate_o
+    {XMNR0 XMNR1} rise} {
     foreach name $names {
         drop [colvia $name 1] [dict get $row_a_tracks $track]
     }
 }
-foreach {first last track} {XMNA0 XMNA4 L1 XMNB0 XMNB1 L1 XMNF0 XMNF4 L2 XMNR0 XMNR1 L2
-                            XMNHUA XMNHUC L3} {
+foreach {first last track} {XMNHUA XMNHUC leg_h XMNA0 XMNA4 gate_r
+                            XMNB0 XMNB1 gate_o XMNR0 XMNR1 rise} {
     hline metal1 [dict get $row_a_tracks $track] [col $first 1] [col $last 1]
 }
-# extend the quad exits onto the row A tracks
-hline metal1 [dict get $row_a_tracks L1] 66.5 [col XMNA0 1]
-hline metal1 [dict get $row_a_tracks L2] 65.8 [col XMNF0 1]
-hline metal1 [dict get $row_a_tracks L1] 96.5 [col XMNB0 1]
-hline metal1 [dict get $row_a_tracks L2] 97.2 [col XMNR0 1]
+hline metal2 [dict get $row_a_tracks fall] [col XMNF0 1] [col XMNF4 1]
 
 # Row B drains: the reference diodes onto their own gate line, the legs onto T1
 foreach name {XMNREF0 XMNREF1 XMNREF2 XMNREF3 XMNREF4 XMNREF5 XMNREF6 XMNREF7 XMNREF8 XMNREF9} {
@@ -467,7 +467,7 @@ hline metal1 $t2_y [expr {[dv XMNUP2C x] + 2.75}] [expr {[dv XMNUN2A x] + 2.75}]
 
 # vrs and vos down from the plates' straps to the switch row
 set switch_track 68.6
-set plate_via 96.8
+set plate_via 98.8
 foreach x [list $vrs_x $vos_x] {
     vline metal4 $x $plate_via [expr {$cap_y - 15.5}] 0.48
     via3 $x $plate_via
@@ -517,7 +517,8 @@ lassign [colvia XMPPASS 0 -0.6] xp yp
 hline metal2 $yp $xi $xp 0.2
 lassign [gatevia XMPPASS 3] xg yg
 vline metal3 $xg [expr {$pin_y + 0.45}] $yg 0.3
-set enb_join [list [expr {$xg - 0.15}] [expr {$pin_y + 0.6}]]
+via2 $xg [expr {$pin_y + 0.6}]
+set enb_join [list $xg [expr {$pin_y + 0.6}]]
 rect nwell 91.4 68.9 95.6 71.3
 tap n 93.6 94.4 70.3
 set vout_x 94.0
@@ -530,7 +531,8 @@ vline metal3 $xs $strip_y $ys 0.3
 stack $xs $strip_y 3
 lassign [gatevia XMNOFF 3] xg yg
 vline metal3 $xg $pin_y $yg 0.3
-hline metal3 [lindex $enb_join 1] [lindex $enb_join 0] $xg 0.3
+hline metal2 [lindex $enb_join 1] [lindex $enb_join 0] $xg 0.3
+via2 $xg [lindex $enb_join 1]
 set pin(en_b) [list $xg $pin_y]
 
 # Substrate strip under the row, tied to the array rail at both ends
@@ -547,21 +549,49 @@ mos XMNHS sky130_fd_pr__nfet_01v8 0.42 0.15 80.8 82.6 down
 lassign [colvia XMNHS 0 -0.6] xv yv
 hline metal2 $yv $vrs_x $xv 0.2
 via2 $vrs_x $yv
-drop [colvia XMNHS 1 0.55] [dict get $row_a_tracks L3]
+drop [colvia XMNHS 1 0.55] [dict get $row_a_tracks leg_h]
 lassign [gatevia XMNHS 3] xg yg
 set close_b_top [list $xg $yg]
 
-mim XCHK 4.5 73.5 83.0
+mim XCHK 4.5 62.5 91.0
 # bottom plate strap over to the vrs column
-hline metal4 83.6 76.42 $vrs_x 0.4
-via3 $vrs_x 83.6
+hline metal4 91.0 65.42 $vrs_x 0.4
+via3 $vrs_x 91.0
+
+# DETECTOR INPUT
+# XMPFU and XMNDET load fall, so they sit on its track beside the quad instead of in
+# the logic; det and en travel instead.
+set det_edge 83.6
+mos XMPFU sky130_fd_pr__pfet_01v8 0.42 0.35 88.0 $det_edge down
+mos XMNDET sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 92.0 $det_edge down
+set fall_y [dict get $row_a_tracks fall]
+drop [colvia XMPFU 1 0.45] $fall_y
+drop [gatevia XMNDET] $fall_y
+rect nwell 86.6 82.9 89.8 85.95
+tap n 87.3 89.1 85.3
+extend XMPFU 0 85.3
+stack 88.2 85.3 4
+hline metal4 85.3 88.2 94.0 0.4
+tap p 90.6 91.9 84.9
+extend XMNDET 0 84.9
+stack 90.8 84.9 3
+vline metal3 90.8 $rail_y 84.9 0.3
+stack 90.8 $rail_y 3
+set det_x 96.0
+lassign [colvia XMNDET 1 0.5] x y
+hline metal2 $y $x $det_x 0.2
+via2 $det_x $y
+set det_top $y
+# en up from the bias switch to the pull-up's gate
+lassign [gatevia XMPFU 3] xg yg
+set en_top $yg
 
 mim XCH 3.2 116.0 84.0
 # top plate to the hold column, bottom plate to the array rail
 set hold_x 122.3
-hline metal1 [dict get $row_a_tracks L1] $hold_x [col XMNH 1]
-stack $hold_x [dict get $row_a_tracks L1] 3
-vline metal3 $hold_x [dict get $row_a_tracks L1] 87.5 0.3
+hline metal1 $fall_y $hold_x [col XMNH 1]
+stack $hold_x $fall_y 3
+vline metal3 $hold_x $fall_y 87.5 0.3
 vline metal4 115.3 85.0 87.5 1.0
 hline metal4 87.5 115.3 $hold_x 0.6
 via3 $hold_x 87.5
@@ -593,7 +623,6 @@ foreach {name model w l x} {
     XMPBIAS sky130_fd_pr__pfet_01v8_lvt 1 2 96.0
     XMPDET sky130_fd_pr__pfet_01v8_lvt 1 2 100.0
     XMPI3 sky130_fd_pr__pfet_01v8 0.84 0.35 103.0
-    XMPFU sky130_fd_pr__pfet_01v8 0.42 0.35 105.0
     XMPRU sky130_fd_pr__pfet_01v8 0.42 0.35 107.0
     XMPI1 sky130_fd_pr__pfet_01v8 0.42 0.35 109.0
     XMPH sky130_fd_pr__pfet_01v8 0.42 0.35 111.0
@@ -608,7 +637,6 @@ foreach {name model w l x} {
     mos $name $model $w $l $x $p_edge up
 }
 foreach {name model w l x} {
-    XMNDET sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 100.0
     XMNI3 sky130_fd_pr__nfet_01v8 0.42 0.15 103.0
     XMNI1 sky130_fd_pr__nfet_01v8 0.42 0.15 109.0
     XMNN1 sky130_fd_pr__nfet_01v8 0.42 0.15 116.0
@@ -621,7 +649,7 @@ foreach {name model w l x} {
     mos $name $model $w $l $x $n_edge down
     extend $name 0 $vss_rail
 }
-foreach name {XMPBIAS XMPDET XMPI3 XMPFU XMPRU XMPI1 XMPH XMPK XMPN1 XMPI2 XMPI4} {
+foreach name {XMPBIAS XMPDET XMPI3 XMPRU XMPI1 XMPH XMPK XMPN1 XMPI2 XMPI4} {
     extend $name 0 $vout_rail
 }
 tie_gate XMPK
@@ -663,17 +691,13 @@ drop [colvia XMPN4 1 [expr {$xd_n4 - [col XMPN4 1]}]] [lv 4]
 drop [gatevia XMPBIAS] [lv 4]
 drop [colvia XMPBIAS 1] [lv 4]
 drop [gatevia XMPDET] [lv 4]
-drop [gatevia XMNDET] [lv 3]
 set xd_det [col XMPDET 1]
-colvia XMPDET 1
-colvia XMNDET 1 [expr {$xd_det - [col XMNDET 1]}]
-vline metal2 $xd_det [mid XMPDET] [mid XMNDET] 0.2
-via1 $xd_det [lv 2]
+drop [colvia XMPDET 1] [lv 2]
 
 # Pull-ups and the hold precharge
-foreach {name net} {XMPFU fall XMPRU rise XMPH hold} {
+foreach {name net} {XMPRU rise XMPH hold} {
     set xd [expr {[dv $name x] + 0.8}]
-    drop [colvia $name 1 [expr {$xd - [col $name 1]}]] [lv [dict get {fall 3 rise 2 hold 2} $net]]
+    drop [colvia $name 1 [expr {$xd - [col $name 1]}]] [lv 2]
     drop [gatevia $name] [lv 4]
 }
 drop [colvia XMPK 1] [lv 2]
@@ -694,9 +718,8 @@ via1 $xd_i2 [lv 2]
 foreach {k x1 x2} [list \
         4 [dv XMPBIAS x] [dv XMPDET x] \
         2 $xd_det [dv XMPI3 x] \
-        3 [dv XMNDET x] [expr {[dv XMPFU x] + 0.8}] \
         1 $xd_i3 [dv XMPN4 x] \
-        4 [dv XMPFU x] [dv XMPH x] \
+        4 106.4 [dv XMPH x] \
         2 [expr {[dv XMPRU x] + 0.8}] [dv XMPI1 x] \
         3 $xd_i1 [dv XMPN3 x] \
         2 [expr {[dv XMPH x] + 0.8}] [dv XMPN2 x] \
@@ -711,7 +734,7 @@ foreach {k x1 x2} [list \
 
 foreach {net from_x to_x bus_y k} [list \
         close_b [lindex $close_b_top 0] [expr {$xd_i2 + 0.6}] 65.3 2 \
-        fall 60.0 102.1 64.6 3 \
+        det $det_x 102.1 64.6 2 \
         rise 100.5 108.4 63.9 2 \
         hold $hold_x 115.0 63.2 2 \
         vbp 128.9 98.3 62.5 4 \
@@ -729,37 +752,40 @@ foreach {net from_x to_x bus_y k} [list \
     }
     set bus($net) $from_x
 }
+hline metal2 61.8 106.4 118.5 0.3
+via2 118.5 61.8
 # metal3 from each source down to its bus line
 vline metal3 [lindex $close_b_top 0] 65.3 [lindex $close_b_top 1] 0.3
 vline metal3 [lindex $pin(en) 0] 61.8 $pin_y 0.3
 vline metal3 [lindex $pin(en_b) 0] 61.1 $pin_y 0.3
-vline metal3 $hold_x 63.2 [dict get $row_a_tracks L1] 0.3
-foreach {net x y} [list fall 60.0 [dict get $row_a_tracks L2] rise 100.5 [dict get $row_a_tracks L2]] {
-    stack $x $y 3
-    vline metal3 $x [dict get {fall 64.6 rise 63.9} $net] $y 0.3
-}
-hline metal1 [dict get $row_a_tracks L1] [col XMNBIAS 1] 128.9
-stack 128.9 [dict get $row_a_tracks L1] 3
-vline metal3 128.9 62.5 [dict get $row_a_tracks L1] 0.3
+vline metal3 $hold_x 63.2 $fall_y 0.3
+stack 100.5 [dict get $row_a_tracks rise] 3
+vline metal3 100.5 63.9 [dict get $row_a_tracks rise] 0.3
+vline metal3 $det_x 64.6 $det_top 0.3
+vline metal3 [lindex $pin(en) 0] $pin_y $en_top 0.3
+hline metal1 $fall_y [col XMNBIAS 1] 128.9
+stack 128.9 $fall_y 3
+vline metal3 128.9 62.5 $fall_y 0.3
 # landing strips on the logic tracks
 hline metal1 [lv 4] 98.3 [dv XMPDET x]
-hline metal1 [lv 3] 102.1 102.1
 hline metal1 [lv 2] [expr {$xd_i2 + 0.6}] [dv XMPI4 x]
 
 # kick from the XCHK top plate to the drains of XMPI4 and XMNI4, passing under the
 # end of the vout strap
 set kick_y 48.3
-vline metal4 72.0 $kick_y 81.0 1.0
-hline metal4 $kick_y 72.0 $xd_i4 0.6
+vline metal4 61.0 $kick_y 89.5 1.0
+hline metal4 $kick_y 61.0 $xd_i4 0.6
 vline metal4 $xd_i4 $kick_y 54.0 0.4
 via2 $xd_i4 54.0
 via3 $xd_i4 54.0
 square metal3 $xd_i4 54.0 0.25
 
 # DRIVER
+# Tapered inverters with the enabled foot XMN4 under the output NMOS and the lvt
+# pull-up XMP4 on vsw. XMN3 has vsw on its left column and tail on its right.
 set dn_edge 35.7
 set dp_edge 39.0
-set dvss_rail 24.9
+set dvss_rail 14.9
 set d_tracks {d1 36.7 d2 37.3 vsw 37.9}
 
 mos XMP1 sky130_fd_pr__pfet_01v8 1.5 0.35 104.0 $dp_edge down
@@ -768,12 +794,23 @@ mos XMP2 sky130_fd_pr__pfet_01v8 4 0.35 108.0 $dp_edge down 2
 mos XMN2 sky130_fd_pr__nfet_01v8 2 0.15 107.5 $dn_edge up
 mos XMP3 sky130_fd_pr__pfet_01v8 10 0.35 114.0 $dp_edge down 4
 mos XMN3 sky130_fd_pr__nfet_01v8 10 0.15 114.0 $dn_edge up
+mos XMN4 sky130_fd_pr__nfet_01v8 20 0.15 116.0 $dn_edge up
+mos XMP4 sky130_fd_pr__pfet_01v8_lvt 2 1 118.5 $dp_edge down
 tap p 100.0 119.0 $dvss_rail
-rect nwell 100.0 38.3 118.2 49.0
+rect nwell 100.0 38.3 120.0 49.0
+# substrate ties beside the NMOS, which stand up to 21 um above the rail
+foreach x {102.05 117.25} {
+    rect psd [expr {$x - 0.25}] $dvss_rail [expr {$x + 0.25}] 35.5
+    rect locali [expr {$x - 0.25}] $dvss_rail [expr {$x + 0.25}] 35.5
+    rect metal1 [expr {$x - 0.25}] $dvss_rail [expr {$x + 0.25}] 35.5
+    rect psc [expr {$x - 0.085}] [expr {$dvss_rail + 0.4}] [expr {$x + 0.085}] 35.2
+    rect mcon [expr {$x - 0.085}] [expr {$dvss_rail + 0.4}] [expr {$x + 0.085}] 35.2
+}
 
-foreach name {XMP1 XMN1 XMN2 XMN3} {
+foreach name {XMP1 XMN1 XMN2 XMP4} {
     extend $name 0 [expr {[dv $name pch] ? $vout_rail : $dvss_rail}]
 }
+extend XMN4 1 $dvss_rail
 foreach k {0 2} {extend XMP2 $k $vout_rail}
 foreach k {0 2 4} {extend XMP3 $k $vout_rail}
 joinbars XMP2
@@ -786,13 +823,12 @@ via1 $xd1 [dict get $d_tracks d1]
 set xg2 [dv XMN2 x]
 via1 $xg2 [bary XMP2]
 lassign [gatevia XMN2] xg yg
-hline metal2 $yg $xg2 $xg 0.2
 vline metal2 $xg2 [bary XMP2] $yg 0.2
 via1 $xg2 [dict get $d_tracks d1]
 hline metal1 [dict get $d_tracks d1] $xd1 $xg2
 drop [colvia XMP2 1] [dict get $d_tracks d2]
 drop [colvia XMN2 1 [expr {[col XMP2 1] - [col XMN2 1]}]] [dict get $d_tracks d2]
-# output stage: d2 in, vsw out
+# output stage: d2 in, vsw out, tail over to the foot
 via1 [dv XMP3 x] [bary XMP3]
 lassign [gatevia XMN3] xg yg
 vline metal2 [dv XMP3 x] [bary XMP3] $yg 0.2
@@ -801,15 +837,26 @@ hline metal1 [dict get $d_tracks d2] [col XMP2 1] [dv XMP3 x]
 foreach k {1 3} {
     drop [colvia XMP3 $k] [dict get $d_tracks vsw]
 }
-drop [colvia XMN3 1 0.9] [dict get $d_tracks vsw]
-hline metal1 [dict get $d_tracks vsw] [col XMP3 1] [expr {[col XMN3 1] + 0.9}]
+lassign [colvia XMN3 0 -0.9] xv yv
+drop [list $xv $yv] [dict get $d_tracks vsw]
+hline metal1 [mid XMN3] [col XMN3 1] [col XMN4 0] 0.23
+lassign [colvia XMP4 1] xp yp
+drop [list $xp $yp] [dict get $d_tracks vsw]
+hline metal1 [dict get $d_tracks vsw] $xv $xp
 
-# close from the logic down to the first stage, on metal3 over the drains
+# en down from its bus line to the pull-up and the foot
+set en_x [dv XMP4 x]
+stack $en_x [bary XMP4] 3
+lassign [gatevia XMN4 3] xg yg
+vline metal3 $en_x [expr {$yg - 0.15}] 61.8 0.3
+hline metal3 $yg $xg $en_x 0.3
+
+# close from the logic down to the first stage, on metal2 over the PMOS drains
 set close_y 45.6
 stack 127.6 [lv 4] 3
-vline metal3 127.6 [expr {$close_y - 0.15}] [lv 4] 0.3
-hline metal3 $close_y [expr {[dv XMP1 x] - 0.15}] 127.6 0.3
-via2 [dv XMP1 x] $close_y
+vline metal3 127.6 $close_y [lv 4] 0.3
+via2 127.6 $close_y
+hline metal2 $close_y [dv XMP1 x] 127.6 0.3
 vline metal2 [dv XMP1 x] $close_y [bary XMP1] 0.2
 
 # PATH SWITCH
@@ -818,12 +865,17 @@ set sw_edge 40.0
 mos XMPSW sky130_fd_pr__pfet_01v8_lvt 4 0.5 130.0 $sw_edge down 4
 mos XMPS1 sky130_fd_pr__pfet_01v8_lvt 0.5 0.35 134.0 44.0 up
 mos XMPS2 sky130_fd_pr__pfet_01v8_lvt 0.5 0.35 135.6 44.0 up
+mos XMPS3 sky130_fd_pr__pfet_01v8_lvt 0.5 0.35 132.7 $sw_edge down
 rect nwell 127.5 39.0 137.6 45.6
 tap n 134.4 135.2 42.4
-vline metal1 134.8 42.4 [mid XMPS1] 0.23
+vline metal1 134.8 [mid XMPS3] [mid XMPS1] 0.23
+hline metal1 [mid XMPS3] [col XMPS3 1] 134.8 0.23
 hline metal1 [mid XMPS1] [col XMPS1 1] [col XMPS2 0] 0.23
 
 # vrect2 on metal3 over the sources, vhp on metal2 above the drains
+lassign [colvia XMPS3 0] x y
+via2 $x $y
+vline metal3 $x $y [mid XMPSW] 0.3
 foreach k {0 2 4} {
     lassign [colvia XMPSW $k] x y
     via2 $x $y
@@ -845,11 +897,12 @@ lassign [gatevia XMPS2 3] xg yg
 vline metal3 $xg $yg 46.55 0.3
 hline metal3 46.4 [col XMPS1 0] [expr {$xg + 0.15}] 0.3
 
-# gate from the driver's vsw track
+# gate from the driver's vsw track, with XMPS3 on the same gate bar
 joinbars XMPSW
+hline metal1 [bary XMPSW] [finger XMPSW 3] [dv XMPS3 x]
 lassign [gatevia XMPSW] xg yg
 vline metal2 $xg [dict get $d_tracks vsw] $yg 0.2
-hline metal2 [dict get $d_tracks vsw] [expr {[col XMN3 1] + 0.9}] $xg 0.3
+hline metal2 [dict get $d_tracks vsw] $xp $xg 0.3
 
 # guard ring
 set ring {126.0 37.4 139.1 47.2}
@@ -937,7 +990,7 @@ foreach name {trimp0 trimp1 trimp2 trimn0 trimn1 trimn2} {
 }
 pin_label vss metal1 17.0 $rail_y
 pin_label vsw metal2 121.0 [dict get $d_tracks vsw]
-pin_label xswitch_well metal1 134.8 42.6
+pin_label well metal1 134.8 42.6
 
 # WRITE
 select top cell

@@ -191,14 +191,14 @@ proc bench::harvester_deck {code args} {
     append text "cload vout 0 100p\n"
     append text ".ic v(vout)=$vout0 v(vrect2)=$vrect20\n"
     append text ".tran 10p $stop $start 25p\n"
-    append text ".save v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) v(xdut.xcore.xswitch.well) v(rfp) v(rfn) i(vrfp) i(vrfn) i(vpath)\n"
+    append text ".save v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) v(xdut.xcore.well) v(rfp) v(rfn) i(vrfp) i(vrfn) i(vpath)\n"
     if {$vpair} {
         set pairs [macro_pairs]
         append text [vpair::saves $pairs] \n
     }
     append text ".control\nrun\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
-    append text "wrdata harvest.txt v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) i(vpath) v(xdut.xcore.xswitch.well)\n"
+    append text "wrdata harvest.txt v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) i(vpath) v(xdut.xcore.well)\n"
     append text "let prf = v(rfp) * i(vrfp) + v(rfn) * i(vrfn)\n"
     append text "meas tran prf_w avg prf from=[expr {$stop - [window]}] to=$stop\n"
     if {$vpair} {
@@ -243,7 +243,7 @@ proc bench::harvest {folder code args} {
     set half [halves $vout]
     # Forward bias of the switch's source junctions into its well
     set forward {}
-    foreach r [dict get $data v(vrect2)] o $vout w [dict get $data v(xdut.xcore.xswitch.well)] {
+    foreach r [dict get $data v(vrect2)] o $vout w [dict get $data v(xdut.xcore.well)] {
         lappend forward [expr {max($r, $o) - $w}]
     }
     set result [dict create \

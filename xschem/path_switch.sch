@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vrect2}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=vhp}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=vsw}
+C {iopin.sym} -600 -310 0 0 {name=p4 lab=well}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPSW L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=vhp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vsw}

@@ -99,12 +99,14 @@ Ports
    * - driver
      - close vsw vout en vss
    * - path_switch
-     - vrect2 vhp vsw
+     - vrect2 vhp vsw well
    * - path_core
      - vrect2 vhp vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 vss
 
-``path_core`` is hand-written in ``spice/path_core.spice``. It adds estimated wire
-loads of 2 fF on ``close`` and 5 fF on ``vsw`` until the layout is extracted.
+``path_core`` is hand-written in ``spice/path_core.spice``. The switch's ``well`` is a
+port of ``path_switch`` so that benches probe it as ``xcore.well`` on the schematic and
+on the extracted layout alike. The estimated wire loads that the first cut carried on
+``close`` and ``vsw`` went away with the extraction.
 
 Results
 -------

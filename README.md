@@ -22,8 +22,10 @@ enough for the path to matter.
 ## Results
 
 Every figure below comes from the schematic netlists (xschem leaves with the kit's
-models, junction areas and estimated wire loads; no layout is drawn yet) in one run of
-`signoff run signoff/aldharvest.toml` on a clean clone of commit d4cffd5. The sign-off
+models, junction areas and estimated wire loads), from before path_core was drawn, in
+one run of `signoff run signoff/aldharvest.toml` on a clean clone of commit d4cffd5.
+Every harvester bench now simulates the extracted layout of path_core, whose own
+figures are in its layout note. The sign-off
 verdict of that run was SIGNOFF OPEN. Every row of the specification that is built was
 met. The model row is not built, and the detector's own rows miss at ff_hot; both stand
 in signoff/pending with the other open items.
@@ -95,7 +97,7 @@ comparator's thresholds by about 7 mV a step.
 | comparator | xschem/comparator.sch | two PMOS common-gate halves with one trimmed input offset, hysteresis leg, start-up hold |
 | driver | xschem/driver.sch | three tapered inverters on VOUT |
 | path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector |
-| path_core | spice/path_core.spice | comparator, driver and switch |
+| path_core | spice/path_core.spice | comparator, driver and switch; drawn by layout/path_core.tcl |
 | aldharvest | spice/aldharvest.spice | the macro, with Cstore and estimated wire loads |
 
 Block notes are in doc/notes/, and the design review table is doc/design_review.rst.
@@ -145,14 +147,16 @@ it fails on any ramp with more than one VSW edge or a non-monotonic step.
 
 ## Building and checking
 
-The project needs make, tclsh with tcllib, ngspice, xschem, the SKY130 kit under
-PDK_ROOT, and the sign-off command `signoff`, which judges every row of the
+The project needs make, tclsh with tcllib, ngspice, xschem, Magic, Netgen, KLayout
+with its Python module (for the picture), the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which judges every row of the
 specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 | command | what it does |
 |---|---|
 | `make` | netlists every xschem leaf and builds the cell netlists in build/netlist |
-| `make test` | runs the project's own tests, then `signoff run signoff/aldharvest.toml` |
+| `make layout` | draws path_core in Magic and writes build/layout/path_core.gds |
+| `make picture` | redraws the layout picture in doc/ from that GDS |
+| `make test` | runs the project's own tests, then `signoff run` on signoff/aldharvest.toml and signoff/path_core.toml |
 | `make sweep` | prints the typical PCE against input power |
 | `make bench BENCH=pce_m8 CORNER=tt` | one bench at one corner while designing |
 
