@@ -131,9 +131,12 @@ planted layout fault caught by LVS.
      - 2.7
      - 22.5
 
-Two harvester benches ran once at tt on the extracted core with the other blocks as
+Three harvester benches ran once at tt on the extracted core with the other blocks as
 schematics. ``signoff sim signoff/aldharvest.toml well_start --corner tt`` read
 ``well_fwd_mv`` = 1.2 mV through the probe on ``well``.
+``signoff sim signoff/aldharvest.toml pce_m8 --corner tt`` gave ``pce_pct`` = 48.2%
+(48.3% on the schematic) at code 0 with a trimmed threshold of 10.5 mV, no VSW edge
+in either start, ``well_fwd_mv`` = 0.52 mV and 42.7 uA on the path.
 ``signoff sim signoff/aldharvest.toml path_core_delay --corner tt`` gave
 ``turnoff_delay_ns`` = 636 ns against the 400 ns budget (260 ns on the schematic) and
 ``supply_na`` = 244 nA.
@@ -192,3 +195,6 @@ Design failures met
   deck itself, so ``xdut.xcore.xswitch.well`` failed in every harvester bench. The
   switch's ``well`` is now a port of ``path_switch`` and a net of ``path_core``, and
   the benches probe ``xdut.xcore.well``.
+- **DRC style and GDS.** A GDS written in the same Magic session after ``drc style
+  drc(full)`` lacked the resistor implant layer (86/20), so the resistors extracted as
+  generic poly and LVS failed. The script runs no DRC and writes its GDS directly.
