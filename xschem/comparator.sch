@@ -487,3 +487,27 @@ C {lab_pin.sym} 300 6990 0 0 {name=l353 lab=kick}
 C {lab_pin.sym} 260 7020 0 0 {name=l354 lab=close_b}
 C {lab_pin.sym} 300 7050 0 0 {name=l355 lab=vss}
 C {lab_pin.sym} 300 7020 0 0 {name=l356 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 7200 0 0 {name=MPCL L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 7230 0 0 {name=l901 lab=vcl}
+C {lab_pin.sym} -20 7200 0 0 {name=l902 lab=vbp}
+C {lab_pin.sym} 20 7170 0 0 {name=l903 lab=vout}
+C {lab_pin.sym} 20 7200 0 0 {name=l904 lab=vout}
+T {one-unit source for the clamp reference, as MPDET} 40 7125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 7200 0 0 {name=MNCR1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 7170 0 0 {name=l905 lab=vcl}
+C {lab_pin.sym} 260 7200 0 0 {name=l906 lab=vcl}
+C {lab_pin.sym} 300 7230 0 0 {name=l907 lab=vmid}
+C {lab_pin.sym} 300 7200 0 0 {name=l908 lab=vss}
+T {replica of the clamp at L 1, a quarter of its L 4, so the clamp carries about a quarter unit once fall reaches the trip} 320 7125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 7200 0 0 {name=MNCR2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 7170 0 0 {name=l909 lab=vmid}
+C {lab_pin.sym} 540 7200 0 0 {name=l910 lab=vmid}
+C {lab_pin.sym} 580 7230 0 0 {name=l911 lab=vss}
+C {lab_pin.sym} 580 7200 0 0 {name=l912 lab=vss}
+T {replica of MNDET: vmid is the fall level at which det trips} 600 7125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 7460 0 0 {name=MNCL L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 7430 0 0 {name=l913 lab=vout}
+C {lab_pin.sym} -20 7460 0 0 {name=l914 lab=vcl}
+C {lab_pin.sym} 20 7490 0 0 {name=l915 lab=fall}
+C {lab_pin.sym} 20 7460 0 0 {name=l916 lab=vss}
+T {clamp holds fall near the trip while the switch is closed, so a turn-off swings fall by tens of mV instead of 0.3 V. Without it the 10 fF of wiring on fall set a 640 ns turn-off} 40 7385 0 0 0.2 0.2 {}
