@@ -1,8 +1,9 @@
 * detector_trip
 
 * TIMING
-* VOUT moves at 0.12 mV/us. The long sink chain settles over milliseconds at
-* these currents, and a ramp ten times faster moves the lower trip by 30 mV.
+* VOUT moves at 0.12 mV/us. Near the lower trip at ss_cold the detector runs on tens
+* of picoamps and takes a few hundred microseconds to switch, so even this ramp
+* lowers that trip by some 50 mV against a DC sweep. The figures are ramp trips.
 .param rise_end=10m hold_start=11.67m dis_on=11.71m dis_off=11.72m fall_start=11.74m fall_end=20.07m
 .csparam rise_end={rise_end}
 .csparam dis_on={dis_on}
@@ -18,9 +19,6 @@ Rdis dis_src dis 1k
 Xdet vout dis en en_b 0 detector
 Cen en 0 5f
 Cen_b en_b 0 5f
-
-* OFF STATE AT START
-.ic v(en)=0 v(en_b)=0 v(xdet.trigger)=0
 
 .save v(vout) v(en) v(en_b) i(Vsrc)
 .tran 2u {fall_end} 0 5u

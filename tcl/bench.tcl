@@ -279,6 +279,31 @@ proc bench::settled {folder code args} {
     error "VOUT did not settle: last two windows differ by [format %.3f [dict get $result settle_pct]]%"
 }
 
+# DETECTOR OUTPUT
+# EN counts as high above half of VOUT, and as low wherever VOUT is under the floor,
+# where the logic has no defined level. Each edge comes with the VOUT at its moment.
+
+proc bench::enable_edges {time en vout {floor 0.3}} {
+    wave::Check $time $en
+    wave::Check $time $vout
+    if {![string is double -strict $floor]} {
+        error "supply floor '$floor' is not a number"
+    }
+    set margin {}
+    foreach e $en v $vout {
+        if {![string is double -strict $e] || ![string is double -strict $v] || $e != $e || $v != $v} {
+            error "EN '$e' or VOUT '$v' is not a number"
+        }
+        lappend margin [expr {$v < $floor ? -1.0 : $e - 0.5 * $v}]
+    }
+    set edges {}
+    foreach edge [wave::crossings $time $margin 0.0] {
+        lassign $edge t direction
+        lappend edges [list $t $direction [wave::at $time $vout $t]]
+    }
+    return $edges
+}
+
 # TRIM SPAN
 # Thresholds in mV by signed code, as dicts code -> mV
 

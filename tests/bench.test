@@ -113,6 +113,76 @@ test worst-empty {nothing to compare fails} -body {
     bench::worst {} {}
 } -returnCodes error -match glob -result *
 
+# DETECTOR OUTPUT
+
+# VOUT rises by 0.1 V a microsecond from 0 to 1.2 V. EN follows VOUT below 0.25 V, as
+# unpowered logic does, and otherwise sits at VOUT from sample rise_at up to the sample
+# before fall_at, and at 0 V elsewhere.
+proc start_waves {rise_at {fall_at 99}} {
+    set time {}
+    set en {}
+    set vout {}
+    for {set i 0} {$i <= 12} {incr i} {
+        set v [expr {0.1 * $i}]
+        lappend time [expr {$i * 1e-6}]
+        lappend vout $v
+        lappend en [expr {$v < 0.25 || ($i >= $rise_at && $i < $fall_at) ? $v : 0.0}]
+    }
+    return [list $time $en $vout]
+}
+
+test enable-one-rise {EN steps up between 0.7 and 0.8 V and crosses VOUT/2 at 0.7467 V} -body {
+    lassign [start_waves 8] time en vout
+    set edges [bench::enable_edges $time $en $vout]
+    lassign [lindex $edges 0] t direction v
+    list [llength $edges] $direction [near $t 7.46667e-6 1e-11] [near $v 0.746667 1e-6]
+} -result {1 rise 1 1}
+
+test enable-floor {EN that follows VOUT only below the floor makes no edge} -body {
+    lassign [start_waves 99] time en vout
+    bench::enable_edges $time $en $vout
+} -result {}
+
+test enable-floor-moved {a floor of 0.45 V moves the rise from 0.343 V to 0.48 V} -body {
+    lassign [start_waves 4] time en vout
+    set low [lindex [bench::enable_edges $time $en $vout] 0 2]
+    set high [lindex [bench::enable_edges $time $en $vout 0.45] 0 2]
+    list [near $low 0.342857 1e-6] [near $high 0.48 1e-6]
+} -result {1 1}
+
+test enable-fall {EN dropping between 0.8 and 0.9 V is a fall at 0.8471 V} -body {
+    lassign [start_waves 4 9] time en vout
+    set edges [bench::enable_edges $time $en $vout]
+    list [llength $edges] [lindex $edges 0 1] [lindex $edges 1 1] [near [lindex $edges 1 2] 0.847059 1e-6]
+} -result {2 rise fall 1}
+
+test enable-chatter {rise, fall and rise again are three edges in order} -body {
+    lassign [start_waves 6 8] time en vout
+    lset en 10 1.0
+    lset en 11 1.1
+    lset en 12 1.2
+    set directions {}
+    foreach edge [bench::enable_edges $time $en $vout] {
+        lappend directions [lindex $edge 1]
+    }
+    set directions
+} -result {rise fall rise}
+
+test enable-short {EN with fewer samples than VOUT fails} -body {
+    lassign [start_waves 8] time en vout
+    bench::enable_edges $time [lrange $en 0 end-1] $vout
+} -returnCodes error -match glob -result {*values for*}
+
+test enable-garbled {a NaN in EN fails} -body {
+    lassign [start_waves 8] time en vout
+    bench::enable_edges $time [lreplace $en 5 5 nan] $vout
+} -returnCodes error -match glob -result {*not a number*}
+
+test enable-word {a word in VOUT fails} -body {
+    lassign [start_waves 8] time en vout
+    bench::enable_edges $time $en [lreplace $vout 5 5 high]
+} -returnCodes error -match glob -result {*not a number*}
+
 # TRIM PINS IN THE DECK
 
 test trim-sources {code -5 drives TRIMN to 5 from VOUT} -body {
