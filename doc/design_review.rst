@@ -45,8 +45,9 @@ README name the run that made them.
        supply, and the closing switch dumps Cstore below the lower trip, so it cycles.
      - high
      - The detector senses VOUT, which rises when the path closes.
-     - ``detector_trip`` rows hold both trips at every corner (the ff_hot trips are
-       low and pending); the slow power ramp is not yet run (pending).
+     - ``detector_trip`` rows hold both trips at every corner, and ``off_start``
+       shows one EN edge in a start from 0 V; the slow power ramp is not yet run
+       (pending).
    * - R5
      - A 100 ns turn-off does not fit the current budget, and Cstore had no size
        against the reverse current of hp_rectifier after a power drop.
@@ -73,11 +74,13 @@ README name the run that made them.
        low-power path alone, settles between the detector's trips and never enables
        the path.
      - high
-     - The detector's upper trip (0.747 V tt, 0.845 V ss_cold, 0.565 V ff_hot in the
-       sign-off run) lies below the settled VOUT of the low-power path alone. Scratch
-       harvester runs on the schematic, 12 us with DIS held high and code 0, settle it
-       at 0.951, 0.976 and 0.902 V at -8 dBm and 1.175, 1.231 and 1.097 V at -5 dBm
-       (tt, ss_cold, ff_hot): at least 131 mV of margin, at ss_cold and -8 dBm.
+     - The detector's upper trip (0.787 V tt, 0.814 V ss_cold, 0.766 V ff_hot on the
+       ``detector_trip`` ramp, ``signoff sim`` at commit 44bf671) lies below the
+       settled VOUT of the low-power path alone. Scratch harvester runs on the
+       schematic, 12 us with DIS held high and code 0, settle it at 0.951, 0.976 and
+       0.902 V at -8 dBm and 1.175, 1.231 and 1.097 V at -5 dBm (tt, ss_cold,
+       ff_hot): at least 136 mV of margin, at ff_hot and -8 dBm. Those runs held DIS
+       high, so the detector's design barely enters them.
      - ``pce_m8`` and ``pce_m5`` also start with DIS holding the path open while VOUT
        rises from below that value, then release it; ``pce_pct`` is the lower of the
        two starts, and the rows ``path_enabled_m8_off`` and ``path_enabled_m5_off``

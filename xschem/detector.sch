@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=vout}
 C {lab_pin.sym} 20 -170 0 0 {name=l6 lab=hold}
 C {lab_pin.sym} -20 -200 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vout}
-T {Hold leg, near eleven pull-ups while on: 112 mV of hysteresis at ss_cold, 162 mV at ff_hot. L=0.5 keeps its drain small} 60 -240 0 0 0.2 0.2 {}
+T {Hold leg, eleven to thirteen pull-ups while on, for 110 to 160 mV of hysteresis. L=0.5 keeps its drain small on sense} 60 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPW L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=hold}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=sense}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 2320 70 0 0 {name=l85 lab=vout}
 C {lab_pin.sym} 2320 130 0 0 {name=l86 lab=schmitt_n}
 C {lab_pin.sym} 2280 100 0 0 {name=l87 lab=trigger}
 C {lab_pin.sym} 2320 100 0 0 {name=l88 lab=vss}
-T {lvt throughout, so the edges stay in microseconds at 0.6 V and ss_cold. PMOS L=2 keeps their leakage at ff_hot near 0.3 nA; weak feedback devices keep the hysteresis small} 1940 300 0 0 0.2 0.2 {}
+T {lvt throughout, so the edges stay in microseconds at 0.6 V and ss_cold. PMOS L=2 keeps their leakage at ff_hot under 0.6 nA. Weak feedback devices keep the hysteresis small} 1940 300 0 0 0.2 0.2 {}
 T {DIS GATING} 2640 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=MA1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 0 {name=l89 lab=en}

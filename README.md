@@ -5,9 +5,9 @@ for the supply of a batteryless sensor tag. Two complementary cross-coupled rect
 share the differential RF input. The low-power rectifier drives VOUT directly. The wider
 high-power rectifier charges its own node VRECT2, which reaches VOUT through a PMOS path
 switch. A trimmed complementary common-gate comparator closes the switch while VRECT2 is
-above VOUT and opens it as VRECT2 falls, before the current reverses. A voltage
-detector with a Schmitt output on VOUT powers the comparator only when VOUT is high
-enough for the path to matter.
+above VOUT and opens it as VRECT2 falls, before the current reverses. A diode-stack
+voltage detector with a Schmitt output on VOUT powers the comparator only when VOUT is
+high enough for the path to matter.
 
 ```
  source 50 ohm -> L-match -> lattice balun ==rfp/rfn==+==> lp_rectifier -------------------+--> vout -> 15 kohm || 100 pF
@@ -25,8 +25,9 @@ Every figure below comes from the schematic netlists (xschem leaves with the kit
 models, junction areas and estimated wire loads; no layout is drawn yet) in one run of
 `signoff run signoff/aldharvest.toml` on a clean clone of commit d4cffd5. The sign-off
 verdict of that run was SIGNOFF OPEN. Every row of the specification that is built was
-met. The model row is not built, and the detector's own rows miss at ff_hot; both stand
-in signoff/pending with the other open items.
+met. The model row is not built, and the first-cut detector's own rows missed at ff_hot;
+both stood in signoff/pending with the other open items. The detector has since been
+redrawn, and its figures below come from later runs, as marked.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -42,13 +43,18 @@ in signoff/pending with the other open items.
 | trim_step | at most 8 mV | 7.13 mV | 7.55 mV | 6.59 mV |
 | trim_range_up | at least 40 mV | 48.3 mV | 51.1 mV | 44.7 mV |
 | trim_range_down | at least 40 mV | 49.6 mV | 52.6 mV | 45.7 mV |
-| quiescent (worst of codes -7, 0, +7) | at most 600 nA | 388 nA | | |
-| cold_start (VOUT through 0.2 V) | at most 3 us | 1.19 us | 1.53 us | 0.87 us |
+| quiescent (worst of codes -7, 0, +7) | at most 600 nA | 388 nA; 368 nA with the redrawn detector | | |
+| cold_start (VOUT through 0.2 V) | at most 3 us | 1.19 us | 1.53 us; 1.52 us with the redrawn detector | 0.87 us |
 | model_pce_m8 | within 3 points | not built | | |
 | pce_m16_typical (stretch) | at least 20% | 15.4% (missed) | | |
 | pce_peak_typical (stretch) | at least 40% | 54.1% at -10 dBm | | |
 
-The same run gave these block figures, which the project holds as its own rows.
+The same run gave these block figures, which the project holds as its own rows. The
+detector rows come instead from `signoff sim` runs of the schematic at commit 44bf671,
+one for each corner, after the redraw (detector_trip and off_start, and quiescent and
+cold_start above). Of the PCE, step and trim benches only pce_m8 at ss_cold was rerun
+with the redrawn detector: 52.1% PCE, no VSW edges from either start, and EN at 1.11 V
+at the end of the start in which DIS holds the path open for the first microsecond.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -58,9 +64,12 @@ The same run gave these block figures, which the project holds as its own rows.
 | hp_reverse_current (VRECT2 at 1.25 V, -13 dBm) | printed | 26.9 uA | 10.6 uA | 64.4 uA |
 | core_turnoff_delay (10 mV below the tt threshold) | at most 400 ns | 260 ns | 365 ns | 176 ns |
 | core_supply (enabled, closed, code 0) | at most 400 nA | 244 nA | 239 nA | 252 nA |
-| detector_trip_up | 0.65 to 0.85 V | 0.747 V | 0.845 V | 0.565 V (missed) |
-| detector_trip_down | at least 0.55 V | 0.612 V | 0.714 V | 0.424 V (missed) |
-| detector_current | at most 50 nA | 24.3 nA | 21.3 nA | 48.3 nA |
+| detector_trip_up (0.12 mV/us ramp) | 0.65 to 0.85 V | 0.787 V | 0.814 V | 0.766 V |
+| detector_trip_down | at least 0.55 V | 0.626 V | 0.616 V | 0.597 V |
+| detector_hysteresis | at least 100 mV | 161 mV | 198 mV | 169 mV |
+| detector_current (VOUT 1.0 V) | at most 50 nA | 4.2 nA | 0.63 nA | 36.4 nA |
+| detector_off_start_edges (-8 dBm from 0 V, DIS low) | exactly 1 | 1 | 1 | 1 |
+| detector_off_start_vout (VOUT as EN rises) | at least 0.65 V | 0.914 V | 0.957 V | 0.846 V |
 | well_forward_m5 (switch source junctions, settled) | at most 300 mV | 59 mV | 273 mV | 11 mV |
 | vsw_edges at -8 and -5 dBm, both starts | zero | 0 | 0 | 0 |
 
@@ -91,7 +100,7 @@ comparator's thresholds by about 7 mV a step.
 |---|---|---|
 | lp_rectifier | xschem/lp_rectifier.sch | cross-coupled rectifier, nfet_01v8_lvt 2 um and pfet_01v8 4 um, 1 pF MIM couplers |
 | hp_rectifier | xschem/hp_rectifier.sch | the same at twice the width, 2 pF couplers |
-| detector | xschem/detector.sch | pfet_01v8 pull-up on VOUT against a long lvt sink, Schmitt trigger, DIS gating (not yet the diode stack of the specification) |
+| detector | xschem/detector.sch | pfet_01v8_hvt pull-up against three cascoded sink copies of a three-diode NMOS stack, hvt hold leg for the hysteresis, Schmitt trigger, DIS gating |
 | comparator | xschem/comparator.sch | two PMOS common-gate halves with one trimmed input offset, hysteresis leg, start-up hold |
 | driver | xschem/driver.sch | three tapered inverters on VOUT |
 | path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector |
@@ -137,6 +146,7 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | hp_reverse | hp_rectifier's reverse current with VRECT2 held at 1.25 V under -13 dBm drive |
 | path_core_delay | path_core's turn-off delay at 10 mV of overdrive and its supply current, one run |
 | detector_trip | the detector's trips on a slow VOUT ramp, its current and DIS |
+| off_start | the harvester from 0 V at -8 dBm with DIS low for 10 us; EN edges, and the time and VOUT of the EN rise |
 
 The trim search (tcl/trim.tcl) measures codes 0 and +2, estimates the code from the step
 between them and walks until the 10 mV target is bracketed. It keeps one deck and changes
