@@ -5,7 +5,7 @@ LEAVES := lp_rectifier hp_rectifier detector comparator driver path_switch
 CELLS := lp_rectifier hp_rectifier detector path_core
 CONFIG := signoff/aldharvest.toml
 
-.PHONY: all netlists test unit signoff sweep bench crossings power-ramp clean
+.PHONY: all netlists layout picture test unit signoff sweep bench crossings power-ramp clean
 
 all: netlists
 
@@ -25,12 +25,34 @@ $(NETLIST)/%.spice: $(NETLIST)/leaf/%.spice
 $(NETLIST)/path_core.spice: $(NETLIST)/leaf/comparator.spice $(NETLIST)/leaf/driver.spice $(NETLIST)/leaf/path_switch.spice spice/path_core.spice
 	cat $^ > $@
 
+# LAYOUT
+# Magic exits 0 even when the script stops on an error, so the GDS is the proof; the
+# script empties build/layout before it draws.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := build/layout/path_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/path_core.tcl
+	@mkdir -p build
+	$(MAGIC) layout/path_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout.log; echo "Magic wrote no $@"; exit 1; }
+
+# The picture in doc/ is generated here and committed
+PYTHON_EXE ?= python3
+picture: $(GDS)
+	$(PYTHON_EXE) layout/picture.py
+
 # TESTS
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails
+signoff: netlists layout
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/path_core.toml || status=1; \
+	exit $$status
 
 test: unit signoff
 
@@ -54,7 +76,7 @@ CROSSING_BENCHES := rect_fit hp_reverse detector_trip path_core_delay core_level
 
 # ff_hot_low runs a second time with VOUT held at the lower trip that detector_trip
 # measured there at 1.0 V
-crossings: netlists
+crossings: netlists layout
 	@rm -rf $(RECORDS)/crossings && mkdir -p $(RECORDS)/crossings
 	@set -o pipefail; status=0; \
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(JOBS) --out $(RECORDS)/crossings/vdd_1v0 2>&1 \
@@ -69,7 +91,7 @@ crossings: netlists
 	exit $$status
 
 # The three corners run together, one core each
-power-ramp: netlists
+power-ramp: netlists layout
 	@rm -rf $(RECORDS)/power_ramp && mkdir -p $(RECORDS)/power_ramp
 	@set -o pipefail; \
 	git describe --always --dirty > $(RECORDS)/power_ramp/commit; \
