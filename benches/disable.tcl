@@ -3,28 +3,34 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 set folder $env(SIGNOFF_DIR)
 
 # TIMING
-# VOUT starts at 1.0 V, above the upper trip at every corner, and holds there until the
-# detector has enabled the comparator and the comparator has closed the switch. It then
-# falls at 10 mV/us, slowly against the 1 us figure, down to 0.3 V.
+# VOUT holds at 1.0 V, above the upper trip at every corner, until the detector has
+# enabled the comparator and the comparator has closed the switch. It then falls at
+# 10 mV/us to 0.75 V, the highest lower trip that the specification's trip window
+# allows, and on at 0.12 mV/us, the rate of detector_trip, to 0.45 V. Near its trips
+# the detector needs hundreds of microseconds to switch at ss_cold, and at 1 mV/us
+# it does not switch there at all.
 set top 1.0
-set floor 0.3
+set knee 0.75
+set floor 0.45
 set hold 15e-6
-set rate 1e4
-set stop [expr {$hold + ($top - $floor) / $rate}]
+set fast 1e4
+set slow 120.0
+set bend [expr {$hold + ($top - $knee) / $fast}]
+set stop [expr {$bend + ($knee - $floor) / $slow}]
 set overdrive 0.08
 
 set text "* disable at low VOUT, detector and path_core\n"
 append text [bench::header] \n
-append text [string map [list @TOP@ $top @FLOOR@ $floor @HOLD@ $hold @STOP@ $stop @OVER@ $overdrive] {
-.param vtop=@TOP@ vfloor=@FLOOR@ vover=@OVER@
+append text [string map [list @TOP@ $top @KNEE@ $knee @FLOOR@ $floor @HOLD@ $hold @BEND@ $bend @STOP@ $stop @OVER@ $overdrive] {
+.param vtop=@TOP@ vknee=@KNEE@ vfloor=@FLOOR@ vover=@OVER@
 
 * SUPPLY AND TESTER
 * VRECT2 runs a fixed 80 mV above VOUT behind 1.5 kohm. The closed switch then carries
 * about 35 uA with a drop near 30 mV, above the untrimmed turn-off threshold at every
 * corner, so the comparator keeps it closed until EN falls.
-vsupply supply 0 pwl(0 0 2u {vtop} @HOLD@ {vtop} @STOP@ {vfloor})
+vsupply supply 0 pwl(0 0 2u {vtop} @HOLD@ {vtop} @BEND@ {vknee} @STOP@ {vfloor})
 rsupply supply vout 10
-vtester tester 0 pwl(0 0 2u {vtop+vover} @HOLD@ {vtop+vover} @STOP@ {vfloor+vover})
+vtester tester 0 pwl(0 0 2u {vtop+vover} @HOLD@ {vtop+vover} @BEND@ {vknee+vover} @STOP@ {vfloor+vover})
 rtester tester vrect2 1.5k
 iref vout iref {iref}
 vdis dis 0 0
