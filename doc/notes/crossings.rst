@@ -47,10 +47,11 @@ range. The trim step at each level is the larger of the two steps around the cod
 Results
 -------
 
-Run: ``make crossings`` at commit 7ebf730, on the schematic netlists (no layout is
-drawn yet). The configuration is records/crossings.toml, and its rows repeat the
-project's block rows of the sign-off configuration. Rows marked missed are listed
-below.
+Run: ``make crossings`` at commit 8061f89, on the extracted layout of path_core and
+the schematic netlists of the other blocks. The configuration is
+records/crossings.toml, and its rows repeat the project's block rows of the
+sign-off configuration. ``path_core_delay`` steps VRECT2 to 10 mV below the turn-off
+threshold that it first measures at code 0 at the same corner and VOUT.
 
 .. list-table::
    :header-rows: 1
@@ -77,100 +78,102 @@ below.
      - 64.4 uA
    * - core_turnoff_delay at 1.0 V (``path_core_delay``)
      - at most 400 ns
-     - 445 ns (missed)
-     - 160 ns
-     - 180 ns
+     - 733 ns (missed)
+     - 650 ns (missed)
+     - 700 ns (missed)
    * - core_supply at 1.0 V
      - at most 400 nA
-     - 238 nA
-     - 255 nA
-     - 254 nA
-   * - core_turnoff_delay and core_supply at the lower trip (0.424 V)
+     - 237 nA
+     - 256 nA
+     - 256 nA
+   * - core_turnoff_delay and core_supply at the lower trip (0.597 V)
      - at most 400 ns and 400 nA
      -
      -
-     - not measured: the switch never opened
+     - not measured: no turn-off within 1 us
    * - detector_trip_up
      - 0.65 to 0.85 V
-     - 0.844 V
-     - 0.566 V (missed)
-     - 0.565 V (missed)
+     - 0.814 V
+     - 0.766 V
+     - 0.766 V
    * - detector_trip_down
      - at least 0.55 V
-     - 0.715 V
-     - 0.421 V (missed)
-     - 0.424 V (missed)
+     - 0.616 V
+     - 0.597 V
+     - 0.597 V
    * - detector_hysteresis
      - at least 100 mV
-     - 129 mV
-     - 145 mV
-     - 141 mV
+     - 198 mV
+     - 169 mV
+     - 169 mV
    * - detector_current
      - at most 50 nA
-     - 21.3 nA
-     - 48.3 nA
-     - 48.3 nA
+     - 0.63 nA
+     - 36.4 nA
+     - 36.4 nA
    * - Untrimmed turn-off threshold at 1.0 V (``core_levels.untrimmed_mv``)
      - printed
-     - 2.7 mV
-     - 21.4 mV
-     - 20.4 mV
+     - 2.4 mV
+     - 23.5 mV
+     - 22.5 mV
    * - threshold_trimmed_1v0 (code found)
      - 5 to 15 mV
-     - 8.2 mV (+1)
-     - 12.6 mV (-1)
-     - 7.3 mV (-2)
+     - 7.9 mV (+1)
+     - 5.9 mV (-2)
+     - 9.4 mV (-2)
    * - trim_step_1v0 (smallest step)
      - at most 8 mV
-     - 5.5 mV (5.5 mV)
-     - 8.8 mV (8.7 mV, missed)
-     - 6.5 mV (6.5 mV)
+     - 5.5 mV (5.4 mV)
+     - 8.8 mV (8.8 mV, missed)
+     - 6.6 mV (6.5 mV)
    * - threshold_trip, at the lower trip
      - printed
-     - -0.9 mV
-     - -21.4 mV
-     - -22.8 mV
+     - -42.6 mV
+     - -9.6 mV
+     - -5.5 mV
    * - trim_step_trip (smallest step)
      - at most 8 mV
-     - 5.0 mV (4.8 mV)
-     - 4.7 mV (1.8 mV)
-     - 3.6 mV (1.5 mV)
+     - 2.8 mV (1.0 mV)
+     - 8.4 mV (8.3 mV, missed)
+     - 6.2 mV (6.2 mV)
    * - threshold_1v45
      - printed
-     - 23.4 mV
-     - 26.1 mV
-     - 19.6 mV
+     - 25.0 mV
+     - 19.8 mV
+     - 23.0 mV
    * - trim_step_1v45 (smallest step)
      - at most 8 mV
-     - 6.0 mV (6.0 mV)
-     - 9.9 mV (9.6 mV, missed)
-     - 7.6 mV (7.2 mV)
+     - 6.1 mV (6.0 mV)
+     - 9.6 mV (9.6 mV, missed)
+     - 7.1 mV (7.1 mV)
 
-Every ramp of ``core_levels`` made exactly one VSW edge, at both levels and every
-corner. ff_hot_low at 1.0 V is the sign-off corner ff_hot, and its figures agree
-with the sign-off run.
+Every ramp of ``core_levels`` made exactly one VSW edge, at every level and corner.
+ff_hot_low at 1.0 V is the sign-off corner ff_hot.
 
 Findings
 --------
 
-- **Turn-off delay at ss_cold_rclow.** 445 ns against 400 ns. The deck steps VRECT2
-  to 10 mV below the tt threshold (9.97 mV), while the untrimmed threshold at this
-  corner is 2.7 mV, so the overdrive is only about 2.7 mV. The figure is slow for
-  that reason and does not yet say how the comparator does at 10 mV of overdrive.
-- **Comparator at the lower trip, fast and hot.** With VOUT at 0.424 V the
-  trimmed turn-off threshold is -21 to -23 mV, so the switch opens only after
-  VRECT2 has fallen that far below VOUT and reverse current flows. The delay deck,
-  which asks for a turn-off at 0.03 mV below VOUT, saw none. The trim step there is
-  1.5 to 4.7 mV, short of the 5.8 mV that seven steps need to reach 40 mV. At ss_cold_rclow and
-  0.715 V the threshold is -0.9 mV. The cause is the first-cut detector's low trips
-  at ff (see the voltage detector note) together with the drift of the threshold
-  with VOUT (see the path_core note). A lower trip of 0.55 V or more would take the
-  comparator out of this region, and the detector is being redrawn for it.
-- **Trim step at ff_hot_rchigh.** 8.8 mV at 1.0 V and 9.9 mV at 1.45 V, against
-  the specification's 8 mV. The step is a unit current copied from IREF times a
-  res_high_po resistor, so it follows the resistor corner: at ff and 70 C it is
-  6.5 mV with low passives and 8.8 mV with high ones. The sign-off corners pair
-  high resistance with ss and 0 C only, where the step is 7.55 mV, so they do not
-  show this. It also grows with VOUT.
-- **Detector trips at ff.** Both ff crossings miss both trip rows, as the sign-off
-  corner ff_hot does. The resistor and capacitor corner moves them by 3 mV at most.
+- **Turn-off delay on the extracted core.** 650 to 733 ns at 1.0 V against 400 ns
+  at all three crossings. The sign-off corners miss the same row on the extracted
+  core, and the note *path_core layout* gives the cause (the wiring on ``fall``).
+- **Comparator at the lower trip.** At ss, 0 C and low passives, with VOUT at the
+  0.616 V lower trip, the trimmed turn-off threshold is -42.6 mV and the trim step
+  only 1.0 to 2.8 mV, so the switch opens only after VRECT2 has fallen 43 mV below
+  VOUT and reverse current flows. At ff and 70 C and 0.597 V the threshold is -5.5
+  and -9.6 mV. With VOUT held at 0.597 V at ff_hot_low the code-0 ramp still trips
+  at 6.9 mV, but a step to 10 mV below that does not turn the switch off within
+  1 us. The comparator's lowest working supply therefore lies above the detector's
+  lower trip at both ends of the temperature range.
+- **Trim step at ff_hot_rchigh.** 8.8 mV at 1.0 V, 8.4 mV at the lower trip and
+  9.6 mV at 1.45 V, against the specification's 8 mV. The step is a unit current
+  copied from IREF times a res_high_po resistor, so it follows the resistor corner:
+  at ff and 70 C it is 6.6 mV with low passives and 8.8 mV with high ones. The
+  sign-off corners pair high resistance with ss and 0 C only, where the step is
+  shorter, so they do not show this.
+- The rectifiers and the detector meet their rows at every crossing. The resistor
+  and capacitor corner moves the detector's trips by less than 1 mV at ff and 70 C.
+
+The first run of the target, at commit 7ebf730 on the first-cut detector and the
+schematic of path_core, gave the same rectifier figures, a 0.424 V lower trip at ff
+with a turn-off threshold of -22.8 mV there, and the same 8.8 mV trim step at
+ff_hot_rchigh.

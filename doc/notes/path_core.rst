@@ -263,12 +263,12 @@ Release at low VOUT and missing IREF
 The ``disable`` testbench joins the detector to path_core at code 0 with no RF. A
 tester source holds VRECT2 80 mV above VOUT behind 1.5 kohm, so the closed switch
 carries forward current with a drop near 30 mV, above the untrimmed turn-off
-threshold at every corner. VOUT is held at 1.0 V for 15 us and then falls at
-10 mV/us. The figure is the time from ``en`` falling through VOUT/2 to VSW rising
-through VOUT/2, and the bench fails if either edge is missing or if the comparator
-opens the switch first.
+threshold at every corner. VOUT is held at 1.0 V for 15 us, falls at 10 mV/us to
+0.75 V and then at 0.12 mV/us, the rate of ``detector_trip``, to 0.45 V. The figure
+is the time from ``en`` falling through VOUT/2 to VSW rising through VOUT/2, and the
+bench fails if either edge is missing or if the comparator opens the switch first.
 
-.. list-table:: ``disable``, schematic, ``signoff sim`` at commit eb56574
+.. list-table:: ``disable``, extracted path_core, ``signoff sim`` at commit 8061f89
    :header-rows: 1
 
    * - Corner
@@ -276,27 +276,35 @@ opens the switch first.
      - Path current before
      - ``en`` to VSW at VOUT/2
    * - tt
-     - 0.567 V
-     - 14.4 uA
-     - 52 ns
+     - 0.626 V
+     - 18.0 uA
+     - 28 ns
    * - ss_cold
-     - 0.618 V
-     - 9.2 uA
-     - 138 ns
+     - 0.616 V
+     - 9.4 uA
+     - 108 ns
    * - ff_hot
-     - 0.452 V
-     - 15.4 uA
-     - 38 ns
+     - 0.597 V
+     - 22.2 uA
+     - 15 ns
 
-On the first-cut driver (commit 268d187) the bench failed at tt and ff_hot, because
-VSW was still at 0 V 1 us after ``en`` fell at 0.568 and 0.452 V.
+The first runs of the bench let VOUT fall at 10 mV/us all the way. On the first-cut
+driver (commit 268d187) it failed at tt and ff_hot because VSW was still at 0 V 1 us
+after ``en`` fell at 0.568 and 0.452 V. With the driver's ``en`` input and the
+first-cut detector (commit eb56574) it gave 52, 138 and 38 ns. With the redrawn
+detector ``en`` no longer fell at 10 mV/us at tt and ss_cold, nor at 1 mV/us at
+ss_cold, down to 0.3 V, because near its trips the detector switches in hundreds of
+microseconds there. A scratch copy at ss_cold that fell at 10 mV/us to 0.45 V and
+held there saw ``en`` fall 136 us into the hold and VSW reach VOUT/2 1.85 us later,
+with 1.5 uA flowing forward. The driver's pull-up is that slow at 0.45 V and 0 C.
 
 The ``missing_iref`` testbench leaves the ``iref`` pin on path_core alone, holds
 VOUT at 1.0 V with DIS low, and ramps VRECT2 at 1 mV/us from VOUT - 80 mV to
-VOUT + 100 mV and back through 100 ohm. ``en`` stayed high over both ramps and VSW
-stayed at VOUT at every corner (``vsw_min_pct`` 100). The largest path current
-was 2.6 nA at tt, 0.04 nA at ss_cold and 0.23 uA at ff_hot, the subthreshold current
-of the open lvt switch with VRECT2 100 mV above VOUT.
+VOUT + 100 mV and back through 100 ohm. On the extracted core at commit 8fc9536
+``en`` stayed high over both ramps and VSW stayed within 0.01% of VOUT at every
+corner (``vsw_min_pct`` 99.99 at tt and ss_cold, 100 at ff_hot). The largest path
+current was 5.0 nA at tt, 0.13 nA at ss_cold and 0.33 uA at ff_hot, the
+subthreshold current of the open lvt switch with VRECT2 100 mV above VOUT.
 
 Known limits
 ------------
@@ -314,14 +322,16 @@ Known limits
   160 nA per um at ff_hot at L 0.35, which the 20 nA driver budget cannot carry.
 - At ff_hot, code -7, the enabled comparator draws 373 nA, which leaves 27 nA of
   the 400 nA budget.
-- At VOUT equal to the first-cut detector's lower trip, the trimmed turn-off
-  threshold falls below zero: -22.8 mV at ff and 70 C (0.424 V) and -0.9 mV at ss,
-  0 C and low passives (0.715 V), so the switch opens only after the current has
-  reversed. The trim step there is 1.5 to 4.7 mV at ff. These come from the crossings run
-  in the note *Corner crossings*.
-- At ff, 70 C and high passives the trim step is 8.8 mV at VOUT 1.0 V and 9.9 mV
+- At VOUT equal to the detector's lower trip the comparator no longer holds its
+  threshold. At ss, 0 C and low passives (0.616 V) the trimmed turn-off threshold is
+  -42.6 mV and the trim step 1.0 to 2.8 mV, so the switch opens only after the
+  current has reversed. At ff and 70 C (0.597 V) the threshold is -5.5 to -9.6 mV,
+  and a step to 10 mV below the code-0 threshold does not turn the switch off within
+  1 us. These come from the crossings run on the extracted core, in the note
+  *Corner crossings*.
+- At ff, 70 C and high passives the trim step is 8.8 mV at VOUT 1.0 V and 9.6 mV
   at 1.45 V against the specification's 8 mV, because the step scales with the
-  res_high_po corner (crossings run, note *Corner crossings*).
+  res_high_po corner (same run).
 - The two 660 kohm resistors (1320 um of W 0.35 poly in all) and the two 2 pF
   capacitors dominate the layout area.
 

@@ -97,13 +97,12 @@ the run. The only reverse current is the dip to 4.9 uA (0.18 pC) at ff_hot insid
 the first microsecond. One corner of reverse_step takes 7.5 to 10 minutes of one
 core, of which the 8 us continuation is about 4 to 5 minutes.
 
-Two recorded runs stand outside CI. On the slow power ramp (`make power-ramp`, commit
-51e6b0d) the switch makes no chatter at any corner, and EN makes one edge each way at
-tt and ss_cold, while at ff_hot EN never falls. The crossings run (`make crossings`,
-commit 7ebf730) misses the trim step at ff, 70 C with high passives (8.8 mV at 1.0 V),
-the turn-off delay at ss, 0 C with low passives (445 ns, at only 2.7 mV of
-overdrive), and finds the turn-off threshold below zero at VOUT equal to the ff lower
-trip. Both are described in doc/notes, and their open items stand in signoff/pending.
+Two recorded runs stand outside CI, both described in doc/notes with their open
+items in signoff/pending. The slow power ramp is `make power-ramp`. The crossings run
+(`make crossings`, commit 8061f89, extracted path_core) misses the trim step at ff,
+70 C with high passives (8.8 mV at 1.0 V) and the turn-off delay at every crossing
+(650 to 733 ns), and finds the turn-off threshold below zero with VOUT at the
+detector's lower trip (-42.6 mV at ss, 0 C with low passives).
 
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
 path carries 43 uA with a mean drop of 33 mV across the switch, and VOUT settles at
