@@ -47,8 +47,8 @@ README name the run that made them.
      - The detector senses VOUT, which rises when the path closes.
      - ``detector_trip`` rows hold both trips at every corner, and ``off_start``
        shows one EN edge in a start from 0 V. The slow power ramp (``make
-       power-ramp``) shows one EN edge each way and no chatter at tt and ss_cold; at
-       ff_hot EN never falls (pending).
+       power-ramp``) shows no chatter and one EN rise at every corner, but no EN
+       fall within its 6 us hold at -13 dBm (pending).
    * - R5
      - A 100 ns turn-off does not fit the current budget, and Cstore had no size
        against the reverse current of hp_rectifier after a power drop.

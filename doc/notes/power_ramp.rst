@@ -24,7 +24,7 @@ With the path closed VOUT settles with a time constant near 2 us (15 kohm agains
 input, so the circuit dwells in it for several microseconds, while one cycle of
 chatter (turn-off delay near 0.3 us, then VRECT2 recovering at microamps into
 30 pF) takes under 1 us. A ramp of 25 us each way is slow enough to show chatter
-and short enough that the three corners run in parallel in about 40 minutes.
+and short enough that the three corners run in parallel in 40 to 50 minutes.
 
 The output is interpolated to 0.5 ns. The way up runs from the start of the rise to
 the middle of the -5 dBm hold, and the way down from there to the end. EN and VSW
@@ -56,12 +56,12 @@ against input power beside its run.
      - ``reverse_peak_ua``, ``reverse_total_pc``
      - printed
 
-Results on the first cut
-------------------------
+Results
+-------
 
-Run: ``make power-ramp`` at commit 268d187, schematic netlists, before the driver's
-``en`` input and the switch's well tie. Wall time 39.5 minutes for the three corners
-together.
+Run: ``make power-ramp`` at commit 8061f89, on the extracted layout of path_core and
+the schematic netlists of the other blocks, with the redrawn detector. Wall time
+47.5 minutes for the three corners together.
 
 .. list-table::
    :header-rows: 1
@@ -75,95 +75,33 @@ together.
      - +1
      - -2
    * - EN rises (dBm, VOUT)
-     - 1 (-9.55, 0.785 V)
-     - 1 (-8.47, 0.895 V)
-     - 1 (-12.49, 0.550 V)
-   * - EN falls (dBm, VOUT)
-     - 1 (-13.0, 0.574 V)
-     - 1 (-13.0, 0.527 V)
+     - 1 (-8.71, 0.867 V)
+     - 1 (-8.04, 0.943 V)
+     - 1 (-9.03, 0.817 V)
+   * - Comparator closes the switch (dBm, after EN)
+     - -7.08, 5.1 us
+     - -5.98, 6.4 us
+     - -7.52, 4.7 us
+   * - EN falls
      - 0 (missed)
-   * - Comparator closes the switch (dBm)
-     - -8.27
-     - -6.82
-     - -11.20
+     - 0 (missed)
+     - 0 (missed)
    * - Switch opens on the way down
      - 0 (missed)
      - 0 (missed)
      - 0 (missed)
    * - ``vsw_chatter_edges``
-     - 3 (missed)
-     - 6 (missed)
-     - 0
-   * - Reverse pulses, peak, charge
-     - none
-     - 1, 1.31 uA, 1.3 fC
-     - none
-   * - Smallest drop across the closed switch (1 us mean)
-     - 28 mV at -5.8 dBm
-     - 29 mV at -5.0 dBm
-     - 28 mV at -5.0 dBm
-
-The waveforms show three things:
-
-- The comparator never opened the switch at any power or corner. Once closed, the
-  drop across the switch was smallest at -5 dBm (28 to 29 mV) and grew as the power
-  fell, because the on-resistance rises faster with falling VOUT than the path
-  current drops (VRECT2 - VOUT was 83 mV at tt and -13 dBm with 22.7 uA through the
-  switch). The loop therefore never reached the comparator's band.
-- Every edge counted as chatter came before EN rose. With the comparator disabled
-  and VOUT between 0.51 and 0.66 V the first-cut driver did not hold VSW at VOUT.
-  VSW was left to leakage (0.25 V against a VOUT of 0.52 V at tt, 5.5 us) and
-  drifted slowly through VOUT/2, crossing it a few times within 3 ns, while VRECT2
-  ran 0.27 to 0.56 V above VOUT and the switch passed 15 to 24 uA forward. This is
-  the same weakness as in the ``disable`` testbench.
-- The one reverse pulse, at ss_cold, came with the comparator's closing edge at
-  -6.8 dBm (1.31 uA peak, 1.3 fC) as VSW fell.
-- On the way down EN fell at tt and ss_cold at -13 dBm, but VSW stayed at 0 V and
-  the switch stayed closed with 22.7 and 19.2 uA forward. At ff_hot VOUT stayed at
-  0.61 V, above the detector's 0.424 V lower trip, so EN never fell.
-
-Results with the driver's enable
---------------------------------
-
-Run: ``make power-ramp`` at commit 51e6b0d, schematic netlists, with the driver's
-``en`` input and the switch's well tie from the path_core note. Wall time 46 minutes
-for the three corners together.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Code found
-     - 0
-     - +1
-     - -2
-   * - EN rises (dBm, VOUT)
-     - 1 (-9.65, 0.775 V)
-     - 1 (-8.52, 0.889 V)
-     - 1 (-12.41, 0.555 V)
-   * - Comparator closes the switch (dBm, after EN)
-     - -8.36, 4.0 us
-     - -6.87, 5.2 us
-     - -11.14, 4.0 us
-   * - EN falls (dBm, VOUT)
-     - 1 (-13.0, 0.574 V)
-     - 1 (-13.0, 0.525 V)
-     - 0 (missed)
-   * - Switch opens on the way down (after EN)
-     - 1 (42 ns)
-     - 1 (416 ns)
-     - 0 (missed)
-   * - ``vsw_chatter_edges``
      - 0
      - 0
      - 0
    * - Reverse pulses, peak, charge
+     - 1, 0.68 uA, 0.4 fC
+     - 1, 2.57 uA, 1.1 fC
      - none
-     - 1, 1.17 uA, 1.2 fC
-     - none
+   * - VOUT at the end, against the lower trip of ``detector_trip``
+     - 0.562 V, 0.626 V
+     - 0.502 V, 0.616 V
+     - 0.610 V, 0.597 V
 
 There is no chatter at any power or corner. The table below gives 1 us means from
 the same run as VOUT in V / VRECT2 - VOUT in mV / path current in uA.
@@ -176,72 +114,86 @@ the same run as VOUT in V / VRECT2 - VOUT in mV / path current in uA.
      - ss_cold
      - ff_hot
    * - -13.0, start
-     - 0.476 / 427 / 4.0, open, EN low
-     - 0.427 / 548 / 3.0, open, EN low
-     - 0.527 / 287 / 5.7, open, EN low
+     - 0.479 / 419 / 4.6, open, EN low
+     - 0.428 / 545 / 3.3, open, EN low
+     - 0.531 / 278 / 6.6, open, EN low
    * - -10.9, up
-     - 0.648 / 369 / 1.5, open, EN low
-     - 0.612 / 471 / 0.7, open, EN low
-     - 0.744 / 45 / 32.8, closed, EN high
+     - 0.650 / 366 / 1.9, open, EN low
+     - 0.613 / 469 / 0.9, open, EN low
+     - 0.675 / 253 / 4.7, open, EN low
    * - -9.0, up
-     - 0.840 / 290 / 0.3, open, EN high
-     - 0.835 / 357 / 0.1, open, EN low
-     - 0.922 / 36 / 37.3, closed, EN high
+     - 0.841 / 289 / 0.5, open, EN low
+     - 0.837 / 355 / 0.1, open, EN low
+     - 0.820 / 221 / 2.9, open, EN high
    * - -7.1, up
-     - 1.128 / 33 / 46.0, closed, EN high
-     - 1.040 / 273 / 0.0, open, EN high
-     - 1.052 / 32 / 41.8, closed, EN high
+     - 1.044 / 140 / 29.1, closing, EN high
+     - 1.040 / 274 / 0.0, open, EN high
+     - 1.049 / 32 / 42.1, closed, EN high
    * - -5.0
-     - 1.281 / 28 / 50.4, closed, EN high
-     - 1.348 / 29 / 53.5, closed, EN high
+     - 1.281 / 28 / 50.3, closed, EN high
+     - 1.348 / 30 / 53.5, closed, EN high
      - 1.189 / 29 / 45.8, closed, EN high
    * - -7.1, down
-     - 1.149 / 30 / 44.4, closed, EN high
-     - 1.204 / 32 / 47.1, closed, EN high
+     - 1.149 / 30 / 44.3, closed, EN high
+     - 1.204 / 33 / 46.9, closed, EN high
      - 1.067 / 30 / 40.3, closed, EN high
    * - -9.0, down
-     - 1.008 / 35 / 39.1, closed, EN high
-     - 1.041 / 38 / 40.8, closed, EN high
+     - 1.008 / 35 / 39.0, closed, EN high
+     - 1.041 / 39 / 40.6, closed, EN high
      - 0.946 / 33 / 35.9, closed, EN high
    * - -10.9, down
-     - 0.839 / 43 / 32.5, closed, EN high
-     - 0.835 / 57 / 32.3, closed, EN high
+     - 0.839 / 44 / 32.5, closed, EN high
+     - 0.834 / 59 / 32.2, closed, EN high
      - 0.812 / 37 / 31.0, closed, EN high
    * - -12.8, down
-     - 0.635 / 65 / 24.0, closed, EN high
-     - 0.585 / 137 / 20.5, closed, EN high
+     - 0.634 / 65 / 24.0, closed, EN high
+     - 0.586 / 132 / 20.7, closed, EN high
      - 0.657 / 44 / 25.1, closed, EN high
    * - -13.0, end
-     - 0.485 / 423 / 3.7, open, EN low
-     - 0.438 / 542 / 2.7, open, EN low
-     - 0.610 / 50 / 24.7, closed, EN high
+     - 0.562 / 85 / 22.6, closed, EN high
+     - 0.502 / 189 / 18.5, closed, EN high
+     - 0.610 / 49 / 24.7, closed, EN high
 
 What the waveforms show:
 
-- With the switch closed the drop is smallest at -5 dBm, 28 to 29 mV, and grows as
-  the power falls, to 44 to 137 mV at -12.8 dBm. The path current falls from about
-  50 uA to 20 to 25 uA over the same range, but the on-resistance rises faster as
+- With the switch closed the drop is smallest at -5 dBm, 28 to 30 mV, and grows as
+  the power falls, to 49 to 189 mV at -13 dBm. The path current falls from about
+  50 uA to 18 to 25 uA over the same range, but the on-resistance rises faster as
   VOUT falls. The drop therefore stays above the turn-off threshold, the comparator
   never opens the switch, and the loop never reaches the state in which it could
   chatter. The closest approach is at the top of the range, where the threshold
   itself has risen with VOUT (21.2 mV at 1.35 V, tt, code 0, in the path_core note),
   so the margin there is roughly 10 mV.
-- While EN is low VSW follows VOUT. The switch then still passes up to 5.7 uA
-  forward, because VRECT2 stands 0.29 to 0.55 V above VOUT.
-- At tt and ss_cold the detector opens the switch when EN falls in the -13 dBm hold,
-  42 and 416 ns after EN, with 23.9 and 20.5 uA flowing forward just before. Here
-  VOUT falls at tens of millivolts per microsecond and EN falls late, at 0.574 and
-  0.525 V, so at ss_cold the release takes three times as long as in the
-  ``disable`` testbench (138 ns at 0.618 V).
-- At ff_hot VOUT settles at 0.61 V at -13 dBm, above the first-cut detector's lower
-  trip of 0.424 V, so EN never falls and the switch stays closed with 24.7 uA. The
-  rows enable_down and switch_opens_down miss there for the detector's trips.
-- The one reverse pulse, at ss_cold, comes with the comparator's closing edge at
-  -6.9 dBm as VSW falls.
-- At ff_hot EN rose above VOUT/2 for 1.2 us early in the cold start, while VOUT was
-  below 0.33 V, and fell again without a VSW edge. These edges lie before the ramp
-  and are printed only as ``en_edges_start``.
+- While EN is low VSW follows VOUT. The switch then still passes up to 6.6 uA
+  forward, because VRECT2 stands 0.22 to 0.55 V above VOUT.
+- EN never falls on the way down. At tt and ss_cold VOUT ends 64 and 114 mV below
+  the detector's lower trip, but the redrawn detector is slow near its trips. At
+  ss_cold it takes a few hundred microseconds (voltage detector note), and at tt it
+  did not switch at all on a 10 mV/us fall to 0.3 V in a run of the ``disable``
+  testbench. The 6 us hold at -13 dBm is far shorter. The switch therefore stays closed, with 22.6 and 18.5 uA
+  forward and the comparator running on 0.56 and 0.50 V. At ff_hot VOUT settles at
+  0.610 V, 13 mV above the lower trip, where EN rightly stays high. The rows
+  enable_down and switch_opens_down miss at every corner.
+- Each reverse pulse comes with the comparator's closing edge as VSW falls.
 
-The EN trips on the ramp lie above the ``detector_trip`` figures (0.775 against
-0.747 V at tt, 0.889 against 0.845 V at ss_cold) because VOUT rises at tens of
+The EN trips on the way up lie above the ``detector_trip`` figures (0.867 against
+0.787 V at tt, 0.943 against 0.814 V at ss_cold) because VOUT rises at tens of
 millivolts per microsecond here against 0.12 mV/us there.
+
+Earlier runs
+------------
+
+The target was first run on the first cut (commit 268d187, schematic, 39.5 minutes)
+and then with the driver's ``en`` input and the switch's well tie but the first-cut
+detector (commit 51e6b0d, schematic, 46 minutes).
+
+- On the first cut the comparator never opened the switch either, and the drop
+  behaved as above. Every edge counted as chatter (3 at tt, 6 at ss_cold) came
+  before EN rose: with the comparator disabled and VOUT between 0.51 and 0.66 V the
+  first-cut driver did not hold VSW at VOUT, and VSW drifted slowly through VOUT/2
+  while the switch passed 15 to 24 uA forward. After EN fell at -13 dBm at tt and
+  ss_cold, VSW stayed at 0 V and the switch stayed closed.
+- With the driver's ``en`` input there was no chatter at any corner. At tt and
+  ss_cold EN fell once at -13 dBm (VOUT 0.574 and 0.525 V) and the switch opened 42
+  and 416 ns later. At ff_hot VOUT stayed at 0.61 V, above the first-cut detector's
+  0.424 V lower trip, so EN never fell.

@@ -98,7 +98,11 @@ the first microsecond. One corner of reverse_step takes 7.5 to 10 minutes of one
 core, of which the 8 us continuation is about 4 to 5 minutes.
 
 Two recorded runs stand outside CI, both described in doc/notes with their open
-items in signoff/pending. The slow power ramp is `make power-ramp`. The crossings run
+items in signoff/pending. On the slow power ramp (`make power-ramp`, commit 8061f89,
+extracted path_core) the switch makes no chatter at any corner and EN rises once at
+each, but EN does not fall within the ramp's 6 us at -13 dBm, because the redrawn
+detector is slow near its lower trip (tt, ss_cold) or VOUT stays above it (ff_hot).
+The crossings run
 (`make crossings`, commit 8061f89, extracted path_core) misses the trim step at ff,
 70 C with high passives (8.8 mV at 1.0 V) and the turn-off delay at every crossing
 (650 to 733 ns), and finds the turn-off threshold below zero with VOUT at the
