@@ -76,26 +76,25 @@ at the end of the start in which DIS holds the path open for the first microseco
 | vsw_edges at -8 and -5 dBm, both starts | zero | 0 | 0 | 0 |
 
 Three rows were added after that run. Their figures come from `signoff sim` of each
-bench at the three corners on the schematic netlists of commit eb56574, which carries
-the driver's `en` input and the switch's well tie (reverse_step at ff_hot from
-commit 7ebf730, the same circuit).
+bench at the three corners on the extracted layout of path_core and the schematic
+netlists of the other blocks, with the redrawn detector (commit 8061f89).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.38% |
-| disable_release (EN to VSW at VOUT/2) | at most 1 us | 52 ns | 138 ns | 38 ns |
-| missing_iref_open (lowest VSW over VOUT) | at least 90% | 100% | 100% | 100% |
+| reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.37% |
+| disable_release (EN to VSW at VOUT/2) | at most 1 us | 28 ns | 108 ns | 15 ns |
+| missing_iref_open (lowest VSW over VOUT) | at least 90% | 99.99% | 99.99% | 100% |
 
 In the 8 us after the step to -13 dBm the comparator never opens the switch. At tt
-and ss_cold VOUT falls through the detector's lower trip 3.16 and 3.42 us after the
-step (at 0.624 and 0.582 V), and the driver opens the switch 26 and 159 ns later
-(`opened_by` 2). VOUT then settles near 0.49 and 0.44 V, while VRECT2 rises to 0.91
-and 0.98 V and 3.7 and 2.6 uA still reach VOUT through the open switch's channel.
-At ff_hot VOUT settles at 0.610 V, above the first-cut detector's lower trip of
-0.424 V, so EN stays high and the closed switch still carries 24.7 uA at the end of
-the run. The only reverse current is the dip to 4.9 uA (0.18 pC) at ff_hot inside
-the first microsecond. One corner of reverse_step takes 7.5 to 10 minutes of one
-core, of which the 8 us continuation is about 4 to 5 minutes.
+VOUT falls through the detector's lower trip and EN falls 5.16 us after the step, at
+0.577 V, and the driver opens the switch 44 ns later (`opened_by` 2). VOUT then
+settles near 0.49 V with 4.3 uA reaching it through the open switch's channel. At
+ss_cold VOUT ends at 0.504 V, 112 mV below the lower trip, but EN has not fallen
+within the 8 us, so the closed switch carries 18.6 uA with the comparator on 0.5 V.
+At ff_hot VOUT settles at 0.610 V, above the 0.597 V lower trip, and the closed
+switch carries 24.7 uA. The only reverse current is the dip to 4.8 uA (0.17 pC) at
+ff_hot inside the first microsecond. One corner of reverse_step takes 8 to 10
+minutes of one core, of which the 8 us continuation is about 4 to 5 minutes.
 
 Two recorded runs stand outside CI, both described in doc/notes with their open
 items in signoff/pending. On the slow power ramp (`make power-ramp`, commit 8061f89,
