@@ -271,8 +271,8 @@ set quad_bottom_tap 88.0
 set quad_top_tap 95.8
 set quad_low_edge 90.0
 set quad_high_edge 93.8
-# fall sits on the track next to the bottom row and spans only its two drains
-set quad_tracks {fall 91.05 gate_o 91.6 rise 92.15 gate_r 92.7}
+# fall has no track here: its two halves are joined on metal4 over the bottom row
+set quad_tracks {gate_o 91.6 rise 92.15 gate_r 92.7}
 
 # name x row net-of-gate net-of-drain width
 set quad {
@@ -320,7 +320,9 @@ foreach {name x row gnet dnet w} $quad {
         continue
     }
     drop [gatevia $name] [dict get $quad_tracks $gnet]
-    drop [colvia $name 1] [dict get $quad_tracks $dnet]
+    if {$dnet ne "fall"} {
+        drop [colvia $name 1] [dict get $quad_tracks $dnet]
+    }
 }
 
 # Wells and their ties
@@ -334,21 +336,26 @@ foreach {x1 x2 y1 y2 tap_y} [list \
 }
 
 # Channel tracks and their exits to the array below. fall leaves through the drain of
-# XMPF_2 straight down onto its row A track.
-set row_a_tracks {fall 79.2 leg_h 79.8 gate_r 80.4 gate_o 81.0 rise 81.6}
-foreach {net x1 x2} [list gate_r 66.5 [col XMPA_2 1] gate_o [dv XMPB_2 x] 96.5 \
-                         rise [col XMPR_1 1] 97.2] {
+# XMPF_1 straight down onto the drains of its sinks.
+set row_a_tracks {bias 79.2 leg_h 79.8 gate_r 80.4 gate_o 81.0 rise 81.6}
+foreach {net x1 x2} [list gate_r 66.5 [col XMPA_2 1] gate_o 67.1 [col XMPB_1 1] \
+                         rise 67.7 [col XMPR_2 1]] {
     hline metal1 [dict get $quad_tracks $net] $x1 $x2
 }
-# fall runs on metal2, which no other wire crosses over its length
-hline metal2 [dict get $quad_tracks fall] [col XMPF_2 1] [col XMPF_1 1]
-foreach {net x} {gate_r 66.5 gate_o 96.5 rise 97.2} {
+# fall joins the XMPF halves on metal4, away from the channel tracks, and leaves
+# XMPF_1 on a metal2 trunk that runs straight down to its sinks
+set trunk_x [col XMPF_1 1]
+colvia XMPF_1 1
+stack [col XMPF_2 1] [mid XMPF_2] 4
+via2 $trunk_x [mid XMPF_2]
+via3 $trunk_x [mid XMPF_2]
+square metal3 $trunk_x [mid XMPF_2] 0.25
+hline metal4 [mid XMPF_2] [col XMPF_2 1] $trunk_x 0.3
+foreach {net x} {gate_r 66.5 gate_o 67.1 rise 67.7} {
     set y [dict get $quad_tracks $net]
     via1 $x $y
     drop [list $x $y] [dict get $row_a_tracks $net]
 }
-vline metal2 [col XMPF_2 1] [dict get $row_a_tracks fall] [mid XMPF_2] 0.2
-via1 [col XMPF_2 1] [dict get $row_a_tracks fall]
 
 # vrs and vos come down from the bottom plates of XCP and XCN as metal3 and reach the
 # four wells by mirrored paths
@@ -421,9 +428,16 @@ proc tab {name y} {
     list $x $y
 }
 
-# Row A drains, each to its own track; fall on the lowest
+# Row A drains, each to its own track. The fall sinks are joined on metal2 across
+# their own drains, where the trunk from XMPF_1 lands. Both fall wires are drawn at
+# the minimum metal2 width to trim the area part of their load.
+foreach name {XMNF0 XMNF1 XMNF2 XMNF3 XMNF4} {
+    colvia $name 1
+}
+hline metal2 [mid XMNF0] [col XMNF0 1] [col XMNF4 1] 0.14
+vline metal2 $trunk_x [mid XMNF0] [mid XMPF_1] 0.14
 foreach {names track} {
-    {XMNF0 XMNF1 XMNF2 XMNF3 XMNF4 XMNH XMNBIAS} fall
+    {XMNH XMNBIAS} bias
     {XMNHUA XMNHUB XMNHUC} leg_h
     {XMNA0 XMNA1 XMNA2 XMNA3 XMNA4} gate_r
     {XMNB0 XMNB1} gate_o
@@ -436,7 +450,6 @@ foreach {first last track} {XMNHUA XMNHUC leg_h XMNA0 XMNA4 gate_r
                             XMNB0 XMNB1 gate_o XMNR0 XMNR1 rise} {
     hline metal1 [dict get $row_a_tracks $track] [col $first 1] [col $last 1]
 }
-hline metal2 [dict get $row_a_tracks fall] [col XMNF0 1] [col XMNF4 1]
 
 # Row B drains: the reference diodes onto their own gate line, the legs onto T1
 foreach name {XMNREF0 XMNREF1 XMNREF2 XMNREF3 XMNREF4 XMNREF5 XMNREF6 XMNREF7 XMNREF8 XMNREF9} {
@@ -510,6 +523,7 @@ vline metal2 $xi $yi $ref_y 0.2
 lassign [gatevia XMNPASS 3] xg yg
 vline metal3 $xg $pin_y $yg 0.3
 set pin(en) [list $xg $pin_y]
+set en_pass [list $xg $yg]
 
 mos XMPPASS sky130_fd_pr__pfet_01v8_lvt 1 0.35 92.5 $switch_edge down
 extend XMPPASS 1 $t2_y
@@ -558,40 +572,117 @@ mim XCHK 4.5 62.5 91.0
 hline metal4 91.0 65.42 $vrs_x 0.4
 via3 $vrs_x 91.0
 
-# DETECTOR INPUT
-# XMPFU and XMNDET load fall, so they sit on its track beside the quad instead of in
-# the logic; det and en travel instead.
-set det_edge 83.6
-mos XMPFU sky130_fd_pr__pfet_01v8 0.42 0.35 88.0 $det_edge down
-mos XMNDET sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 92.0 $det_edge down
-set fall_y [dict get $row_a_tracks fall]
-drop [colvia XMPFU 1 0.45] $fall_y
-drop [gatevia XMNDET] $fall_y
-rect nwell 86.6 82.9 89.8 85.95
-tap n 87.3 89.1 85.3
-extend XMPFU 0 85.3
-stack 88.2 85.3 4
-hline metal4 85.3 88.2 94.0 0.4
-tap p 90.6 91.9 84.9
-extend XMNDET 0 84.9
-stack 90.8 84.9 3
-vline metal3 90.8 $rail_y 84.9 0.3
-stack 90.8 $rail_y 3
-set det_x 96.0
+# DETECTOR INPUT AND CLAMP
+# Every device on fall stands on the trunk from XMPF_1, so that fall stays short: the
+# detector and its replica below, the clamp and its replica above, the pull-up beside.
+# The vbp sources and the det inverter sit next to them, so det is short as well and
+# fall_x, which an inverter drives, makes the trip down to the logic.
+set bias_y [dict get $row_a_tracks bias]
+mos XMNDET sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 $trunk_x 83.32 up
+mos XMNCR2 sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 90.2 83.32 up
+mos XMNI3 sky130_fd_pr__nfet_01v8 0.42 0.15 95.0 83.32 up
+mos XMNCL sky130_fd_pr__nfet_01v8_lvt 0.42 4 [expr {$trunk_x - 2.145}] 85.2 down
+mos XMNCR1 sky130_fd_pr__nfet_01v8_lvt 0.42 1 89.3 85.2 down
+mos XMPFU sky130_fd_pr__pfet_01v8 0.42 0.35 86.4 84.02 up
+foreach {name x} {XMPDET 92.6 XMPBIAS 97.6 XMPCL 100.6} {
+    mos $name sky130_fd_pr__pfet_01v8_lvt 1 2 $x 85.45 up
+}
+mos XMPI3 sky130_fd_pr__pfet_01v8 0.84 0.35 95.0 84.61 down
+
+# fall: detector gate, clamp source and pull-up drain
+via1 $trunk_x [bary XMNDET]
+colvia XMNCL 1
+hline metal1 [mid XMPFU] [col XMPFU 1] $trunk_x
+
+# vss from a substrate strip under the detectors, down to the array rail
+tap p 87.3 95.7 82.25
+foreach name {XMNDET XMNCR2 XMNI3} {
+    extend $name 0 82.25
+}
+stack 91.0 82.25 3
+vline metal3 91.0 $rail_y 82.25 0.3
+stack 91.0 $rail_y 3
+
+# det: detector and source drains onto the inverter's gates, all within a few um,
+# because det slows the turn-off as much per femtofarad as fall does
+set det_y 83.95
 lassign [colvia XMNDET 1 0.5] x y
-hline metal2 $y $x $det_x 0.2
-via2 $det_x $y
-set det_top $y
-# en up from the bias switch to the pull-up's gate
-lassign [gatevia XMPFU 3] xg yg
-set en_top $yg
+vline metal2 $x $y $det_y 0.2
+lassign [colvia XMPDET 0] xd yd
+vline metal2 $xd $det_y $yd 0.2
+vline metal1 [dv XMNI3 x] [bary XMNI3] [bary XMPI3] 0.32
+via1 [dv XMNI3 x] $det_y
+hline metal2 $det_y $x [dv XMNI3 x] 0.2
+
+# fall_x: the inverter's drains, then down to the bus band
+set fall_x_x 95.8
+set fall_x_top 82.0
+colvia XMNI3 1 [expr {$fall_x_x - [col XMNI3 1]}]
+lassign [colvia XMPI3 1 [expr {$fall_x_x - [col XMPI3 1]}]] x y
+vline metal2 $fall_x_x $fall_x_top $y 0.2
+via2 $fall_x_x $fall_x_top
+
+# vmid: the replica diode onto the clamp replica's source, on metal3 over det
+hline metal1 [bary XMNCR2] [dv XMNCR2 x] [col XMNCR2 1]
+vline metal1 [col XMNCR2 1] [dv XMNCR2 high] [expr {[bary XMNCR2] + 0.115}]
+lassign [colvia XMNCR1 1] x1 y1
+lassign [colvia XMNCR2 1] x2 y2
+via2 $x1 $y1
+via2 $x2 $y2
+vline metal3 $x1 84.15 $y1 0.3
+hline metal3 84.3 $x1 $x2 0.3
+vline metal3 $x2 $y2 84.45 0.3
+
+# vcl: both clamp gates and the replica's drain, over to XMPCL on metal3
+hline metal1 [bary XMNCL] [dv XMNCL x] [dv XMNCR1 x]
+vline metal1 [col XMNCR1 0] [bary XMNCL] [dv XMNCR1 low]
+set vcl_x 87.3
+set vcl_y 86.5
+stack $vcl_x [bary XMNCL] 3
+lassign [colvia XMPCL 1] x y
+via2 $x $y
+vline metal3 $vcl_x [bary XMNCL] [expr {$vcl_y + 0.15}] 0.3
+hline metal3 $vcl_y $vcl_x $x 0.3
+vline metal3 $x $y [expr {$vcl_y + 0.15}] 0.3
+
+# vbp: one gate line over the three sources, the diode XMPBIAS on it, and the sink
+# XMNBIAS from the end of row A
+hline metal1 [bary XMPDET] [dv XMPDET x] [dv XMPCL x]
+vline metal1 [col XMPBIAS 1] [dv XMPBIAS high] [bary XMPBIAS]
+set vbp_y 86.6
+via1 [dv XMPCL x] [bary XMPCL]
+vline metal2 [dv XMPCL x] [bary XMPCL] $vbp_y 0.2
+hline metal2 $vbp_y [dv XMPCL x] 128.9 0.2
+via2 128.9 $vbp_y
+
+# vout: both wells, the sources and the clamp's drain, on metal4
+rect nwell 83.6 83.16 87.1 84.6
+tap n 84.0 85.2 [mid XMPFU]
+hline metal1 [mid XMPFU] 85.2 [col XMPFU 0]
+stack 84.6 [mid XMPFU] 4
+stack [col XMNCL 0] [mid XMNCL] 4
+vline metal4 84.6 [mid XMPFU] [mid XMNCL] 0.4
+rect nwell 91.1 84.1 104.0 86.05
+tap n 102.6 103.6 [mid XMPCL]
+set y [expr {([mid XMPDET] + [mid XMPI3]) / 2.0}]
+hline metal1 $y [col XMPDET 1] [col XMPI3 0] 0.5
+set vout_points [list [list 94.2 $y] [list [col XMPBIAS 0] [mid XMPBIAS]] \
+                     [list [col XMPCL 0] [mid XMPCL]] [list 103.1 [mid XMPCL]]]
+foreach point $vout_points {
+    lassign $point x y
+    stack $x $y 4
+    vline metal4 $x $y [mid XMNCL] 0.4
+}
+hline metal4 [mid XMNCL] [col XMNCL 0] 103.3 0.4
+
+lassign [gatevia XMPFU 3] en_x en_top
 
 mim XCH 3.2 116.0 84.0
 # top plate to the hold column, bottom plate to the array rail
 set hold_x 122.3
-hline metal1 $fall_y $hold_x [col XMNH 1]
-stack $hold_x $fall_y 3
-vline metal3 $hold_x $fall_y 87.5 0.3
+hline metal1 $bias_y $hold_x [col XMNH 1]
+stack $hold_x $bias_y 3
+vline metal3 $hold_x $bias_y 87.5 0.3
 vline metal4 115.3 85.0 87.5 1.0
 hline metal4 87.5 115.3 $hold_x 0.6
 via3 $hold_x 87.5
@@ -620,9 +711,6 @@ rect nwell 92.6 48.95 128.0 52.4
 
 # PMOS: name model w l x
 foreach {name model w l x} {
-    XMPBIAS sky130_fd_pr__pfet_01v8_lvt 1 2 96.0
-    XMPDET sky130_fd_pr__pfet_01v8_lvt 1 2 100.0
-    XMPI3 sky130_fd_pr__pfet_01v8 0.84 0.35 103.0
     XMPRU sky130_fd_pr__pfet_01v8 0.42 0.35 107.0
     XMPI1 sky130_fd_pr__pfet_01v8 0.42 0.35 109.0
     XMPH sky130_fd_pr__pfet_01v8 0.42 0.35 111.0
@@ -637,7 +725,6 @@ foreach {name model w l x} {
     mos $name $model $w $l $x $p_edge up
 }
 foreach {name model w l x} {
-    XMNI3 sky130_fd_pr__nfet_01v8 0.42 0.15 103.0
     XMNI1 sky130_fd_pr__nfet_01v8 0.42 0.15 109.0
     XMNN1 sky130_fd_pr__nfet_01v8 0.42 0.15 116.0
     XMNN2 sky130_fd_pr__nfet_01v8 0.42 0.15 118.0
@@ -649,7 +736,7 @@ foreach {name model w l x} {
     mos $name $model $w $l $x $n_edge down
     extend $name 0 $vss_rail
 }
-foreach name {XMPBIAS XMPDET XMPI3 XMPRU XMPI1 XMPH XMPK XMPN1 XMPI2 XMPI4} {
+foreach name {XMPRU XMPI1 XMPH XMPK XMPN1 XMPI2 XMPI4} {
     extend $name 0 $vout_rail
 }
 tie_gate XMPK
@@ -669,7 +756,6 @@ proc column {p n {drains 1}} {
         return $xd
     }
 }
-set xd_i3 [column XMPI3 XMNI3]
 set xd_i1 [column XMPI1 XMNI1]
 set xd_i2 [column XMPI2 XMNI2]
 set xd_i4 [column XMPI4 XMNI4]
@@ -687,13 +773,6 @@ foreach {a b} {XMPN1 XMPN2 XMPN2 XMPN3 XMPN3 XMPN4} {
 set xd_n4 [expr {[dv XMPN4 x] + 0.8}]
 drop [colvia XMPN4 1 [expr {$xd_n4 - [col XMPN4 1]}]] [lv 4]
 
-# Bias diode and detector
-drop [gatevia XMPBIAS] [lv 4]
-drop [colvia XMPBIAS 1] [lv 4]
-drop [gatevia XMPDET] [lv 4]
-set xd_det [col XMPDET 1]
-drop [colvia XMPDET 1] [lv 2]
-
 # Pull-ups and the hold precharge
 foreach {name net} {XMPRU rise XMPH hold} {
     set xd [expr {[dv $name x] + 0.8}]
@@ -703,22 +782,18 @@ foreach {name net} {XMPRU rise XMPH hold} {
 drop [colvia XMPK 1] [lv 2]
 
 # Taps of the tracks onto the gate lines
-via1 [dv XMPI3 x] [lv 2]
 via1 [dv XMPI1 x] [lv 2]
 via1 [dv XMPN2 x] [lv 2]
 via1 [dv XMPN3 x] [lv 3]
 via1 [dv XMPN4 x] [lv 1]
 via1 [dv XMPI2 x] [lv 4]
 via1 [dv XMPI4 x] [lv 2]
-via1 $xd_i3 [lv 1]
 via1 $xd_i1 [lv 3]
 via1 $xd_i2 [lv 2]
 
 # Tracks
 foreach {k x1 x2} [list \
-        4 [dv XMPBIAS x] [dv XMPDET x] \
-        2 $xd_det [dv XMPI3 x] \
-        1 $xd_i3 [dv XMPN4 x] \
+        1 103.8 [dv XMPN4 x] \
         4 106.4 [dv XMPH x] \
         2 [expr {[dv XMPRU x] + 0.8}] [dv XMPI1 x] \
         3 $xd_i1 [dv XMPN3 x] \
@@ -734,10 +809,9 @@ foreach {k x1 x2} [list \
 
 foreach {net from_x to_x bus_y k} [list \
         close_b [lindex $close_b_top 0] [expr {$xd_i2 + 0.6}] 65.3 2 \
-        det $det_x 102.1 64.6 2 \
+        fall_x $fall_x_x 103.8 64.6 1 \
         rise 100.5 108.4 63.9 2 \
         hold $hold_x 115.0 63.2 2 \
-        vbp 128.9 98.3 62.5 4 \
         en [lindex $pin(en) 0] 106.4 61.8 4 \
         en_b [lindex $pin(en_b) 0] [dv XMPN1 x] 61.1 0] {
     via2 $from_x $bus_y
@@ -758,16 +832,18 @@ via2 118.5 61.8
 vline metal3 [lindex $close_b_top 0] 65.3 [lindex $close_b_top 1] 0.3
 vline metal3 [lindex $pin(en) 0] 61.8 $pin_y 0.3
 vline metal3 [lindex $pin(en_b) 0] 61.1 $pin_y 0.3
-vline metal3 $hold_x 63.2 $fall_y 0.3
+vline metal3 $hold_x 63.2 $bias_y 0.3
 stack 100.5 [dict get $row_a_tracks rise] 3
 vline metal3 100.5 63.9 [dict get $row_a_tracks rise] 0.3
-vline metal3 $det_x 64.6 $det_top 0.3
-vline metal3 [lindex $pin(en) 0] $pin_y $en_top 0.3
-hline metal1 $fall_y [col XMNBIAS 1] 128.9
-stack 128.9 $fall_y 3
-vline metal3 128.9 62.5 $fall_y 0.3
+vline metal3 $fall_x_x 64.6 $fall_x_top 0.3
+# en over to the pull-up beside the fall trunk, clear of it on metal3
+lassign $en_pass x y
+hline metal3 $y [expr {$en_x - 0.15}] $x 0.3
+vline metal3 $en_x [expr {$y - 0.15}] $en_top 0.3
+hline metal1 $bias_y [col XMNBIAS 1] 128.9
+stack 128.9 $bias_y 3
+vline metal3 128.9 $bias_y $vbp_y 0.3
 # landing strips on the logic tracks
-hline metal1 [lv 4] 98.3 [dv XMPDET x]
 hline metal1 [lv 2] [expr {$xd_i2 + 0.6}] [dv XMPI4 x]
 
 # kick from the XCHK top plate to the drains of XMPI4 and XMNI4, passing under the
