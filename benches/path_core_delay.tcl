@@ -3,13 +3,18 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 set folder $env(SIGNOFF_DIR)
 
 # The overdrive is taken from this corner's own turn-off threshold at code 0, read on
-# the same ramp as trim_span, so every corner steps exactly 10 mV past it.
+# the same ramp as trim_span, so every corner steps exactly 10 mV past it. VRECT2
+# starts 10 mV above the same corner's turn-on threshold, so that the switch is closed
+# before the step. A fixed start of VOUT + 40 mV left it open at ff_hot, where the
+# turn-on threshold of the extracted core reads about 45 mV.
 set threshold_mv [bench::threshold_mv $folder fall 0]
+set turn_on_mv [bench::threshold_mv $folder rise 0]
 
 set deck "* path_core turn-off delay and supply current\n[bench::header]\n"
-append deck [string map [list @THRESHOLD@ $threshold_mv] {
+append deck [string map [list @THRESHOLD@ $threshold_mv @TURN_ON@ $turn_on_mv] {
 .param th_off_mv = @THRESHOLD@
-.param v_high = {vdd + 0.040}
+.param th_on_mv = @TURN_ON@
+.param v_high = {vdd + th_on_mv*1e-3 + 0.010}
 .param v_low = {vdd + th_off_mv*1e-3 - 0.010}
 .param t_step = 10u
 
@@ -67,4 +72,5 @@ echo "supply_na = $&supply_na"
 
 set figures [spice::run [file join $folder step] $deck {turnoff_delay_ns supply_na}]
 dict set figures threshold_mv $threshold_mv
-spice::emit $figures {turnoff_delay_ns supply_na threshold_mv}
+dict set figures turn_on_mv $turn_on_mv
+spice::emit $figures {turnoff_delay_ns supply_na threshold_mv turn_on_mv}
