@@ -335,8 +335,8 @@ foreach {x1 x2 y1 y2 tap_y} [list \
     tap n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $tap_y
 }
 
-# Channel tracks and their exits to the array below. fall leaves through the drain of
-# XMPF_1 straight down onto the drains of its sinks.
+# Channel tracks and their exits to the array below, all at the left edge of the
+# quad, so that the space under its right half is left to fall
 set row_a_tracks {bias 79.2 leg_h 79.8 gate_r 80.4 gate_o 81.0 rise 81.6}
 foreach {net x1 x2} [list gate_r 66.5 [col XMPA_2 1] gate_o 67.1 [col XMPB_1 1] \
                          rise 67.7 [col XMPR_2 1]] {

@@ -22,8 +22,11 @@ picture`` and is never edited by hand.
    * - Top centre
      - XCP and XCN (32 by 32 um) side by side, mirrored about one axis
    * - Below the capacitors
-     - The common-gate quad, with the detector input devices XMPFU and XMNDET beside
-       it and XCHK to its left
+     - The common-gate quad, with XCHK to its left
+   * - Below the quad's right half
+     - The fall trunk with the detector XMNDET, its replica XMNCR2, the clamp XMNCL,
+       its replica XMNCR1 and the pull-up XMPFU on it, and beside them the vbp
+       sources XMPDET, XMPBIAS and XMPCL and the det inverter XMPI3 and XMNI3
    * - Middle
      - The unit array of 47 nfet_01v8 W 1 L 4 devices in two rows, then the trim
        switches, the offset leg and the bias switches in one row
@@ -36,6 +39,18 @@ vertical runs between blocks, and metal4 vrect2, vout and kick, which cross
 everything. vrect2 and vout run over the top of the block and down its right edge.
 One metal3 column at the right joins every substrate rail and the guard ring to
 vss. Metal3 stays at least 1.34 um clear of every capacitor's capm.
+
+The wiring of fall sets most of the turn-off delay, so fall is kept as short as the
+quad allows:
+
+- The two XMPF halves are joined on metal4 over the bottom row of the quad, away
+  from the channel tracks, which leave the quad at its left edge.
+- A metal2 trunk runs from the drain of XMPF_1 straight down to a strap across the
+  drains of the five fall sinks in row A. Trunk and strap are at the minimum
+  metal2 width.
+- XMNDET, XMNCL and XMPFU stand on the trunk, so each joins it through one via.
+- The det inverter sits beside XMNDET and XMPDET, so det stays within a few um
+  and fall_x, which the inverter drives, carries the signal down to the logic.
 
 Matching
 --------
@@ -59,6 +74,9 @@ Matching
   all run in the same direction.
 - **Capacitors.** XCP and XCN stand side by side, their bottom-plate straps facing
   each other across the axis.
+- **Detector and clamp.** XMNCR2 stands beside XMNDET in the same orientation.
+  XMPDET, XMPBIAS and XMPCL stand side by side on one vbp gate line, and XMNBIAS
+  feeds that line from the end of row A.
 
 The path switch sits in its own n-well on the selector's ``well`` net, apart from the
 vout n-wells of the logic and driver, inside a p+ substrate ring on vss.
@@ -97,13 +115,13 @@ are the two inner nets that the benches probe.
 Checks and results
 ------------------
 
-All figures below come from the extracted layout unless marked as schematic, with
-the layout and netlists of the commit that adds this note. ``signoff run
-signoff/path_core.toml`` passed whole: zero DRC errors in the kit's KLayout deck and
-in Magic's full rules, an LVS match, 672 fF of extracted wiring capacitance, and the
-planted layout fault caught by LVS.
+``signoff run signoff/path_core.toml`` on commit 5062b58 passed whole: zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, 109 devices and 13 ports
+matched by LVS, 678.9 fF of extracted wiring capacitance, and both planted faults
+caught. The layout fault was caught by LVS and the circuit fault by ``trim_step``,
+which read 12.7 to 14.4 mV at the three corners.
 
-.. list-table:: ``trim_span`` on the extracted core, ``signoff run signoff/path_core.toml``
+.. list-table:: ``trim_span`` on the extracted core, from that run
    :header-rows: 1
 
    * - Figure
@@ -112,48 +130,108 @@ planted layout fault caught by LVS.
      - ff_hot
    * - ``step_max_mv`` (trim_step, at most 8 mV)
      - 7.15
-     - 7.62
-     - 6.58
-   * - ``step_max_mv`` on the schematic (sign-off run of commit d4cffd5)
+     - 7.71
+     - 6.62
+   * - ``step_max_mv`` on the schematic (``signoff sim ... --schematic``, same commit)
      - 7.13
-     - 7.55
-     - 6.59
+     - 7.58
+     - 6.63
    * - ``range_up_mv`` / ``range_down_mv``
      - 48.3 / 49.7
-     - 51.1 / 52.7
+     - 50.9 / 52.8
      - 44.7 / 45.8
    * - ``hysteresis_min_mv``
-     - 16.5
-     - 23.1
-     - 12.9
-   * - ``untrimmed_off_mv``
-     - 10.5
-     - 2.7
-     - 22.5
+     - 14.7
+     - 20.9
+     - 10.7
+   * - ``untrimmed_off_mv`` / ``untrimmed_on_mv``
+     - 15.6 / 36.4
+     - 6.2 / 31.7
+     - 29.1 / 44.9
+   * - ``untrimmed_off_mv`` / ``untrimmed_on_mv`` on the schematic
+     - 14.8 / 32.9
+     - 6.4 / 27.7
+     - 26.6 / 41.5
 
-Three harvester benches ran once at tt on the extracted core with the other blocks as
-schematics. ``signoff sim signoff/aldharvest.toml well_start --corner tt`` read
-``well_fwd_mv`` = 1.2 mV through the probe on ``well``.
-``signoff sim signoff/aldharvest.toml pce_m8 --corner tt`` gave ``pce_pct`` = 48.2%
-(48.3% on the schematic) at code 0 with a trimmed threshold of 10.5 mV, no VSW edge
-in either start, ``well_fwd_mv`` = 0.52 mV and 42.7 uA on the path.
-``signoff sim signoff/aldharvest.toml path_core_delay --corner tt`` gave
-``turnoff_delay_ns`` = 636 ns against the 400 ns budget (260 ns on the schematic) and
-``supply_na`` = 244 nA.
+The turn-off delay comes from ``signoff sim signoff/aldharvest.toml path_core_delay
+--corner X`` with the layout and benches of commit 556474a, on the extracted core and
+with ``--schematic``. The deck reads the corner's own thresholds at code 0 on the
+``trim_span`` ramp, starts VRECT2 10 mV above the turn-on threshold and steps it to
+10 mV below the turn-off threshold.
+
+.. list-table:: ``path_core_delay``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``turnoff_delay_ns``, extracted (at most 400 ns)
+     - 250
+     - 268
+     - 270
+   * - ``turnoff_delay_ns``, schematic
+     - 110
+     - 125
+     - 110
+   * - ``threshold_mv`` / ``turn_on_mv``, extracted
+     - 15.6 / 36.4
+     - 6.2 / 31.7
+     - 29.1 / 44.9
+   * - ``supply_na``, extracted
+     - 267
+     - 259
+     - 276
+
+The node capacitances below are the sums of the C cards on each net in
+build/extracted/path_core.spice, written by ``signoff extract signoff/path_core.toml
+path_core``. The earlier figures are from the layout and schematic of commit 84b8bb1,
+before the clamp.
+
+.. list-table:: Extracted wiring capacitance (fF)
+   :header-rows: 1
+
+   * - Net
+     - Commit 84b8bb1
+     - Commit 5062b58
+   * - fall
+     - 10.4
+     - 8.6
+   * - gate_r
+     - 19.5
+     - 19.8
+   * - det
+     - 6.8
+     - 1.9
+   * - vcl
+     - (no clamp)
+     - 5.1
+
+At tt the extracted core takes 141 ns longer than the schematic. Copies of the tt
+deck of ``path_core_delay`` (commit 556474a) were run in ngspice with the deck's own
+``.spiceinit`` and the C cards of one group of nets removed from the extracted
+netlist. The turn-off shortened by 80 ns without the wiring of fall, 40 ns without
+det, 39 ns without gate_r and 30 ns without vrs and vos, and came to 109 ns with no
+wiring at all.
+
+The harvester benches ``pce_m8`` and ``well_start`` were last run on the layout of
+commit 84b8bb1, before the clamp, and have not been run on this layout.
 
 Known limits
 ------------
 
-- **Turn-off delay.** ``fall`` is charged by a few tens of nA, so its wiring sets the
-  turn-off. Schematic runs of ``path_core_delay`` at tt with a capacitor added on
-  ``fall`` gave 330 ns for 3 fF and 520 ns for 11 fF, against 260 ns without, about
-  24 ns a femtofarad. The drawn ``fall`` carries 10.4 fF, ``gate_r`` 19.5 fF, and
-  ``rise`` and ``gate_o`` about 20 fF each. With those loads added to the schematic
-  the deck gives 640 ns, close to the extracted core's 636 ns. With the other nodes as
-  drawn, 400 ns at tt would leave ``fall`` under 1 fF, and at ss_cold the schematic
-  already takes 365 ns. No placement of five sinks and two split common-gate halves
-  reaches that, so the comparator needs more current in its falling half or a
-  budget for the wiring on ``fall``.
+- **Wiring on fall.** fall still carries 8.6 fF, the largest single load of the
+  turn-off. Magic extractions of copies of the layout with parts of fall removed put
+  3.7 fF in the five sink drains and their 20 um strap, 2.8 fF in the XMPF halves
+  with their join and the trunk inside the quad, and 2.2 fF in the rest of the trunk
+  with the three devices on it. The quad stands about 12 um above the sinks because
+  the channel tracks and the detector group lie between them. Much less than 8 fF
+  would need the quad directly over the fall sinks, with the channel tracks taken
+  around it.
+- **Extracted thresholds.** At code 0 the extracted core's turn-on thresholds read
+  3.4 to 4.0 mV above the schematic's, and its turn-off thresholds 0.8 mV above at
+  tt, 0.2 mV below at ss_cold and 2.5 mV above at ff_hot. The cause has not been
+  looked into.
 - **Threshold reading.** The ``trim_span`` reading interpolates VRECT2 - VOUT across
   the VSW edge, which lasts about 6 ns at ss_cold while the ramp's time step is
   50 ns, and VRECT2 steps there by 3 to 4 mV. When a time point falls inside the edge
@@ -189,7 +267,7 @@ Design failures met
   and put XMNDET and XMPFU in the logic, so ``fall`` ran about 150 um, carried 28 fF
   and the turn-off took over 1 us. The fall sinks now stand together under the quad
   with XMNDET and XMPFU beside them, ``fall`` runs on metal2 away from gate_r, and it
-  carries 10.4 fF. The remaining miss is described above.
+  carried 10.4 fF.
 - **Probe of the switch well.** signoff renames ``xswitch/well`` to ``xswitch_well`` in
   the extracted netlist and rewrites probes only for cell instances written in the
   deck itself, so ``xdut.xcore.xswitch.well`` failed in every harvester bench. The
@@ -198,3 +276,20 @@ Design failures met
 - **DRC style and GDS.** A GDS written in the same Magic session after ``drc style
   drc(full)`` lacked the resistor implant layer (86/20), so the resistors extracted as
   generic poly and LVS failed. The script runs no DRC and writes its GDS directly.
+- **Detector far from its source.** The first placement of the clamp kept XMPDET,
+  XMPBIAS and the new XMPCL in the logic, so det ran from the fall trunk down to the
+  logic and vcl came back up. det carried 7.4 fF, vcl 8.3 fF and fall 8.9 fF, and
+  ``path_core_delay`` of commit c0a7619 gave 300 ns at tt on the extracted core.
+  Deck copies with one net's wiring removed showed that det slows the turn-off about
+  as much per femtofarad as fall. The three vbp sources and the det inverter now
+  stand beside XMNDET.
+- **Well slots.** The pfet generators draw their own n-well, which reached 0.06 um
+  below the drawn vout well of the vbp sources and left slots between neighbouring
+  devices (nwell.2a). The drawn well now covers the generated ones.
+- **Slots beside via pads.** Metal1 joins of 0.23 um under 0.32 um via pads left gaps
+  under 0.14 um beside the pads (met1.2). Such joins are now at least as wide as the
+  pad.
+- **Delay deck left open.** ``path_core_delay`` started VRECT2 at VOUT + 40 mV, below
+  the extracted core's turn-on threshold at ff_hot (44.9 mV), so the switch never
+  closed and the delay measure failed. The deck now starts 10 mV above the corner's
+  own turn-on threshold.
