@@ -50,9 +50,20 @@ Current sunk from ``vrs`` raises both thresholds together and current sunk from
   while the settled hysteresis does not.
 
 The output logic closes the switch only when both halves agree. ``fall`` drives an
-lvt detector against a one-unit PMOS source, which trips well below VOUT/2, and a
-NOR4 takes the detector output, ``rise_b``, ``en_b`` and ``hold``. ``close`` drops
-as soon as either half sees VRECT2 below the threshold.
+lvt detector (MNDET) against a one-unit PMOS source, which trips well below VOUT/2,
+and a NOR4 takes the detector output, ``rise_b``, ``en_b`` and ``hold``. ``close``
+drops as soon as either half sees VRECT2 below the threshold.
+
+While the switch is closed the falling half's sink takes more than its common-gate
+device delivers, and ``fall`` would sit near VSS. A turn-off then has to charge it by
+about 0.3 V with the 12 nA or so that 10 mV of overdrive frees, which on the drawn
+core took 640 ns. An lvt follower (MNCL, W 0.42, L 4) from VOUT holds ``fall`` just
+below the detector's trip instead. Its gate ``vcl`` comes from a one-unit PMOS
+source into two diodes in series, a copy of the follower at L 1 (MNCR1) over a copy
+of MNDET (MNCR2), so ``vcl`` sits one follower drop above the level at which MNDET
+trips, at every corner. At that level the follower, four times longer than its
+replica, carries about a quarter of a unit, which raises the untrimmed threshold by
+a few millivolts, and a turn-off now moves ``fall`` by tens of millivolts.
 
 Bias, enable and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -111,7 +122,8 @@ on the extracted layout alike. The estimated wire loads that the first cut carri
 Results
 -------
 
-All figures come from the schematic netlist with the kit's models in ngspice, VOUT
+The figures of the drawn and extracted core are in the README and in the layout
+note. The tables below are the first cut's. All of them come from the schematic netlist with the kit's models in ngspice, VOUT
 1.0 V and IREF 100 nA. Thresholds come from the ``trim_span`` bench. A tester
 source behind 100 ohm holds VRECT2 for 5 us and then ramps it at 1 mV/us between
 VOUT - 80 mV and VOUT + 100 mV, both ways at all 15 codes. The threshold is
@@ -231,10 +243,12 @@ switch rows come from the first cut's runs, since neither cell has changed.
 With the ``iref`` pin open and VRECT2 at VOUT + 40 mV, the switch stayed open for
 30 us after ``en`` rose at all three corners, drawing under 1 nA.
 
-The ``path_core_delay`` deck carries the tt turn-off threshold at code 0 as
-``th_off_mv``, so at the other corners its overdrive is not 10 mV. That row and the
-one below it bracket the delay. The deck must be given a new ``th_off_mv`` whenever
-the comparator changes.
+These tables come from the first cut, before the clamp on ``fall`` and before the
+layout. The first cut's ``path_core_delay`` deck carried the tt turn-off threshold,
+so at ss_cold it stepped only 3 mV past the threshold and at ff_hot 20 mV. The bench
+now reads the corner's own turn-off and turn-on thresholds at code 0 on the
+``trim_span`` ramp, starts VRECT2 10 mV above the turn-on threshold so that the
+switch is closed, and steps it to 10 mV below the turn-off threshold.
 
 .. list-table:: Turn-off threshold over 30 mismatch samples at tt, ``threshold``
    :header-rows: 1
@@ -328,3 +342,11 @@ Design failures met
   ``well_forward_m5``. A third lvt PMOS gated by VSW now ties the well to VRECT2 while
   the switch is closed. ``signoff sim`` of ``pce_m5`` at ss_cold on the schematic of
   commit 8cfbd11 gives 0.66 mV.
+- **Slow turn-off on the drawn core.** The first extraction gave a turn-off delay of
+  636 ns at tt against the 400 ns row (260 ns on the schematic). ``fall`` carried
+  10.4 fF of wiring, and schematic runs with one node's extracted capacitance added
+  at a time put 250 ns of the increase on ``fall`` alone, about 24 ns per fF. Twice
+  the current in the falling half brought it only to 432 ns. We added the clamp on
+  ``fall`` described above. With the layout of commit 556474a the extracted delay is
+  250, 268 and 270 ns at tt, ss_cold and ff_hot (110, 125 and 110 ns on the
+  schematic), with 8.6 fF left on ``fall``.
