@@ -47,7 +47,7 @@ range. The trim step at each level is the larger of the two steps around the cod
 Results
 -------
 
-Run: ``make crossings`` at commit 8061f89, on the extracted layout of path_core and
+Run: ``make crossings`` at commit 5029e7b, on the extracted layout of path_core and
 the schematic netlists of the other blocks. The configuration is
 records/crossings.toml, and its rows repeat the project's block rows of the
 sign-off configuration. ``path_core_delay`` steps VRECT2 to 10 mV below the turn-off
@@ -78,14 +78,14 @@ threshold that it first measures at code 0 at the same corner and VOUT.
      - 64.4 uA
    * - core_turnoff_delay at 1.0 V (``path_core_delay``)
      - at most 400 ns
-     - 733 ns (missed)
-     - 650 ns (missed)
-     - 700 ns (missed)
+     - 288 ns
+     - 240 ns
+     - 270 ns
    * - core_supply at 1.0 V
      - at most 400 nA
-     - 237 nA
-     - 256 nA
-     - 256 nA
+     - 262 nA
+     - 275 nA
+     - 276 nA
    * - core_turnoff_delay and core_supply at the lower trip (0.597 V)
      - at most 400 ns and 400 nA
      -
@@ -113,67 +113,80 @@ threshold that it first measures at code 0 at the same corner and VOUT.
      - 36.4 nA
    * - Untrimmed turn-off threshold at 1.0 V (``core_levels.untrimmed_mv``)
      - printed
-     - 2.4 mV
-     - 23.5 mV
-     - 22.5 mV
+     - 5.5 mV
+     - 30.9 mV
+     - 29.1 mV
    * - threshold_trimmed_1v0 (code found)
      - 5 to 15 mV
-     - 7.9 mV (+1)
-     - 5.9 mV (-2)
-     - 9.4 mV (-2)
+     - 10.9 mV (+1)
+     - 13.3 mV (-2)
+     - 9.3 mV (-3)
    * - trim_step_1v0 (smallest step)
      - at most 8 mV
-     - 5.5 mV (5.4 mV)
+     - 5.5 mV (5.5 mV)
      - 8.8 mV (8.8 mV, missed)
-     - 6.6 mV (6.5 mV)
+     - 6.6 mV (6.4 mV)
    * - threshold_trip, at the lower trip
      - printed
-     - -42.6 mV
-     - -9.6 mV
-     - -5.5 mV
+     - -42.2 mV
+     - -8.4 mV
+     - -10.8 mV
    * - trim_step_trip (smallest step)
      - at most 8 mV
      - 2.8 mV (1.0 mV)
      - 8.4 mV (8.3 mV, missed)
-     - 6.2 mV (6.2 mV)
-   * - threshold_1v45
-     - printed
-     - 25.0 mV
-     - 19.8 mV
-     - 23.0 mV
-   * - trim_step_1v45 (smallest step)
-     - at most 8 mV
-     - 6.1 mV (6.0 mV)
-     - 9.6 mV (9.6 mV, missed)
-     - 7.1 mV (7.1 mV)
+     - 6.2 mV (5.9 mV)
+   * - core_works_1v45
+     - 1
+     - 0 (missed)
+     - 0 (missed)
+     - 0 (missed)
+   * - threshold_1v45, trim_step_1v45
+     - printed, at most 8 mV
+     - not measured
+     - not measured
+     - not measured
 
-Every ramp of ``core_levels`` made exactly one VSW edge, at every level and corner.
-ff_hot_low at 1.0 V is the sign-off corner ff_hot.
+ff_hot_low at 1.0 V is the sign-off corner ff_hot. Every ramp at 1.0 V and at the
+lower trip made exactly one VSW edge. At 1.45 V the first turn-off ramp at every
+crossing made three (open, close, open again within 0.1 to 0.23 us), so no
+threshold or step was read there.
 
 Findings
 --------
 
-- **Turn-off delay on the extracted core.** 650 to 733 ns at 1.0 V against 400 ns
-  at all three crossings. The sign-off corners miss the same row on the extracted
-  core, and the note *path_core layout* gives the cause (the wiring on ``fall``).
+- **Turn-off chatter at 1.45 V.** With VOUT held at 1.45 V, the top of the
+  detector's range, the falling VRECT2 ramp opened the switch, closed it again and
+  opened it once more within 0.1 to 0.23 us at all three crossings, ff_hot_low
+  (the sign-off ff_hot) among them. The ramp is the tester's 1 mV/us through
+  100 ohm. An earlier layout (commit 8061f89) made one clean edge at 1.45 V with
+  thresholds of 19.8 to 25.0 mV, so the change came with the layout change that
+  brought the turn-off delay within 400 ns.
 - **Comparator at the lower trip.** At ss, 0 C and low passives, with VOUT at the
-  0.616 V lower trip, the trimmed turn-off threshold is -42.6 mV and the trim step
-  only 1.0 to 2.8 mV, so the switch opens only after VRECT2 has fallen 43 mV below
-  VOUT and reverse current flows. At ff and 70 C and 0.597 V the threshold is -5.5
-  and -9.6 mV. With VOUT held at 0.597 V at ff_hot_low the code-0 ramp still trips
-  at 6.9 mV, but a step to 10 mV below that does not turn the switch off within
-  1 us. The comparator's lowest working supply therefore lies above the detector's
-  lower trip at both ends of the temperature range.
-- **Trim step at ff_hot_rchigh.** 8.8 mV at 1.0 V, 8.4 mV at the lower trip and
-  9.6 mV at 1.45 V, against the specification's 8 mV. The step is a unit current
-  copied from IREF times a res_high_po resistor, so it follows the resistor corner:
-  at ff and 70 C it is 6.6 mV with low passives and 8.8 mV with high ones. The
-  sign-off corners pair high resistance with ss and 0 C only, where the step is
-  shorter, so they do not show this.
-- The rectifiers and the detector meet their rows at every crossing. The resistor
-  and capacitor corner moves the detector's trips by less than 1 mV at ff and 70 C.
+  0.616 V lower trip, the trimmed turn-off threshold is -42.2 mV and the trim step
+  only 1.0 to 2.8 mV, so the switch opens only after VRECT2 has fallen 42 mV below
+  VOUT and reverse current flows. At ff and 70 C and 0.597 V the threshold is -8.4
+  and -10.8 mV, and ``path_core_delay`` with VOUT held at 0.597 V makes no
+  turn-off within 1 us of its step. The comparator's lowest working supply
+  therefore lies above the detector's lower trip at both ends of the temperature
+  range.
+- **Trim step at ff_hot_rchigh.** 8.8 mV at 1.0 V and 8.4 mV at the lower trip,
+  against the specification's 8 mV. The step is a unit current copied from IREF
+  times a res_high_po resistor, so it follows the resistor corner: at ff and 70 C
+  it is 6.6 mV with low passives and 8.8 mV with high ones. The sign-off corners
+  pair high resistance with ss and 0 C only, where the step is shorter, so they do
+  not show this.
+- The rectifiers and the detector meet their rows at every crossing, and so does
+  the turn-off delay at 1.0 V. The resistor and capacitor corner moves the
+  detector's trips by less than 1 mV at ff and 70 C.
 
-The first run of the target, at commit 7ebf730 on the first-cut detector and the
-schematic of path_core, gave the same rectifier figures, a 0.424 V lower trip at ff
-with a turn-off threshold of -22.8 mV there, and the same 8.8 mV trim step at
-ff_hot_rchigh.
+Earlier runs
+------------
+
+- At commit 7ebf730, on the first-cut detector and the schematic of path_core, the
+  run gave the same rectifier figures, a 0.424 V lower trip at ff with a turn-off
+  threshold of -22.8 mV there, and the same 8.8 mV trim step at ff_hot_rchigh.
+- At commit 8061f89, on the redrawn detector and an earlier layout, the turn-off
+  delay missed at every crossing (650 to 733 ns), every ramp at 1.45 V made one
+  edge (trim step 9.6 mV at ff_hot_rchigh), and the thresholds at the lower trip
+  were -42.6, -9.6 and -5.5 mV.

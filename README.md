@@ -102,10 +102,12 @@ extracted path_core) the switch makes no chatter at any corner and EN rises once
 each, but EN does not fall within the ramp's 6 us at -13 dBm, because the redrawn
 detector is slow near its lower trip (tt, ss_cold) or VOUT stays above it (ff_hot).
 The crossings run
-(`make crossings`, commit 8061f89, extracted path_core) misses the trim step at ff,
-70 C with high passives (8.8 mV at 1.0 V) and the turn-off delay at every crossing
-(650 to 733 ns), and finds the turn-off threshold below zero with VOUT at the
-detector's lower trip (-42.6 mV at ss, 0 C with low passives).
+(`make crossings`, commit 5029e7b, extracted path_core) finds the turn-off chattering
+at VOUT 1.45 V at every crossing, misses the trim step at ff, 70 C with high
+passives (8.8 mV at 1.0 V), and finds the turn-off threshold below zero with VOUT at
+the detector's lower trip (-42.2 mV at ss, 0 C with low passives). The power ramp and
+reverse_step figures above come from the layout of commit 8061f89, before the last
+layout change.
 
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
 path carries 43 uA with a mean drop of 33 mV across the switch, and VOUT settles at
