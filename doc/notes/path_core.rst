@@ -282,7 +282,7 @@ threshold at every corner. VOUT is held at 1.0 V for 15 us, falls at 10 mV/us to
 is the time from ``en`` falling through VOUT/2 to VSW rising through VOUT/2, and the
 bench fails if either edge is missing or if the comparator opens the switch first.
 
-.. list-table:: ``disable``, extracted path_core, ``signoff sim`` at commit 8061f89
+.. list-table:: ``disable``, extracted path_core, ``signoff sim`` at commit d9e2ec0
    :header-rows: 1
 
    * - Corner
@@ -292,7 +292,7 @@ bench fails if either edge is missing or if the comparator opens the switch firs
    * - tt
      - 0.626 V
      - 18.0 uA
-     - 28 ns
+     - 29 ns
    * - ss_cold
      - 0.616 V
      - 9.4 uA
@@ -300,7 +300,7 @@ bench fails if either edge is missing or if the comparator opens the switch firs
    * - ff_hot
      - 0.597 V
      - 22.2 uA
-     - 15 ns
+     - 14 ns
 
 The first runs of the bench let VOUT fall at 10 mV/us all the way. On the first-cut
 driver (commit 268d187) it failed at tt and ff_hot because VSW was still at 0 V 1 us
@@ -314,9 +314,9 @@ with 1.5 uA flowing forward. The driver's pull-up is that slow at 0.45 V and 0 C
 
 The ``missing_iref`` testbench leaves the ``iref`` pin on path_core alone, holds
 VOUT at 1.0 V with DIS low, and ramps VRECT2 at 1 mV/us from VOUT - 80 mV to
-VOUT + 100 mV and back through 100 ohm. On the extracted core at commit 8fc9536
+VOUT + 100 mV and back through 100 ohm. On the extracted core at commit d9e2ec0
 ``en`` stayed high over both ramps and VSW stayed within 0.01% of VOUT at every
-corner (``vsw_min_pct`` 99.99 at tt and ss_cold, 100 at ff_hot). The largest path
+corner (``vsw_min_pct`` 99.999 at tt, 99.99 at ss_cold, 100 at ff_hot). The largest path
 current was 5.0 nA at tt, 0.13 nA at ss_cold and 0.33 uA at ff_hot, the
 subthreshold current of the open lvt switch with VRECT2 100 mV above VOUT.
 
@@ -338,14 +338,17 @@ Known limits
   the 400 nA budget.
 - At VOUT equal to the detector's lower trip the comparator no longer holds its
   threshold. At ss, 0 C and low passives (0.616 V) the trimmed turn-off threshold is
-  -42.6 mV and the trim step 1.0 to 2.8 mV, so the switch opens only after the
-  current has reversed. At ff and 70 C (0.597 V) the threshold is -5.5 to -9.6 mV,
+  -42.2 mV and the trim step 1.0 to 2.8 mV, so the switch opens only after the
+  current has reversed. At ff and 70 C (0.597 V) the threshold is -8.4 to -10.8 mV,
   and a step to 10 mV below the code-0 threshold does not turn the switch off within
-  1 us. These come from the crossings run on the extracted core, in the note
-  *Corner crossings*.
-- At ff, 70 C and high passives the trim step is 8.8 mV at VOUT 1.0 V and 9.6 mV
-  at 1.45 V against the specification's 8 mV, because the step scales with the
-  res_high_po corner (same run).
+  1 us. These come from the crossings run on the extracted core at commit 5029e7b,
+  in the note *Corner crossings*.
+- In the same run, with VOUT held at 1.45 V, the falling ramp opened, closed and
+  opened the switch again within 0.1 to 0.23 us at every crossing, ff_hot among
+  them. The layout of commit 8061f89 made one edge there.
+- At ff, 70 C and high passives the trim step is 8.8 mV at VOUT 1.0 V against the
+  specification's 8 mV, because the step scales with the res_high_po corner (same
+  run).
 - The two 660 kohm resistors (1320 um of W 0.35 poly in all) and the two 2 pF
   capacitors dominate the layout area.
 

@@ -61,7 +61,8 @@ Results
 
 Run: ``make power-ramp`` at commit 8061f89, on the extracted layout of path_core and
 the schematic netlists of the other blocks, with the redrawn detector. Wall time
-47.5 minutes for the three corners together.
+47.5 minutes for the three corners together. The layout of path_core has changed
+since (commit 5029e7b), and this run has not been repeated on it.
 
 .. list-table::
    :header-rows: 1
