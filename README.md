@@ -77,17 +77,17 @@ at the end of the start in which DIS holds the path open for the first microseco
 
 Three rows were added after that run. Their figures come from `signoff sim` of each
 bench at the three corners on the extracted layout of path_core and the schematic
-netlists of the other blocks, with the redrawn detector (commit 8061f89).
+netlists of the other blocks, with the redrawn detector (commit d9e2ec0).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.37% |
-| disable_release (EN to VSW at VOUT/2) | at most 1 us | 28 ns | 108 ns | 15 ns |
-| missing_iref_open (lowest VSW over VOUT) | at least 90% | 99.99% | 99.99% | 100% |
+| disable_release (EN to VSW at VOUT/2) | at most 1 us | 29 ns | 108 ns | 14 ns |
+| missing_iref_open (lowest VSW over VOUT) | at least 90% | 99.999% | 99.99% | 100% |
 
 In the 8 us after the step to -13 dBm the comparator never opens the switch. At tt
-VOUT falls through the detector's lower trip and EN falls 5.16 us after the step, at
-0.577 V, and the driver opens the switch 44 ns later (`opened_by` 2). VOUT then
+VOUT falls through the detector's lower trip and EN falls 5.07 us after the step, at
+0.578 V, and the driver opens the switch 43 ns later (`opened_by` 2). VOUT then
 settles near 0.49 V with 4.3 uA reaching it through the open switch's channel. At
 ss_cold VOUT ends at 0.504 V, 112 mV below the lower trip, but EN has not fallen
 within the 8 us, so the closed switch carries 18.6 uA with the comparator on 0.5 V.
@@ -105,9 +105,8 @@ The crossings run
 (`make crossings`, commit 5029e7b, extracted path_core) finds the turn-off chattering
 at VOUT 1.45 V at every crossing, misses the trim step at ff, 70 C with high
 passives (8.8 mV at 1.0 V), and finds the turn-off threshold below zero with VOUT at
-the detector's lower trip (-42.2 mV at ss, 0 C with low passives). The power ramp and
-reverse_step figures above come from the layout of commit 8061f89, before the last
-layout change.
+the detector's lower trip (-42.2 mV at ss, 0 C with low passives). The power ramp
+figures above come from the layout of commit 8061f89, before the last layout change.
 
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
 path carries 43 uA with a mean drop of 33 mV across the switch, and VOUT settles at
