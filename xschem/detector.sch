@@ -10,24 +10,24 @@ C {opin.sym} -600 -340 0 0 {name=p3 lab=en}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=en_b}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=vss}
 T {PULL-UP AND HOLD LEG} -60 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MPU L=2 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MPU L=3 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=vout}
 C {lab_pin.sym} 20 -370 0 0 {name=l2 lab=sense}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vout}
-T {Single hvt device at VSG = VOUT, the one-device side of the comparison. 8.6/2 puts the upper trip near 0.775 V at tt} 60 -440 0 0 0.2 0.2 {}
+T {Single hvt device at VSG = VOUT, the one-device side of the comparison. 8.6/3 puts the upper trip near 0.80 V at tt. L=3 rather than 2 cuts its fall with temperature from about 0.3 to 0.2 mV/K} 60 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -200 0 0 {name=MPH L=0.5 W=6.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=vout}
 C {lab_pin.sym} 20 -170 0 0 {name=l6 lab=hold}
 C {lab_pin.sym} -20 -200 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vout}
-T {Hold leg, eleven to thirteen pull-ups while on, for 110 to 160 mV of hysteresis. L=0.5 keeps its drain small on sense} 60 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPW L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Hold leg, nine to ten pull-ups while on at tt and ss_cold, for about 120 mV of hysteresis. L=0.5 keeps its drain small on sense} 60 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPW L=1.7 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=hold}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=sense}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=release}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vout}
-T {Minimum switch, closes the hold leg while release is low} 60 -40 0 0 0.2 0.2 {}
+T {Closes the hold leg while release is low. This regular device limits the hold current to about five pull-ups at ff_hot, so the hysteresis does not grow with temperature. 1.26/1.7 rather than 0.42/2 for matching} 60 -40 0 0 0.2 0.2 {}
 T {DIODE STACK AND SINK} 340 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MND1 L=0.5 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l13 lab=vout}
