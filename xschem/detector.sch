@@ -79,7 +79,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l47 lab=mirror}
 C {lab_pin.sym} 1120 0 0 0 {name=l48 lab=vss}
 T {Three copies of MND3, each its own instance for its own mismatch draw. The pull-up trips against three stack currents} 640 100 0 0 0.2 0.2 {}
 T {RELEASE AND BUFFER} 1340 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MPR L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MPR L=0.7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 0 {name=l49 lab=vout}
 C {lab_pin.sym} 1420 -370 0 0 {name=l50 lab=release}
 C {lab_pin.sym} 1380 -400 0 0 {name=l51 lab=sense}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1420 -230 0 0 {name=l53 lab=release}
 C {lab_pin.sym} 1420 -170 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1380 -200 0 0 {name=l55 lab=sense}
 C {lab_pin.sym} 1420 -200 0 0 {name=l56 lab=vss}
-T {lvt PMOS against a plain NMOS sets a high threshold, so release opens the hold leg soon after sense leaves VOUT. L=1 holds the lvt leakage near 1 nA at ff_hot} 1340 -100 0 0 0.2 0.2 {}
+T {lvt PMOS against a plain NMOS sets a high threshold, so release opens the hold leg soon after sense leaves VOUT. L=0.7 charges the gate of MPW fast enough on a fast VOUT fall at ss_cold, for 1.7 nA more leakage at ff_hot than L=1} 1340 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -400 0 0 {name=MPB L=2 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -430 0 0 {name=l57 lab=vout}
 C {lab_pin.sym} 1720 -370 0 0 {name=l58 lab=sense_buf}
