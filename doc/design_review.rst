@@ -44,9 +44,13 @@ README name the run that made them.
      - A detector on VRECT2 is tripped by the open path, enables the comparator on a low
        supply, and the closing switch dumps Cstore below the lower trip, so it cycles.
      - high
-     - The detector senses VOUT, which rises when the path closes.
+     - The detector senses VOUT, which rises when the path closes. Its lower trip is
+       0.665 V tt, 0.639 V ss_cold and 0.678 V ff_hot on the ``detector_trip`` ramp
+       (``signoff sim`` of the schematic at commit 186e321). At ff_hot that is above
+       the 0.610 V at which VOUT settles at -13 dBm with the path closed.
      - ``detector_trip`` rows hold both trips at every corner, and ``off_start``
-       shows one EN edge in a start from 0 V; the slow power ramp is not yet run
+       shows one EN edge in a start from 0 V. The slow power ramp missed the EN fall
+       at ff_hot with the earlier 0.597 V lower trip and has not been rerun since
        (pending).
    * - R5
      - A 100 ns turn-off does not fit the current budget, and Cstore had no size
@@ -74,13 +78,13 @@ README name the run that made them.
        low-power path alone, settles between the detector's trips and never enables
        the path.
      - high
-     - The detector's upper trip (0.787 V tt, 0.814 V ss_cold, 0.766 V ff_hot on the
-       ``detector_trip`` ramp, ``signoff sim`` at commit 44bf671) lies below the
-       settled VOUT of the low-power path alone. Scratch harvester runs on the
-       schematic, 12 us with DIS held high and code 0, settle it at 0.951, 0.976 and
-       0.902 V at -8 dBm and 1.175, 1.231 and 1.097 V at -5 dBm (tt, ss_cold,
-       ff_hot): at least 136 mV of margin, at ff_hot and -8 dBm. Those runs held DIS
-       high, so the detector's design barely enters them.
+     - The detector's upper trip (0.809 V tt, 0.832 V ss_cold, 0.795 V ff_hot on the
+       ``detector_trip`` ramp, ``signoff sim`` of the schematic at commit 186e321)
+       lies below the settled VOUT of the low-power path alone. Scratch harvester
+       runs on the schematic, 12 us with DIS held high and code 0, settle it at
+       0.951, 0.976 and 0.902 V at -8 dBm and 1.175, 1.231 and 1.097 V at -5 dBm
+       (tt, ss_cold, ff_hot): at least 107 mV of margin, at ff_hot and -8 dBm. Those
+       runs held DIS high, so the detector's design barely enters them.
      - ``pce_m8`` and ``pce_m5`` also start with DIS holding the path open while VOUT
        rises from below that value, then release it; ``pce_pct`` is the lower of the
        two starts, and the rows ``path_enabled_m8_off`` and ``path_enabled_m5_off``

@@ -45,18 +45,21 @@ redrawn, and its figures below come from later runs, as marked.
 | trim_step | at most 8 mV | 7.13 mV | 7.55 mV | 6.59 mV |
 | trim_range_up | at least 40 mV | 48.3 mV | 51.1 mV | 44.7 mV |
 | trim_range_down | at least 40 mV | 49.6 mV | 52.6 mV | 45.7 mV |
-| quiescent (worst of codes -7, 0, +7) | at most 600 nA | 388 nA; 368 nA with the redrawn detector | | |
-| cold_start (VOUT through 0.2 V) | at most 3 us | 1.19 us | 1.53 us; 1.52 us with the redrawn detector | 0.87 us |
+| quiescent (worst of codes -7, 0, +7) | at most 600 nA | 388 nA; 378 nA at commit 186e321 | | |
+| cold_start (VOUT through 0.2 V) | at most 3 us | 1.19 us; 1.18 us at commit 186e321 | 1.53 us; 1.53 us at commit 186e321 | 0.87 us; 0.82 us at commit 186e321 |
 | model_pce_m8 | within 3 points | not built | | |
 | pce_m16_typical (stretch) | at least 20% | 15.4% (missed) | | |
 | pce_peak_typical (stretch) | at least 40% | 54.1% at -10 dBm | | |
 
 The same run gave these block figures, which the project holds as its own rows. The
-detector rows come instead from `signoff sim` runs of the schematic at commit 44bf671,
-one for each corner, after the redraw (detector_trip and off_start, and quiescent and
+detector rows are schematic figures instead, from
+`signoff sim signoff/aldharvest.toml BENCH --corner X --schematic` runs at commit
+186e321, one for each corner (detector_trip and off_start, and quiescent and
 cold_start above). Of the PCE, step and trim benches only pce_m8 at ss_cold was rerun
-with the redrawn detector: 52.1% PCE, no VSW edges from either start, and EN at 1.11 V
-at the end of the start in which DIS holds the path open for the first microsecond.
+after the detector was redrawn at commit 44bf671: 52.1% PCE, no VSW edges from either
+start, and EN at 1.11 V at the end of the start in which DIS holds the path open for
+the first microsecond. None of them has been rerun with the detector of commit
+186e321.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -66,12 +69,12 @@ at the end of the start in which DIS holds the path open for the first microseco
 | hp_reverse_current (VRECT2 at 1.25 V, -13 dBm) | printed | 26.9 uA | 10.6 uA | 64.4 uA |
 | core_turnoff_delay (10 mV below the tt threshold) | at most 400 ns | 260 ns | 365 ns | 176 ns |
 | core_supply (enabled, closed, code 0) | at most 400 nA | 244 nA | 239 nA | 252 nA |
-| detector_trip_up (0.12 mV/us ramp) | 0.65 to 0.85 V | 0.787 V | 0.814 V | 0.766 V |
-| detector_trip_down | at least 0.55 V | 0.626 V | 0.616 V | 0.597 V |
-| detector_hysteresis | at least 100 mV | 161 mV | 198 mV | 169 mV |
-| detector_current (VOUT 1.0 V) | at most 50 nA | 4.2 nA | 0.63 nA | 36.4 nA |
+| detector_trip_up (0.12 mV/us ramp) | 0.65 to 0.85 V | 0.809 V | 0.832 V | 0.795 V |
+| detector_trip_down | at least 0.55 V | 0.665 V | 0.639 V | 0.678 V |
+| detector_hysteresis | at least 100 mV | 144 mV | 193 mV | 117 mV |
+| detector_current (VOUT 1.0 V) | at most 50 nA | 4.2 nA | 0.63 nA | 38.1 nA |
 | detector_off_start_edges (-8 dBm from 0 V, DIS low) | exactly 1 | 1 | 1 | 1 |
-| detector_off_start_vout (VOUT as EN rises) | at least 0.65 V | 0.914 V | 0.957 V | 0.846 V |
+| detector_off_start_vout (VOUT as EN rises) | at least 0.65 V | 0.929 V | 0.967 V | 0.867 V |
 | well_forward_m5 (switch source junctions, settled) | at most 300 mV | 59 mV | 273 mV | 11 mV |
 | vsw_edges at -8 and -5 dBm, both starts | zero | 0 | 0 | 0 |
 
@@ -102,7 +105,7 @@ comparator's thresholds by about 7 mV a step.
 |---|---|---|
 | lp_rectifier | xschem/lp_rectifier.sch | cross-coupled rectifier, nfet_01v8_lvt 2 um and pfet_01v8 4 um, 1 pF MIM couplers |
 | hp_rectifier | xschem/hp_rectifier.sch | the same at twice the width, 2 pF couplers |
-| detector | xschem/detector.sch | pfet_01v8_hvt pull-up against three cascoded sink copies of a three-diode NMOS stack, hvt hold leg for the hysteresis, Schmitt trigger, DIS gating |
+| detector | xschem/detector.sch | pfet_01v8_hvt pull-up against three cascoded sink copies of a three-diode NMOS stack, hvt hold leg behind a regular switch for the hysteresis, Schmitt trigger, DIS gating |
 | comparator | xschem/comparator.sch | two PMOS common-gate halves with one trimmed input offset, hysteresis leg, start-up hold |
 | driver | xschem/driver.sch | three tapered inverters on VOUT |
 | path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector |
