@@ -49,9 +49,8 @@ README name the run that made them.
        (``signoff sim`` of the schematic at commit 186e321). At ff_hot that is above
        the 0.610 V at which VOUT settles at -13 dBm with the path closed.
      - ``detector_trip`` rows hold both trips at every corner, and ``off_start``
-       shows one EN edge in a start from 0 V. The slow power ramp missed the EN fall
-       at ff_hot with the earlier 0.597 V lower trip and has not been rerun since
-       (pending).
+       shows one EN edge in a start from 0 V. The slow power ramp is recorded in its
+       note (pending where it misses).
    * - R5
      - A 100 ns turn-off does not fit the current budget, and Cstore had no size
        against the reverse current of hp_rectifier after a power drop.
@@ -59,7 +58,9 @@ README name the run that made them.
      - Turn-off budget of 300 ns (400 ns at ss_cold); Cstore sized so that
        (I_rev - Cstore x 0.6 V/us) x t_d stays at or below 1.5 pC.
      - ``hp_reverse`` prints I_rev, ``path_core_delay`` prints delay and current,
-       ``reverse_step`` prints peak reverse current and delay.
+       ``reverse_step`` prints peak reverse current and delay, and over 8 us after
+       the step which block opened the switch and the reverse charge (row
+       ``reverse_long``).
    * - R6
      - The loss of an L-match from 50 ohm into a few kilohm with Q 30 inductors leaves
        almost no margin on the 30% row.

@@ -1,0 +1,192 @@
+Corner crossings
+================
+
+The sign-off corners pair slow process with high resistance and capacitance at 0 C,
+and fast process with low resistance and capacitance at 70 C, all at a held VOUT of
+1.0 V. The specification's ranges also allow the other pairings of passives against
+transistors and a fast hot part running at the bottom of its supply. We run each
+block's shortest bench once at these crossings, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature
+     - Resistors and capacitors
+     - Held VOUT
+   * - ss_cold_rclow
+     - ss
+     - 0 C
+     - low
+     - 1.0 V
+   * - ff_hot_rchigh
+     - ff
+     - 70 C
+     - high
+     - 1.0 V
+   * - ff_hot_low
+     - ff
+     - 70 C
+     - low
+     - 1.0 V, then the detector's lower trip
+
+The lowest VOUT on which the comparator has to work is the detector's lower trip,
+since below it the path is disabled. ``make crossings`` runs ``detector_trip`` at
+ff_hot_low first, reads the lower trip from that run, and runs ``path_core_delay``
+once more with vdd, its held VOUT, set to that level. ``rect_fit`` and
+``hp_reverse`` hold their own operating points and ``detector_trip`` defines the
+trip, so none of them is repeated at the low supply.
+
+``core_levels`` finds the trim code at VOUT 1.0 V with the trim search of the
+sign-off benches, then measures the turn-off threshold at that code and its two
+neighbours at 1.0 V, at VOUT equal to the lower trip (taken from its own run of the
+``detector_trip`` deck at the same corner) and at 1.45 V, the top of the detector's
+range. The trim step at each level is the larger of the two steps around the code.
+
+Results
+-------
+
+Run: ``make crossings`` at commit 5029e7b, on the extracted layout of path_core and
+the schematic netlists of the other blocks. The configuration is
+records/crossings.toml, and its rows repeat the project's block rows of the
+sign-off configuration. ``path_core_delay`` steps VRECT2 to 10 mV below the turn-off
+threshold that it first measures at code 0 at the same corner and VOUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - ss_cold_rclow
+     - ff_hot_rchigh
+     - ff_hot_low
+   * - rectifier_efficiency (``rect_fit.rect_eff_pct``)
+     - at least 48%
+     - 67.3%
+     - 55.2%
+     - 54.7%
+   * - rectifier_input_capacitance (``rect_fit.cp_ff``)
+     - at most 300 fF
+     - 17.6 fF
+     - 20.0 fF
+     - 20.4 fF
+   * - hp_reverse_current (``hp_reverse.i_rev_ua``)
+     - printed
+     - 10.8 uA
+     - 64.2 uA
+     - 64.4 uA
+   * - core_turnoff_delay at 1.0 V (``path_core_delay``)
+     - at most 400 ns
+     - 288 ns
+     - 240 ns
+     - 270 ns
+   * - core_supply at 1.0 V
+     - at most 400 nA
+     - 262 nA
+     - 275 nA
+     - 276 nA
+   * - core_turnoff_delay and core_supply at the lower trip (0.597 V)
+     - at most 400 ns and 400 nA
+     -
+     -
+     - not measured: no turn-off within 1 us
+   * - detector_trip_up
+     - 0.65 to 0.85 V
+     - 0.814 V
+     - 0.766 V
+     - 0.766 V
+   * - detector_trip_down
+     - at least 0.55 V
+     - 0.616 V
+     - 0.597 V
+     - 0.597 V
+   * - detector_hysteresis
+     - at least 100 mV
+     - 198 mV
+     - 169 mV
+     - 169 mV
+   * - detector_current
+     - at most 50 nA
+     - 0.63 nA
+     - 36.4 nA
+     - 36.4 nA
+   * - Untrimmed turn-off threshold at 1.0 V (``core_levels.untrimmed_mv``)
+     - printed
+     - 5.5 mV
+     - 30.9 mV
+     - 29.1 mV
+   * - threshold_trimmed_1v0 (code found)
+     - 5 to 15 mV
+     - 10.9 mV (+1)
+     - 13.3 mV (-2)
+     - 9.3 mV (-3)
+   * - trim_step_1v0 (smallest step)
+     - at most 8 mV
+     - 5.5 mV (5.5 mV)
+     - 8.8 mV (8.8 mV, missed)
+     - 6.6 mV (6.4 mV)
+   * - threshold_trip, at the lower trip
+     - printed
+     - -42.2 mV
+     - -8.4 mV
+     - -10.8 mV
+   * - trim_step_trip (smallest step)
+     - at most 8 mV
+     - 2.8 mV (1.0 mV)
+     - 8.4 mV (8.3 mV, missed)
+     - 6.2 mV (5.9 mV)
+   * - core_works_1v45
+     - 1
+     - 0 (missed)
+     - 0 (missed)
+     - 0 (missed)
+   * - threshold_1v45, trim_step_1v45
+     - printed, at most 8 mV
+     - not measured
+     - not measured
+     - not measured
+
+ff_hot_low at 1.0 V is the sign-off corner ff_hot. Every ramp at 1.0 V and at the
+lower trip made exactly one VSW edge. At 1.45 V the first turn-off ramp at every
+crossing made three (open, close, open again within 0.1 to 0.23 us), so no
+threshold or step was read there.
+
+Findings
+--------
+
+- **Turn-off chatter at 1.45 V.** With VOUT held at 1.45 V, the top of the
+  detector's range, the falling VRECT2 ramp opened the switch, closed it again and
+  opened it once more within 0.1 to 0.23 us at all three crossings, ff_hot_low
+  (the sign-off ff_hot) among them. The ramp is the tester's 1 mV/us through
+  100 ohm. An earlier layout (commit 8061f89) made one clean edge at 1.45 V with
+  thresholds of 19.8 to 25.0 mV, so the change came with the layout change that
+  brought the turn-off delay within 400 ns.
+- **Comparator at the lower trip.** At ss, 0 C and low passives, with VOUT at the
+  0.616 V lower trip, the trimmed turn-off threshold is -42.2 mV and the trim step
+  only 1.0 to 2.8 mV, so the switch opens only after VRECT2 has fallen 42 mV below
+  VOUT and reverse current flows. At ff and 70 C and 0.597 V the threshold is -8.4
+  and -10.8 mV, and ``path_core_delay`` with VOUT held at 0.597 V makes no
+  turn-off within 1 us of its step. The comparator's lowest working supply
+  therefore lies above the detector's lower trip at both ends of the temperature
+  range.
+- **Trim step at ff_hot_rchigh.** 8.8 mV at 1.0 V and 8.4 mV at the lower trip,
+  against the specification's 8 mV. The step is a unit current copied from IREF
+  times a res_high_po resistor, so it follows the resistor corner: at ff and 70 C
+  it is 6.6 mV with low passives and 8.8 mV with high ones. The sign-off corners
+  pair high resistance with ss and 0 C only, where the step is shorter, so they do
+  not show this.
+- The rectifiers and the detector meet their rows at every crossing, and so does
+  the turn-off delay at 1.0 V. The resistor and capacitor corner moves the
+  detector's trips by less than 1 mV at ff and 70 C.
+
+Earlier runs
+------------
+
+- At commit 7ebf730, on the first-cut detector and the schematic of path_core, the
+  run gave the same rectifier figures, a 0.424 V lower trip at ff with a turn-off
+  threshold of -22.8 mV there, and the same 8.8 mV trim step at ff_hot_rchigh.
+- At commit 8061f89, on the redrawn detector and an earlier layout, the turn-off
+  delay missed at every crossing (650 to 733 ns), every ramp at 1.45 V made one
+  edge (trim step 9.6 mV at ff_hot_rchigh), and the thresholds at the lower trip
+  were -42.6, -9.6 and -5.5 mV.

@@ -78,6 +78,40 @@ the first microsecond. None of them has been rerun with the detector of commit
 | well_forward_m5 (switch source junctions, settled) | at most 300 mV | 59 mV | 273 mV | 11 mV |
 | vsw_edges at -8 and -5 dBm, both starts | zero | 0 | 0 | 0 |
 
+Three rows were added after that run. Their figures come from `signoff sim` of each
+bench at the three corners on the extracted layout of path_core and the schematic
+netlists of the other blocks, with the redrawn detector (commit 8061f89).
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.37% |
+| disable_release (EN to VSW at VOUT/2) | at most 1 us | 28 ns | 108 ns | 15 ns |
+| missing_iref_open (lowest VSW over VOUT) | at least 90% | 99.99% | 99.99% | 100% |
+
+In the 8 us after the step to -13 dBm the comparator never opens the switch. At tt
+VOUT falls through the detector's lower trip and EN falls 5.16 us after the step, at
+0.577 V, and the driver opens the switch 44 ns later (`opened_by` 2). VOUT then
+settles near 0.49 V with 4.3 uA reaching it through the open switch's channel. At
+ss_cold VOUT ends at 0.504 V, 112 mV below the lower trip, but EN has not fallen
+within the 8 us, so the closed switch carries 18.6 uA with the comparator on 0.5 V.
+At ff_hot VOUT settles at 0.610 V, above the 0.597 V lower trip, and the closed
+switch carries 24.7 uA. The only reverse current is the dip to 4.8 uA (0.17 pC) at
+ff_hot inside the first microsecond. One corner of reverse_step takes 8 to 10
+minutes of one core, of which the 8 us continuation is about 4 to 5 minutes.
+
+Two recorded runs stand outside CI, both described in doc/notes with their open
+items in signoff/pending. On the slow power ramp (`make power-ramp`, commit 8061f89,
+extracted path_core) the switch makes no chatter at any corner and EN rises once at
+each, but EN does not fall within the ramp's 6 us at -13 dBm, because the redrawn
+detector is slow near its lower trip (tt, ss_cold) or VOUT stays above it (ff_hot).
+The crossings run
+(`make crossings`, commit 5029e7b, extracted path_core) finds the turn-off chattering
+at VOUT 1.45 V at every crossing, misses the trim step at ff, 70 C with high
+passives (8.8 mV at 1.0 V), and finds the turn-off threshold below zero with VOUT at
+the detector's lower trip (-42.2 mV at ss, 0 C with low passives). The power ramp and
+reverse_step figures above come from the layout of commit 8061f89, before the last
+layout change.
+
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
 path carries 43 uA with a mean drop of 33 mV across the switch, and VOUT settles at
 1.07 V. The typical sweep (pce_sweep) gives 15.4%, 31.3%, 54.1%, 48.3% and 34.6% at
@@ -140,7 +174,9 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 |---|---|
 | pce_m13, pce_m8, pce_m5, pce_m16 | trim search, then the harvester at one power from a settled start with the path closed; at -8 and -5 dBm a second start with DIS holding the path open while VOUT rises from below its low-power-path value. Prints PCE (the lower of the two starts), the power at the RF pins, VSW edges and the mean VRECT2 - VOUT over the last two 200-cycle windows, and the largest device terminal-pair voltage. A run whose two windows' VOUT^2 means differ by more than 0.2% fails |
 | pce_sweep | the same at -16, -13, -10, -8 and -5 dBm, tt, and the peak |
-| reverse_step | trim search, a settled start at -5 dBm, then a step to -13 dBm with a 5 ns envelope edge; reverse over forward path charge in the 1 us windows either side |
+| reverse_step | trim search, a settled start at -5 dBm, then a step to -13 dBm with a 5 ns envelope edge; reverse over forward path charge in the 1 us windows either side. The run goes on for 8 us after the step and also prints whether the switch opens, which block opened it (`opened_by`: 1 the comparator, 2 the detector, 0 none), the reverse charge over the whole 8 us and, where EN falls, the time from EN to VSW |
+| disable | detector and path_core, no RF, code 0: VRECT2 80 mV above VOUT behind 1.5 kohm holds the switch closed while VOUT falls at 10 mV/us from 1.0 V; the time from EN falling to VSW rising, both through VOUT/2, and VOUT where EN falls. It fails if EN never falls or the switch never opens |
+| missing_iref | detector and path_core with the iref pin open, DIS low, VOUT at 1.0 V: VRECT2 ramped at 1 mV/us from VOUT - 80 mV to VOUT + 100 mV and back through 100 ohm; the lowest VSW as a share of VOUT. It stops unless EN stays high over both ramps |
 | threshold | trim search on path_core alone, VOUT at 1.0 V and VRECT2 ramped at 1 mV/us; 30 mismatch samples at tt |
 | trim_span | both thresholds at all 15 codes, falling and rising ramps |
 | quiescent | detector and path_core at VOUT 1.0 V, VRECT2 held at 0.95 V, no RF, codes -7, 0 and +7; the current from both held supplies, IREF included |
@@ -172,6 +208,8 @@ specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off
 | `make test` | runs the project's own tests, then `signoff run` on signoff/aldharvest.toml and signoff/path_core.toml |
 | `make sweep` | prints the typical PCE against input power |
 | `make bench BENCH=pce_m8 CORNER=tt` | one bench at one corner while designing |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (records/crossings.toml), outside CI; see the crossings note |
+| `make power-ramp` | the harvester on a slow input ramp from -13 to -5 dBm and back at tt, ss_cold and ff_hot (records/power_ramp.toml), about an hour on three cores, outside CI; see the power ramp note |
 
 `.ci/run` installs what is missing, runs `make test` and prints its wall time.
 Open items are listed in signoff/pending, which the sign-off run prints.
