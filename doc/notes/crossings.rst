@@ -47,7 +47,7 @@ range. The trim step at each level is the larger of the two steps around the cod
 Results
 -------
 
-Run: ``make crossings`` at commit 5029e7b, on the extracted layout of path_core and
+Run: ``make crossings`` at commit 7b01344, on the extracted layout of path_core and
 the schematic netlists of the other blocks. The configuration is
 records/crossings.toml, and its rows repeat the project's block rows of the
 sign-off configuration. ``path_core_delay`` steps VRECT2 to 10 mV below the turn-off
@@ -86,31 +86,31 @@ threshold that it first measures at code 0 at the same corner and VOUT.
      - 262 nA
      - 275 nA
      - 276 nA
-   * - core_turnoff_delay and core_supply at the lower trip (0.597 V)
+   * - core_turnoff_delay and core_supply at the lower trip (0.678 V)
      - at most 400 ns and 400 nA
      -
      -
-     - not measured: no turn-off within 1 us
+     - 540 ns (missed), 267 nA
    * - detector_trip_up
      - 0.65 to 0.85 V
-     - 0.814 V
-     - 0.766 V
-     - 0.766 V
+     - 0.832 V
+     - 0.795 V
+     - 0.795 V
    * - detector_trip_down
      - at least 0.55 V
-     - 0.616 V
-     - 0.597 V
-     - 0.597 V
+     - 0.639 V
+     - 0.678 V
+     - 0.678 V
    * - detector_hysteresis
      - at least 100 mV
-     - 198 mV
-     - 169 mV
-     - 169 mV
+     - 193 mV
+     - 117 mV
+     - 117 mV
    * - detector_current
      - at most 50 nA
      - 0.63 nA
-     - 36.4 nA
-     - 36.4 nA
+     - 38.1 nA
+     - 38.1 nA
    * - Untrimmed turn-off threshold at 1.0 V (``core_levels.untrimmed_mv``)
      - printed
      - 5.5 mV
@@ -128,14 +128,14 @@ threshold that it first measures at code 0 at the same corner and VOUT.
      - 6.6 mV (6.4 mV)
    * - threshold_trip, at the lower trip
      - printed
-     - -42.2 mV
-     - -8.4 mV
-     - -10.8 mV
+     - -25.2 mV
+     - -2.0 mV
+     - -4.9 mV
    * - trim_step_trip (smallest step)
      - at most 8 mV
-     - 2.8 mV (1.0 mV)
+     - 3.8 mV (2.0 mV)
      - 8.4 mV (8.3 mV, missed)
-     - 6.2 mV (5.9 mV)
+     - 6.3 mV (6.1 mV)
    * - core_works_1v45
      - 1
      - 0 (missed)
@@ -163,13 +163,12 @@ Findings
   thresholds of 19.8 to 25.0 mV, so the change came with the layout change that
   brought the turn-off delay within 400 ns.
 - **Comparator at the lower trip.** At ss, 0 C and low passives, with VOUT at the
-  0.616 V lower trip, the trimmed turn-off threshold is -42.2 mV and the trim step
-  only 1.0 to 2.8 mV, so the switch opens only after VRECT2 has fallen 42 mV below
-  VOUT and reverse current flows. At ff and 70 C and 0.597 V the threshold is -8.4
-  and -10.8 mV, and ``path_core_delay`` with VOUT held at 0.597 V makes no
-  turn-off within 1 us of its step. The comparator's lowest working supply
-  therefore lies above the detector's lower trip at both ends of the temperature
-  range.
+  0.639 V lower trip, the trimmed turn-off threshold is -25.2 mV and the trim step
+  only 2.0 to 3.8 mV, so the switch opens only after VRECT2 has fallen 25 mV below
+  VOUT and reverse current flows. At ff and 70 C and 0.678 V the threshold is -2.0
+  and -4.9 mV, and ``path_core_delay`` with VOUT held at 0.678 V turns off in
+  540 ns against 400 ns. The comparator's lowest working supply therefore lies
+  above the detector's lower trip at both ends of the temperature range.
 - **Trim step at ff_hot_rchigh.** 8.8 mV at 1.0 V and 8.4 mV at the lower trip,
   against the specification's 8 mV. The step is a unit current copied from IREF
   times a res_high_po resistor, so it follows the resistor corner: at ff and 70 C
@@ -179,6 +178,9 @@ Findings
 - The rectifiers and the detector meet their rows at every crossing, and so does
   the turn-off delay at 1.0 V. The resistor and capacitor corner moves the
   detector's trips by less than 1 mV at ff and 70 C.
+- At commit 5029e7b, with the detector before its retune (lower trips 0.616 and
+  0.597 V), the thresholds at the lower trip were -42.2, -8.4 and -10.8 mV, and the
+  delay bench at 0.597 V made no turn-off within 1 us.
 
 Earlier runs
 ------------

@@ -282,7 +282,7 @@ threshold at every corner. VOUT is held at 1.0 V for 15 us, falls at 10 mV/us to
 is the time from ``en`` falling through VOUT/2 to VSW rising through VOUT/2, and the
 bench fails if either edge is missing or if the comparator opens the switch first.
 
-.. list-table:: ``disable``, extracted path_core, ``signoff sim`` at commit d9e2ec0
+.. list-table:: ``disable``, extracted path_core, ``signoff sim`` at commit 7b01344
    :header-rows: 1
 
    * - Corner
@@ -290,22 +290,23 @@ bench fails if either edge is missing or if the comparator opens the switch firs
      - Path current before
      - ``en`` to VSW at VOUT/2
    * - tt
-     - 0.626 V
-     - 18.0 uA
-     - 29 ns
+     - 0.665 V
+     - 20.2 uA
+     - 21 ns
    * - ss_cold
-     - 0.616 V
-     - 9.4 uA
-     - 108 ns
+     - 0.639 V
+     - 11.0 uA
+     - 82 ns
    * - ff_hot
-     - 0.597 V
-     - 22.2 uA
-     - 14 ns
+     - 0.678 V
+     - 25.3 uA
+     - 12 ns
 
 The first runs of the bench let VOUT fall at 10 mV/us all the way. On the first-cut
 driver (commit 268d187) it failed at tt and ff_hot because VSW was still at 0 V 1 us
 after ``en`` fell at 0.568 and 0.452 V. With the driver's ``en`` input and the
-first-cut detector (commit eb56574) it gave 52, 138 and 38 ns. With the redrawn
+first-cut detector (commit eb56574) it gave 52, 138 and 38 ns, and on the redrawn
+detector before its retune (commit d9e2ec0) 29, 108 and 14 ns. With the redrawn
 detector ``en`` no longer fell at 10 mV/us at tt and ss_cold, nor at 1 mV/us at
 ss_cold, down to 0.3 V, because near its trips the detector switches in hundreds of
 microseconds there. A scratch copy at ss_cold that fell at 10 mV/us to 0.45 V and
@@ -314,9 +315,9 @@ with 1.5 uA flowing forward. The driver's pull-up is that slow at 0.45 V and 0 C
 
 The ``missing_iref`` testbench leaves the ``iref`` pin on path_core alone, holds
 VOUT at 1.0 V with DIS low, and ramps VRECT2 at 1 mV/us from VOUT - 80 mV to
-VOUT + 100 mV and back through 100 ohm. On the extracted core at commit d9e2ec0
-``en`` stayed high over both ramps and VSW stayed within 0.01% of VOUT at every
-corner (``vsw_min_pct`` 99.999 at tt, 99.99 at ss_cold, 100 at ff_hot). The largest path
+VOUT + 100 mV and back through 100 ohm. On the extracted core at commit 7b01344
+``en`` stayed high over both ramps and VSW stayed within 0.02% of VOUT at every
+corner (``vsw_min_pct`` 99.99 at tt, 99.985 at ss_cold, 100 at ff_hot). The largest path
 current was 5.0 nA at tt, 0.13 nA at ss_cold and 0.33 uA at ff_hot, the
 subthreshold current of the open lvt switch with VRECT2 100 mV above VOUT.
 
@@ -337,12 +338,11 @@ Known limits
 - At ff_hot, code -7, the enabled comparator draws 373 nA, which leaves 27 nA of
   the 400 nA budget.
 - At VOUT equal to the detector's lower trip the comparator no longer holds its
-  threshold. At ss, 0 C and low passives (0.616 V) the trimmed turn-off threshold is
-  -42.2 mV and the trim step 1.0 to 2.8 mV, so the switch opens only after the
-  current has reversed. At ff and 70 C (0.597 V) the threshold is -8.4 to -10.8 mV,
-  and a step to 10 mV below the code-0 threshold does not turn the switch off within
-  1 us. These come from the crossings run on the extracted core at commit 5029e7b,
-  in the note *Corner crossings*.
+  threshold. At ss, 0 C and low passives (0.639 V) the trimmed turn-off threshold is
+  -25.2 mV and the trim step 2.0 to 3.8 mV, so the switch opens only after the
+  current has reversed. At ff and 70 C (0.678 V) the threshold is -2.0 to -4.9 mV,
+  and the turn-off delay 540 ns. These come from the crossings run on the extracted
+  core at commit 7b01344, in the note *Corner crossings*.
 - In the same run, with VOUT held at 1.45 V, the falling ramp opened, closed and
   opened the switch again within 0.1 to 0.23 us at every crossing, ff_hot among
   them. The layout of commit 8061f89 made one edge there.

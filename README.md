@@ -80,13 +80,14 @@ the first microsecond. None of them has been rerun with the detector of commit
 
 Three rows were added after that run. Their figures come from `signoff sim` of each
 bench at the three corners on the extracted layout of path_core and the schematic
-netlists of the other blocks, with the redrawn detector (commit d9e2ec0).
+netlists of the other blocks, with the redrawn detector (commit 7b01344 for disable and
+missing_iref, after the detector's retune, and d9e2ec0 for reverse_step, before it).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.37% |
-| disable_release (EN to VSW at VOUT/2) | at most 1 us | 29 ns | 108 ns | 14 ns |
-| missing_iref_open (lowest VSW over VOUT) | at least 90% | 99.999% | 99.99% | 100% |
+| disable_release (EN to VSW at VOUT/2) | at most 1 us | 21 ns | 82 ns | 12 ns |
+| missing_iref_open (lowest VSW over VOUT) | at least 90% | 99.99% | 99.985% | 100% |
 
 In the 8 us after the step to -13 dBm the comparator never opens the switch. At tt
 VOUT falls through the detector's lower trip and EN falls 5.07 us after the step, at
@@ -105,10 +106,10 @@ extracted path_core) the switch makes no chatter at any corner and EN rises once
 each, but EN does not fall within the ramp's 6 us at -13 dBm, because the redrawn
 detector is slow near its lower trip (tt, ss_cold) or VOUT stays above it (ff_hot).
 The crossings run
-(`make crossings`, commit 5029e7b, extracted path_core) finds the turn-off chattering
+(`make crossings`, commit 7b01344, extracted path_core) finds the turn-off chattering
 at VOUT 1.45 V at every crossing, misses the trim step at ff, 70 C with high
 passives (8.8 mV at 1.0 V), and finds the turn-off threshold below zero with VOUT at
-the detector's lower trip (-42.2 mV at ss, 0 C with low passives). The power ramp
+the detector's lower trip (-25.2 mV at ss, 0 C with low passives). The power ramp
 figures above come from the layout of commit 8061f89, before the last layout change.
 
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
