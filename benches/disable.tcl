@@ -7,8 +7,8 @@ set folder $env(SIGNOFF_DIR)
 # enabled the comparator and the comparator has closed the switch. It then falls at
 # 10 mV/us to 0.75 V, the highest lower trip that the specification's trip window
 # allows, and on at 0.12 mV/us, the rate of detector_trip, to 0.45 V. Near its trips
-# the detector needs hundreds of microseconds to switch at ss_cold, and at 1 mV/us
-# it does not switch there at all.
+# the detector needs hundreds of microseconds to switch at ss_cold, so a faster fall
+# carries VOUT far below the trip before EN falls.
 set top 1.0
 set knee 0.75
 set floor 0.45
