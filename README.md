@@ -80,24 +80,22 @@ the first microsecond. None of them has been rerun with the detector of commit
 
 Three rows were added after that run. Their figures come from `signoff sim` of each
 bench at the three corners on the extracted layout of path_core and the schematic
-netlists of the other blocks, with the redrawn detector (commit 7b01344 for disable and
-missing_iref, after the detector's retune, and d9e2ec0 for reverse_step, before it).
+netlists of the other blocks, with the retuned detector (commit 7b01344).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.37% |
+| reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.35% |
 | disable_release (EN to VSW at VOUT/2) | at most 1 us | 21 ns | 82 ns | 12 ns |
 | missing_iref_open (lowest VSW over VOUT) | at least 90% | 99.99% | 99.985% | 100% |
 
 In the 8 us after the step to -13 dBm the comparator never opens the switch. At tt
-VOUT falls through the detector's lower trip and EN falls 5.07 us after the step, at
-0.578 V, and the driver opens the switch 43 ns later (`opened_by` 2). VOUT then
-settles near 0.49 V with 4.3 uA reaching it through the open switch's channel. At
-ss_cold VOUT ends at 0.504 V, 112 mV below the lower trip, but EN has not fallen
-within the 8 us, so the closed switch carries 18.6 uA with the comparator on 0.5 V.
-At ff_hot VOUT settles at 0.610 V, above the 0.597 V lower trip, and the closed
-switch carries 24.7 uA. The only reverse current is the dip to 4.8 uA (0.17 pC) at
-ff_hot inside the first microsecond. One corner of reverse_step takes 8 to 10
+and ff_hot VOUT falls through the detector's lower trip and EN falls 4.93 and 2.86 us
+after the step, at 0.579 and 0.641 V, and the driver opens the switch 42 and 12 ns
+later (`opened_by` 2). VOUT then settles near 0.49 and 0.54 V with 4.3 and 6.4 uA
+reaching it through the open switch's channel. At ss_cold VOUT ends at 0.504 V,
+135 mV below the 0.639 V lower trip, but EN has not fallen within the 8 us, so the
+closed switch carries 18.6 uA with the comparator on 0.5 V. The only reverse current
+is the dip to 4.7 uA (0.17 pC) at ff_hot inside the first microsecond. One corner of reverse_step takes 8 to 10
 minutes of one core, of which the 8 us continuation is about 4 to 5 minutes.
 
 Two recorded runs stand outside CI, both described in doc/notes with their open
