@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, each
 working concrete cases through it by hand. A second reading of the plan added three
-more cases (R8 to R10). Each row gives the failing case, its severity, the fix that
+more cases (R8 to R10), and the review of the first cut on transistors added R11 to
+R16. Each row gives the failing case, its severity, the fix that
 the design carries, and the bench or figure that covers it. Figures quoted in the
 README name the run that made them.
 
@@ -107,3 +108,77 @@ README name the run that made them.
      - Rows ``well_forward_cold_start``, ``well_forward_m5_start`` (from 0 V at
        -5 dBm with DIS high) and ``well_forward_m5`` hold the junction's forward bias
        under 300 mV.
+   * - R11
+     - ``reverse_step`` printed ``switch_opened = 0`` at every corner. After the step
+       from -5 to -13 dBm the path current dipped to -4.9 uA for about 0.2 us at
+       ff_hot and then stayed forward, so the row was met with the comparator never
+       acting in its window.
+     - medium
+     - The locked row stands as defined. The same run goes on for 8 us after the
+       step and prints whether, when and by which block the switch opens, the peak
+       reverse current and the reverse charge from the step to the end.
+     - ``reverse_step`` at every corner, row ``reverse_long`` (at most 5%).
+   * - R12
+     - In a step from -8 to -13 dBm at tt, VOUT fell through the lower trip at
+       0.593 V and EN fell, but VSW stayed near 0 V for 6.6 us, so the closed switch
+       carried 22.7 uA with the comparator off. The driver's regular-threshold
+       inverters barely conduct at that supply.
+     - high
+     - The driver's last stage sits on an ``en``-gated foot, and an lvt PMOS
+       (W 2, L 1) pulls VSW to VOUT whenever ``en`` is low.
+     - ``disable`` at every corner, row ``disable_release`` (at most 1 us from EN to
+       VSW at VOUT/2); ``reverse_step`` prints the same time where EN falls.
+   * - R13
+     - At low power the closed switch's drop could sink into the band between the
+       turn-off threshold and the turn-on threshold, so the comparator would open,
+       VRECT2 would rise unloaded, and the switch would close again.
+     - medium
+     - None needed in steady state. On the slow power ramp the drop is smallest at
+       -5 dBm (28 to 29 mV) and grows as the power falls (44 to 137 mV at -12.8 dBm),
+       because the on-resistance rises faster than the path current falls. With
+       VOUT held at 1.45 V the turn-off ramp does chatter (pending).
+     - ``make power-ramp`` (recorded in its note) counts VSW edges both ways at
+       every corner; ``make crossings`` covers 1.45 V.
+   * - R14
+     - The rule of R5, (I_rev - Cstore x 0.6 V/us) x t_d at most 1.5 pC, does not
+       hold by its own figures: (26.9 - 18) uA x 260 ns = 2.3 pC at tt and
+       (64.4 - 18) uA x 176 ns = 8.2 pC at ff_hot. The static I_rev of
+       ``hp_reverse`` (VRECT2 held at 1.25 V) never arises, because VRECT2 follows
+       VOUT down through the closed switch.
+     - medium
+     - R5 is restated on the measured reverse charge of the 8 us step run. With
+       30 pF it is 0.18 pC (0.38%) at ff_hot and zero at tt and ss_cold. Scratch
+       runs of the ff_hot step on the schematic with Cstore at 14.8 and 7.4 pF gave
+       1.02 pC (2.2%) and 1.65 pC (3.6%), with peak reverse currents of 16.4 and
+       24.6 uA against 4.9 uA. Cstore stays at 30 pF, about thirteen times inside
+       the 5% budget, because the charge grows steeply as it shrinks.
+     - ``reverse_step`` rows ``reverse_charge`` and ``reverse_long`` at every corner.
+   * - R15
+     - Thin margins on the first cut, to be checked on the extracted core: the
+       turn-off delay (365 ns at ss_cold against 400 ns), and the switch well
+       (273 mV forward at -5 dBm, ss_cold, against 300 mV, with neither selector
+       device conducting across the closed switch). The first extraction then gave
+       636 ns at tt, because ``fall`` carries 10.4 fF of wiring.
+     - high
+     - A replica-biased lvt follower holds ``fall`` just below the detector's trip
+       while the switch is closed, and a third lvt PMOS gated by VSW ties the well
+       to VRECT2 while the switch is closed. The delay bench now steps 10 mV past
+       the corner's own threshold, where it had carried the tt threshold to every
+       corner (3 mV of overdrive at ss_cold, 20 mV at ff_hot).
+     - Rows ``core_turnoff_delay`` and ``well_forward_m5`` at every corner on the
+       extracted core.
+   * - R16
+     - The first-cut detector's trips followed one PMOS threshold (0.565/0.424 V at
+       ff_hot against 0.845/0.714 V at ss_cold), and with the path closed at
+       -13 dBm, ff_hot, VOUT settles at 0.610 V, so a lower trip near 0.6 V never
+       disables the path there.
+     - high
+     - An hvt pull-up against a mirrored stack of three NMOS diodes, so the shifts
+       of the two device types partly cancel, with a hold switch that limits the
+       hysteresis at ff_hot. The lower trip is 0.665, 0.639 and 0.678 V at tt,
+       ss_cold and ff_hot on the ``detector_trip`` ramp (schematic, commit 186e321).
+       Near its trips at ss_cold the detector runs on tens of picoamps and responds
+       in tens to hundreds of microseconds (pending).
+     - ``detector_trip`` rows and ``off_start`` at every corner; the disable at a
+       fast VOUT fall is pending.
+
