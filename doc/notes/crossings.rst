@@ -160,8 +160,7 @@ Findings
   opened it once more within 0.1 to 0.23 us at all three crossings, ff_hot_low
   (the sign-off ff_hot) among them. The ramp is the tester's 1 mV/us through
   100 ohm. An earlier layout (commit 8061f89) made one clean edge at 1.45 V with
-  thresholds of 19.8 to 25.0 mV, so the change came with the layout change that
-  brought the turn-off delay within 400 ns.
+  thresholds of 19.8 to 25.0 mV. The cause has not been traced yet.
 - **Comparator at the lower trip.** At ss, 0 C and low passives, with VOUT at the
   0.639 V lower trip, the trimmed turn-off threshold is -25.2 mV and the trim step
   only 2.0 to 3.8 mV, so the switch opens only after VRECT2 has fallen 25 mV below
