@@ -59,6 +59,65 @@ against input power beside its run.
 Results
 -------
 
+Run: ``make power-ramp`` at commit 4ba76cc, on the extracted layout of path_core
+(with the clamp on ``fall``) and the schematic netlists of the other blocks, with the
+retuned detector (lower trip 0.665, 0.639 and 0.678 V on the ``detector_trip``
+ramp). The three corners ran together in about 57 minutes, beside other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code found
+     - -1
+     - +1
+     - -3
+   * - EN rises (dBm, VOUT)
+     - 1 (-8.43, 0.893 V)
+     - 1 (-7.80, 0.969 V)
+     - 1 (-8.59, 0.849 V)
+   * - Comparator closes the switch (dBm, VOUT)
+     - -6.82, 1.029 V
+     - -5.79, 1.154 V
+     - -7.10, 0.951 V
+   * - EN falls (dBm, VOUT)
+     - 0 (missed)
+     - 0 (missed)
+     - 1 (-13.0, 0.622 V)
+   * - Switch opens on the way down
+     - 0 (missed)
+     - 0 (missed)
+     - 1 (-13.0, 0.621 V)
+   * - ``vsw_chatter_edges``
+     - 0
+     - 0
+     - 0
+   * - Reverse pulses, peak, charge
+     - 1, 1.05 uA, 0.5 fC
+     - 1, 2.78 uA, 1.1 fC
+     - none
+   * - End of the run: VOUT, VRECT2, path current
+     - 0.562 V, 0.647 V, 22.6 uA
+     - 0.502 V, 0.691 V, 18.5 uA
+     - 0.536 V, 0.812 V, 6.4 uA
+
+There is still no chatter at any power or corner, and each reverse pulse comes with
+the comparator's closing edge. At ff_hot the raised lower trip now lies above the
+0.61 V at which VOUT settled with the path closed, so EN falls at -13 dBm and the
+detector opens the switch. At tt and ss_cold VOUT ends 103 and 137 mV below the
+lower trip, but EN is still high at the end of the 6 us hold: near its trips the
+detector runs on tens of picoamps at ss_cold and takes tens to hundreds of
+microseconds to switch, so the switch stays closed with the comparator running on
+about 0.5 V. Both stay listed in signoff/pending. At ss_cold EN also made three
+edges during the -13 dBm start before the ramp (``en_edges_start``), with no VSW
+edge.
+
+Results at commit 8061f89
+-------------------------
+
 Run: ``make power-ramp`` at commit 8061f89, on the extracted layout of path_core and
 the schematic netlists of the other blocks, with the redrawn detector. Wall time
 47.5 minutes for the three corners together. The layout of path_core has changed

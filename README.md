@@ -138,9 +138,9 @@ comparator's thresholds by about 7 mV a step.
 | lp_rectifier | xschem/lp_rectifier.sch | cross-coupled rectifier, nfet_01v8_lvt 2 um and pfet_01v8 4 um, 1 pF MIM couplers |
 | hp_rectifier | xschem/hp_rectifier.sch | the same at twice the width, 2 pF couplers |
 | detector | xschem/detector.sch | pfet_01v8_hvt pull-up against three cascoded sink copies of a three-diode NMOS stack, hvt hold leg behind a regular switch for the hysteresis, Schmitt trigger, DIS gating |
-| comparator | xschem/comparator.sch | two PMOS common-gate halves with one trimmed input offset, hysteresis leg, start-up hold |
-| driver | xschem/driver.sch | three tapered inverters on VOUT |
-| path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector |
+| comparator | xschem/comparator.sch | two PMOS common-gate halves with one trimmed input offset, hysteresis leg, start-up hold, and a replica-biased lvt clamp that holds the falling half's output just below its detector's trip |
+| driver | xschem/driver.sch | three tapered inverters on VOUT, the last on an EN-gated foot, and an lvt pull-up that holds VSW at VOUT while EN is low |
+| path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector and a well tie to VRECT2 while closed |
 | path_core | spice/path_core.spice | comparator, driver and switch; drawn by layout/path_core.tcl |
 | aldharvest | spice/aldharvest.spice | the macro, with Cstore and estimated wire loads |
 
@@ -173,7 +173,7 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | pce_m13, pce_m8, pce_m5, pce_m16 | trim search, then the harvester at one power from a settled start with the path closed; at -8 and -5 dBm a second start with DIS holding the path open while VOUT rises from below its low-power-path value. Prints PCE (the lower of the two starts), the power at the RF pins, VSW edges and the mean VRECT2 - VOUT over the last two 200-cycle windows, and the largest device terminal-pair voltage. A run whose two windows' VOUT^2 means differ by more than 0.2% fails |
 | pce_sweep | the same at -16, -13, -10, -8 and -5 dBm, tt, and the peak |
 | reverse_step | trim search, a settled start at -5 dBm, then a step to -13 dBm with a 5 ns envelope edge; reverse over forward path charge in the 1 us windows either side. The run goes on for 8 us after the step and also prints whether the switch opens, which block opened it (`opened_by`: 1 the comparator, 2 the detector, 0 none), the reverse charge over the whole 8 us and, where EN falls, the time from EN to VSW |
-| disable | detector and path_core, no RF, code 0: VRECT2 80 mV above VOUT behind 1.5 kohm holds the switch closed while VOUT falls at 10 mV/us from 1.0 V; the time from EN falling to VSW rising, both through VOUT/2, and VOUT where EN falls. It fails if EN never falls or the switch never opens |
+| disable | detector and path_core, no RF, code 0: VRECT2 80 mV above VOUT behind 1.5 kohm holds the switch closed while VOUT falls from 1.0 V at 10 mV/us to 0.75 V and then at 0.12 mV/us, the rate of detector_trip, to 0.45 V; the time from EN falling to VSW rising, both through VOUT/2, and VOUT where EN falls. It fails if EN never falls or the switch never opens |
 | missing_iref | detector and path_core with the iref pin open, DIS low, VOUT at 1.0 V: VRECT2 ramped at 1 mV/us from VOUT - 80 mV to VOUT + 100 mV and back through 100 ohm; the lowest VSW as a share of VOUT. It stops unless EN stays high over both ramps |
 | threshold | trim search on path_core alone, VOUT at 1.0 V and VRECT2 ramped at 1 mV/us; 30 mismatch samples at tt |
 | trim_span | both thresholds at all 15 codes, falling and rising ramps |
@@ -183,7 +183,7 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | rect_fit | both rectifiers at the -8 dBm operating point, fitted to a parallel R and C |
 | network_only | the board network into that fitted load |
 | hp_reverse | hp_rectifier's reverse current with VRECT2 held at 1.25 V under -13 dBm drive |
-| path_core_delay | path_core's turn-off delay at 10 mV of overdrive and its supply current, one run |
+| path_core_delay | path_core's turn-off and turn-on thresholds at code 0 on the trim_span ramp, then VRECT2 from 10 mV above the turn-on threshold stepped to 10 mV below the turn-off threshold; the turn-off delay and the supply current |
 | detector_trip | the detector's trips on a slow VOUT ramp, its current and DIS |
 | off_start | the harvester from 0 V at -8 dBm with DIS low for 10 us; EN edges, and the time and VOUT of the EN rise |
 
