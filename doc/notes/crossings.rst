@@ -181,6 +181,40 @@ Findings
   0.597 V), the thresholds at the lower trip were -42.2, -8.4 and -10.8 mV, and the
   delay bench at 0.597 V made no turn-off within 1 us.
 
+Threshold against VOUT
+----------------------
+
+The misses at the lower trip and at 1.45 V, and the unsettled -5 dBm start of
+``pce_m5`` at ss_cold, have one cause. The falling half of the comparator holds
+``fall`` one source-gate drop below ``vos`` at balance, so that level rises one for
+one with VOUT, while the detector MNDET trips at a fixed gate voltage of about
+0.43 V. The half's finite gain turns the difference into input offset, and the
+trimmed turn-off threshold rises by 60 to 70 mV per volt of VOUT. In a probed copy
+of the ``pce_m5`` open-path start at ss_cold (extracted core of commit e30f699,
+code +1, 14 us) the path settles with VOUT at 1.347 V and 29.8 mV across the
+closed switch, ``fall`` rests at 0.43 V with the detector output at mid-rail, and
+from 9.09 us on VSW makes an edge about every 0.34 us.
+
+One mend was tried and not kept. The detector became an lvt PMOS (W 0.5, L 2) with
+its source on VOUT against three unit sinks, so that its trip follows the half's
+own level, the clamp became an lvt PMOS diode (W 0.42, L 4) from VOUT to ``fall``,
+and the fixed offset leg moved to ``vos`` as one unit to recentre the untrimmed
+threshold. The layout was redrawn to match (DRC and LVS clean). On the extracted
+core ``signoff run signoff/path_core.toml`` passed (trim step at most 7.59 mV,
+untrimmed turn-off threshold 11.4, 10.7 and 13.8 mV at tt, ss_cold and ff_hot), and
+``signoff sim`` of ``pce_m5`` at ss_cold settled both starts at 38.3% with no VSW
+edge. On the schematic, before the offset leg moved, the turn-off threshold with
+the code found at 1.0 V stayed between 3.1 and 8.6 mV from the lower trip to 1.45 V
+at all six corners. But the turn-off delay of the extracted core rose to 628, 490
+and 530 ns at the three crossings, against 400 ns. The PMOS detector's output is
+discharged on a turn-off by its constant three-unit sink, and ``fall`` swings
+about 60 mV from the clamp to the trip with 11.4 fF of wiring on it. A clamp at L 2
+or L 1, closer to the trip, left the comparator without an edge at 1.45 V, and two
+more sinks gained only 20 to 30 ns in a schematic with the extracted capacitance of
+``fall`` and ``det`` added. With VOUT at 1.45 V the falling ramps still made three
+edges at every crossing, so that chatter has a second cause, not yet traced. The
+design therefore stays as drawn, and the rows stay listed.
+
 Earlier runs
 ------------
 

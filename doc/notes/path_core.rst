@@ -325,9 +325,13 @@ Known limits
 ------------
 
 - The untrimmed threshold moves with VOUT, from -2.0 mV at 0.7 V to 21.2 mV at
-  1.35 V (tt, code 0, ``trim_span`` ramps at those levels), because the signal
-  devices see a larger drain bias than the diodes as VOUT rises. The trim is found
-  at VOUT 1.0 V. The same ramps at 0.7 and 1.35 V (tt at codes -7, 0 and +7, ff_hot
+  1.35 V (tt, code 0, ``trim_span`` ramps at those levels), because the falling
+  half's output rises with VOUT at balance while MNDET trips at a fixed gate
+  voltage, and the half's finite gain turns the difference into offset. The trim is
+  found at VOUT 1.0 V. At ss_cold and -5 dBm, with VOUT near 1.35 V, the threshold
+  reaches the drop of the closed switch and the path chatters. The note *Corner
+  crossings* describes the trace and a PMOS detector on VOUT that was tried and
+  not kept, because it missed the turn-off delay on the drawn core. The same ramps at 0.7 and 1.35 V (tt at codes -7, 0 and +7, ff_hot
   at 0 and +7) each made one VSW edge.
 - The untrimmed turn-off threshold has a sigma of 9.7 mV over 30 samples, and its
   mean sits 5 mV above the nominal value.

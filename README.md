@@ -21,45 +21,41 @@ high enough for the path to matter.
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaves with the kit's
-models, junction areas and estimated wire loads), from before path_core was drawn, in
-one run of `signoff run signoff/aldharvest.toml` on a clean clone of commit d4cffd5.
-Every harvester bench now simulates the extracted layout of path_core, whose own
-figures are in its layout note. The sign-off
-verdict of that run was SIGNOFF OPEN. Every row of the specification that is built was
-met. The model row is not built, and the first-cut detector's own rows missed at ff_hot;
-both stood in signoff/pending with the other open items. The detector has since been
-redrawn, and its figures below come from later runs, as marked.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e30f699
+(`signoff run signoff/aldharvest.toml`, 26 minutes on 8 cores). Every harvester
+bench simulates the extracted layout of path_core (Magic, with wire capacitance) and
+the schematic netlists of the other blocks (xschem leaves with the kit's models and
+junction areas). Figures of benches that use path_core are therefore from the
+extracted core. Note that the sign-off report labels the figures of the project's
+command benches "on the schematic" even when they ran on the extracted core. The
+verdict was SIGNOFF OPEN: every failed item is listed in signoff/pending. The
+pending rows are the model row (not built) and pce_m5 at ss_cold with the five rows
+that come from the same run, which gave no figure because the start with the path
+held open does not settle there (below). In the same CI run `signoff run
+signoff/path_core.toml` gave SIGNOFF PASS (DRC, LVS, trim_span on the extracted
+core, both planted faults caught).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | pce_m8_typical (PCE at -8 dBm) | at least 30% | 48.3% | | |
-| pce_m13 (PCE at -13 dBm) | at least 15% | 31.3% | 25.4% | 37.3% |
+| pce_m13 (PCE at -13 dBm) | at least 15% | 31.4% | 25.9% | 37.8% |
 | pce_m8 | at least 15% | 48.3% | 52.0% | 42.2% |
-| pce_m5 | at least 15% | 34.6% | 38.3% | 29.8% |
-| vpair_m5 (largest terminal-pair voltage) | at most 1.95 V | 1.66 V | 1.73 V | 1.58 V |
-| reverse_charge (after -5 to -13 dBm) | at most 5% | 0.0% | 0.0% | 0.38% |
-| vpair_step | at most 1.95 V | 1.66 V | 1.73 V | 1.58 V |
-| threshold_trimmed, 30 samples | 5 to 15 mV | 6.7 to 13.7 mV | | |
-| threshold_untrimmed, 30 samples | printed | -1.2 to 36.7 mV, sigma 9.7 mV | | |
-| trim_step | at most 8 mV | 7.13 mV | 7.55 mV | 6.59 mV |
-| trim_range_up | at least 40 mV | 48.3 mV | 51.1 mV | 44.7 mV |
-| trim_range_down | at least 40 mV | 49.6 mV | 52.6 mV | 45.7 mV |
-| quiescent (worst of codes -7, 0, +7) | at most 600 nA | 388 nA; 378 nA at commit 186e321 | | |
-| cold_start (VOUT through 0.2 V) | at most 3 us | 1.19 us; 1.18 us at commit 186e321 | 1.53 us; 1.53 us at commit 186e321 | 0.87 us; 0.82 us at commit 186e321 |
+| pce_m5 | at least 15% | 34.6% | no figure (pending) | 29.8% |
+| vpair_m5 (largest terminal-pair voltage) | at most 1.95 V | 1.66 V | no figure | 1.58 V |
+| reverse_charge (after -5 to -13 dBm) | at most 5% | 0.0% | 0.0% | 0.35% |
+| vpair_step | at most 1.95 V | 1.70 V | 1.77 V | 1.58 V |
+| threshold_trimmed, 30 samples | 5 to 15 mV | 6.1 to 13.6 mV | | |
+| threshold_untrimmed, 30 samples | printed | -13.8 to 30.9 mV, sigma 9.6 mV | | |
+| trim_step | at most 8 mV | 7.15 mV | 7.71 mV | 6.62 mV |
+| trim_range_up | at least 40 mV | 48.3 mV | 50.9 mV | 44.7 mV |
+| trim_range_down | at least 40 mV | 49.7 mV | 52.8 mV | 45.8 mV |
+| quiescent (worst of codes -7, 0, +7) | at most 600 nA | 378 nA | | |
+| cold_start (VOUT through 0.2 V) | at most 3 us | 1.17 us | 1.52 us | 0.81 us |
 | model_pce_m8 | within 3 points | not built | | |
-| pce_m16_typical (stretch) | at least 20% | 15.4% (missed) | | |
-| pce_peak_typical (stretch) | at least 40% | 54.1% at -10 dBm | | |
+| pce_m16_typical (stretch) | at least 20% | 14.9% (missed) | | |
+| pce_peak_typical (stretch) | at least 40% | 53.7% at -10 dBm | | |
 
-The same run gave these block figures, which the project holds as its own rows. The
-detector rows are schematic figures instead, from
-`signoff sim signoff/aldharvest.toml BENCH --corner X --schematic` runs at commit
-186e321, one for each corner (detector_trip and off_start, and quiescent and
-cold_start above). Of the PCE, step and trim benches only pce_m8 at ss_cold was rerun
-after the detector was redrawn at commit 44bf671: 52.1% PCE, no VSW edges from either
-start, and EN at 1.11 V at the end of the start in which DIS holds the path open for
-the first microsecond. None of them has been rerun with the detector of commit
-186e321.
+The same run gave these block figures, which the project holds as its own rows.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -67,53 +63,49 @@ the first microsecond. None of them has been rerun with the detector of commit
 | rectifier_efficiency (at the -8 dBm point) | at least 48% | 64.0% | 67.3% | 54.7% |
 | rectifier_input_capacitance | at most 300 fF | 18.7 fF | 17.4 fF | 20.4 fF |
 | hp_reverse_current (VRECT2 at 1.25 V, -13 dBm) | printed | 26.9 uA | 10.6 uA | 64.4 uA |
-| core_turnoff_delay (10 mV below the tt threshold) | at most 400 ns | 260 ns | 365 ns | 176 ns |
-| core_supply (enabled, closed, code 0) | at most 400 nA | 244 nA | 239 nA | 252 nA |
+| core_turnoff_delay (10 mV below the corner's own threshold) | at most 400 ns | 250 ns | 268 ns | 270 ns |
+| core_supply (enabled, closed, code 0) | at most 400 nA | 267 nA | 259 nA | 276 nA |
 | detector_trip_up (0.12 mV/us ramp) | 0.65 to 0.85 V | 0.809 V | 0.832 V | 0.795 V |
 | detector_trip_down | at least 0.55 V | 0.665 V | 0.639 V | 0.678 V |
 | detector_hysteresis | at least 100 mV | 144 mV | 193 mV | 117 mV |
 | detector_current (VOUT 1.0 V) | at most 50 nA | 4.2 nA | 0.63 nA | 38.1 nA |
 | detector_off_start_edges (-8 dBm from 0 V, DIS low) | exactly 1 | 1 | 1 | 1 |
-| detector_off_start_vout (VOUT as EN rises) | at least 0.65 V | 0.929 V | 0.967 V | 0.867 V |
-| well_forward_m5 (switch source junctions, settled) | at most 300 mV | 59 mV | 273 mV | 11 mV |
-| vsw_edges at -8 and -5 dBm, both starts | zero | 0 | 0 | 0 |
-
-Three rows were added after that run. Their figures come from `signoff sim` of each
-bench at the three corners on the extracted layout of path_core and the schematic
-netlists of the other blocks, with the retuned detector (commit 7b01344).
-
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
+| detector_off_start_vout (VOUT as EN rises) | at least 0.65 V | 0.930 V | 0.967 V | 0.868 V |
+| well_forward_cold_start | at most 300 mV | 0.18 mV | 0.08 mV | 3.4 mV |
+| well_forward_m5_start | at most 300 mV | 1.2 mV | 0.67 mV | 5.6 mV |
+| well_forward_m5 (settled at -5 dBm) | at most 300 mV | 0.92 mV | no figure | 1.3 mV |
 | reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.35% |
 | disable_release (EN to VSW at VOUT/2) | at most 1 us | 21 ns | 82 ns | 12 ns |
 | missing_iref_open (lowest VSW over VOUT) | at least 90% | 99.99% | 99.985% | 100% |
+| vsw_edges at -8 dBm, both starts | zero | 0 | 0 | 0 |
+| vsw_edges at -5 dBm, both starts | zero | 0 | no figure | 0 |
+
+At ss_cold and -5 dBm the start with DIS holding the path open settles with VOUT near
+1.35 V and about 30 mV across the closed switch. The comparator's turn-off threshold
+rises with VOUT, by 60 to 70 mV per volt, because the fall detector trips at a fixed
+gate voltage while the common-gate output it watches rises with VOUT, and at
+1.35 V it reaches the 30 mV drop. The switch then opens and closes about every
+0.7 us. The cause, and a redrawn detector that was tried, are in the notes on
+path_core and on the corner crossings. The start with the path closed settles at
+38.3% with no edge.
 
 In the 8 us after the step to -13 dBm the comparator never opens the switch. At tt
 and ff_hot VOUT falls through the detector's lower trip and EN falls 4.93 and 2.86 us
-after the step, at 0.579 and 0.641 V, and the driver opens the switch 42 and 12 ns
-later (`opened_by` 2). VOUT then settles near 0.49 and 0.54 V with 4.3 and 6.4 uA
-reaching it through the open switch's channel. At ss_cold VOUT ends at 0.504 V,
-135 mV below the 0.639 V lower trip, but EN has not fallen within the 8 us, so the
-closed switch carries 18.6 uA with the comparator on 0.5 V. The only reverse current
-is the dip to 4.7 uA (0.17 pC) at ff_hot inside the first microsecond. One corner of reverse_step takes 8 to 10
-minutes of one core, of which the 8 us continuation is about 4 to 5 minutes.
-
-Two recorded runs stand outside CI, both described in doc/notes with their open
-items in signoff/pending. On the slow power ramp (`make power-ramp`, commit 8061f89,
-extracted path_core) the switch makes no chatter at any corner and EN rises once at
-each, but EN does not fall within the ramp's 6 us at -13 dBm, because the redrawn
-detector is slow near its lower trip (tt, ss_cold) or VOUT stays above it (ff_hot).
-The crossings run
-(`make crossings`, commit 7b01344, extracted path_core) finds the turn-off chattering
-at VOUT 1.45 V at every crossing, misses the trim step at ff, 70 C with high
-passives (8.8 mV at 1.0 V), and finds the turn-off threshold below zero with VOUT at
-the detector's lower trip (-25.2 mV at ss, 0 C with low passives). The power ramp
-figures above come from the layout of commit 8061f89, before the last layout change.
+after the step, at 0.579 and 0.641 V, and the driver opens the switch
+(`opened_by` 2). At ss_cold VOUT ends at 0.504 V, below the 0.639 V lower trip, but
+EN has not fallen within the 8 us, so the closed switch carries the path current with
+the comparator on 0.5 V (pending as disable_fast_fall).
 
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
-path carries 43 uA with a mean drop of 33 mV across the switch, and VOUT settles at
-1.07 V. The typical sweep (pce_sweep) gives 15.4%, 31.3%, 54.1%, 48.3% and 34.6% at
+path carries 43 uA with a mean drop of 34 mV across the switch, and VOUT settles at
+1.07 V. The typical sweep (pce_sweep) gives 14.9%, 31.4%, 53.7%, 48.3% and 34.6% at
 -16, -13, -10, -8 and -5 dBm.
+
+Two recorded runs stand outside CI, each described in its note under doc/notes with
+its open items in signoff/pending: the corner crossings (`make crossings`) and the
+slow power ramp (`make power-ramp`). On the power ramp of commit 4ba76cc the switch
+makes no chatter at any corner and EN rises once at each, but EN falls on the way
+down only at ff_hot.
 
 ## Pins
 
