@@ -29,7 +29,7 @@ junction areas). Figures of benches that use path_core are therefore from the
 extracted core. Note that the sign-off report labels the figures of the project's
 command benches "on the schematic" even when they ran on the extracted core. The
 verdict was SIGNOFF OPEN: every failed item is listed in signoff/pending. The
-pending rows are the model row (not built) and pce_m5 at ss_cold with the five rows
+failed items are the model row (not built) and pce_m5 at ss_cold with the five rows
 that come from the same run, which gave no figure because the start with the path
 held open does not settle there (below). In the same CI run `signoff run
 signoff/path_core.toml` gave SIGNOFF PASS (DRC, LVS, trim_span on the extracted
