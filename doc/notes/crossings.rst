@@ -199,7 +199,9 @@ One mend was tried and not kept. The detector became an lvt PMOS (W 0.5, L 2) wi
 its source on VOUT against three unit sinks, so that its trip follows the half's
 own level, the clamp became an lvt PMOS diode (W 0.42, L 4) from VOUT to ``fall``,
 and the fixed offset leg moved to ``vos`` as one unit to recentre the untrimmed
-threshold. The layout was redrawn to match (DRC and LVS clean). On the extracted
+threshold. The layout was redrawn to match (DRC and LVS clean). These circuits and
+their runs, ``signoff run`` and ``signoff sim`` on trial copies, are not part of
+the project. On the extracted
 core ``signoff run signoff/path_core.toml`` passed (trim step at most 7.59 mV,
 untrimmed turn-off threshold 11.4, 10.7 and 13.8 mV at tt, ss_cold and ff_hot), and
 ``signoff sim`` of ``pce_m5`` at ss_cold settled both starts at 38.3% with no VSW
@@ -209,8 +211,8 @@ at all six corners. But the turn-off delay of the extracted core rose to 628, 49
 and 530 ns at the three crossings, against 400 ns. The PMOS detector's output is
 discharged on a turn-off by its constant three-unit sink, and ``fall`` swings
 about 60 mV from the clamp to the trip with 11.4 fF of wiring on it. A clamp at L 2
-or L 1, closer to the trip, left the comparator without an edge at 1.45 V, and two
-more sinks gained only 20 to 30 ns in a schematic with the extracted capacitance of
+or L 1, closer to the trip, left the switch without any edge on the code 0 ramp at
+VOUT 1.0 V, and two more sinks gained only 20 to 30 ns in a schematic with the extracted capacitance of
 ``fall`` and ``det`` added. With VOUT at 1.45 V the falling ramps still made three
 edges at every crossing, so that chatter has a second cause, not yet traced. The
 design therefore stays as drawn, and the rows stay listed.

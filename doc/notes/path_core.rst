@@ -331,8 +331,9 @@ Known limits
   found at VOUT 1.0 V. At ss_cold and -5 dBm, with VOUT near 1.35 V, the threshold
   reaches the drop of the closed switch and the path chatters. The note *Corner
   crossings* describes the trace and a PMOS detector on VOUT that was tried and
-  not kept, because it missed the turn-off delay on the drawn core. The same ramps at 0.7 and 1.35 V (tt at codes -7, 0 and +7, ff_hot
-  at 0 and +7) each made one VSW edge.
+  not kept, because it missed the turn-off delay on the drawn core. The same ramps
+  at 0.7 and 1.35 V (tt at codes -7, 0 and +7, ff_hot at 0 and +7) each made one
+  VSW edge.
 - The untrimmed turn-off threshold has a sigma of 9.7 mV over 30 samples, and its
   mean sits 5 mV above the nominal value.
 - At ss_cold with VOUT 0.9 V the driver's edges reach 28.5 ns against the 10 ns
