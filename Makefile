@@ -5,7 +5,8 @@ LEAVES := lp_rectifier hp_rectifier detector comparator driver path_switch
 CELLS := lp_rectifier hp_rectifier detector path_core
 CONFIG := signoff/aldharvest.toml
 
-.PHONY: all netlists layout picture test unit signoff sweep bench crossings power-ramp clean
+.PHONY: all netlists layout picture test unit signoff sweep bench crossings power-ramp \
+	model-sweep model-trim pce-table plots clean
 
 all: netlists
 
@@ -97,6 +98,53 @@ power-ramp: netlists layout
 	git describe --always --dirty > $(RECORDS)/power_ramp/commit; \
 	signoff sim records/power_ramp.toml power_ramp -j 3 --out $(RECORDS)/power_ramp/run 2>&1 \
 	  | tee $(RECORDS)/power_ramp/run.log
+
+# MODEL RECORDS
+# Each run writes its small table into doc/tables, which is committed with the
+# commit id of the run in its header; the logs stay under build/records.
+MODEL_RECORDS := records/model.toml
+COMMIT = $(shell git describe --always --dirty)
+
+model-sweep: netlists layout osdi
+	@rm -rf $(RECORDS)/model_sweep && mkdir -p $(RECORDS)/model_sweep doc/tables
+	@set -o pipefail; status=0; \
+	signoff sim $(MODEL_RECORDS) model_sweep -j 3 --out $(RECORDS)/model_sweep/run 2>&1 \
+	  | tee $(RECORDS)/model_sweep/run.log || status=1; \
+	tclsh tcl/records.tcl sweep $(RECORDS)/model_sweep/run $(COMMIT) > $(RECORDS)/model_sweep/table.csv \
+	  && cp $(RECORDS)/model_sweep/table.csv doc/tables/model_sweep.csv || status=1; \
+	exit $$status
+
+model-trim: netlists layout osdi
+	@rm -rf $(RECORDS)/model_trim && mkdir -p $(RECORDS)/model_trim doc/tables
+	@set -o pipefail; status=0; \
+	signoff sim $(MODEL_RECORDS) model_trim -j 3 --out $(RECORDS)/model_trim/run 2>&1 \
+	  | tee $(RECORDS)/model_trim/run.log || status=1; \
+	tclsh tcl/records.tcl trim $(RECORDS)/model_trim/run $(COMMIT) > $(RECORDS)/model_trim/table.csv \
+	  && cp $(RECORDS)/model_trim/table.csv doc/tables/model_trim.csv || status=1; \
+	exit $$status
+
+# Transistor PCE from a signoff run folder, by default the last make signoff
+RUN ?= build/signoff/aldharvest
+RUN_COMMIT ?= $(COMMIT)
+pce-table:
+	@mkdir -p doc/tables
+	tclsh tcl/records.tcl pce $(RUN) $(RUN_COMMIT) > build/pce_transistor.csv
+	cp build/pce_transistor.csv doc/tables/pce_transistor.csv
+
+# PLOTS
+# The datasheet's plots: the tables in doc/tables, and waveforms simulated here at tt.
+# matplotlib comes from PyPI into a virtual environment under build.
+PLOT_PYTHON := build/plotenv/bin/python
+$(PLOT_PYTHON):
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install --quiet matplotlib==3.11.2
+
+plots: netlists layout osdi $(PLOT_PYTHON)
+	@rm -rf $(RECORDS)/plots && mkdir -p $(RECORDS)/plots
+	signoff sim $(MODEL_RECORDS) cold_start_wave reverse_step --corner tt -j 2 \
+	  --out $(RECORDS)/plots/run > $(RECORDS)/plots/run.log 2>&1 || { tail -20 $(RECORDS)/plots/run.log; exit 1; }
+	$(PLOT_PYTHON) doc/plots.py $(RECORDS)/plots/run
+	$(PYTHON_EXE) layout/picture.py
 
 clean:
 	rm -rf build
