@@ -11,12 +11,9 @@ set deck [lindex $lines 0]\n[bench::header][join [lrange $lines 1 end] \n]
 set trip [dict get [spice::run [file join $folder trip] $deck trip_down_v] trip_down_v]
 
 # TRIM AT 1.0 V
-proc fall_at {folder level code} {
-    bench::threshold_mv $folder fall $code level $level
-}
-set search [trim::search [list fall_at [file join $folder search] 1.0] $bench::target_mv]
+set search [bench::trim_search [file join $folder search] level 1.0]
 set code [dict get $search code]
-set figures [dict create code $code trimmed_mv [dict get $search mv] \
+set figures [dict create code $code trimmed_mv [dict get $search trimmed_mv] \
     untrimmed_mv [dict get $search untrimmed_mv] trip_down_v $trip]
 
 # THRESHOLD AND STEP AT EACH LEVEL
@@ -33,7 +30,7 @@ foreach {name level} [list 1p0 1.0 trip $trip 1p45 1.45] {
     try {
         set off [dict create]
         foreach k $codes {
-            dict set off $k [fall_at $sub $level $k]
+            dict set off $k [bench::threshold_mv $sub fall $k level $level]
         }
         set steps {}
         foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {

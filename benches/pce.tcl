@@ -12,9 +12,10 @@ set starts {
 }
 
 # TRIM
-set search [bench::trim_search $folder]
+# The tester's search on the whole macro through its pins
+set search [bench::trim_search $folder fixture macro]
 set code [dict get $search code]
-set figures [dict create code $code trimmed_mv [dict get $search mv] \
+set figures [dict create code $code trimmed_mv [dict get $search trimmed_mv] \
     untrimmed_mv [dict get $search untrimmed_mv]]
 
 # PATH CLOSED AT THE START

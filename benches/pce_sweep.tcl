@@ -5,7 +5,7 @@ set folder $env(SIGNOFF_DIR)
 # Settled starts at tt with the path closed
 set starts {-16 {0.24 0.80} -13 {0.47 0.94} -10 {0.80 0.95} -8 {1.05 1.08} -5 {1.24 1.27}}
 
-set code [dict get [bench::trim_search $folder] code]
+set code [dict get [bench::trim_search $folder fixture macro] code]
 
 # One harvester run per power, all at once
 set runs {}

@@ -12,7 +12,7 @@ set stop 66e-6
 set floor 0.1e-6
 
 # TRIM
-set search [bench::trim_search $folder]
+set search [bench::trim_search $folder fixture macro]
 set code [dict get $search code]
 
 # HARVESTER

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 set folder $env(SIGNOFF_DIR)
 
 # TRIM
-set search [bench::trim_search $folder]
+set search [bench::trim_search $folder fixture macro]
 set code [dict get $search code]
 
 # SETTLE AT -5 dBm

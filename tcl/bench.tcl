@@ -6,9 +6,11 @@ namespace eval bench {
     variable window_cycles 200
     variable target_mv 10.0
     variable pins {trimp0 trimp1 trimp2 trimn0 trimn1 trimn2}
+    variable power_up 1e-6
+    variable fixtures {core {hold 5e-6} macro {hold 15e-6}}
 }
 
-foreach part {spice wave trim vpair opening ramp} {
+foreach part {spice wave trim tester vpair opening ramp} {
     source [file join $bench::root tcl $part.tcl]
 }
 
@@ -70,50 +72,67 @@ proc bench::header {} {
     spice::header
 }
 
-# CORE RAMP
-# VOUT is held at vdd, or at the level given, and VRECT2 is swept through the
-# thresholds by a tester source behind 100 ohm. The comparator is enabled from the
-# start, so a hold ahead of the ramp lets it settle before anything is measured.
+# TESTER FIXTURES
+# One ramp of the production tester (tcl/tester.tcl). The core fixture drives
+# path_core through its own ports with EN high from the operating point. The macro
+# fixture powers the whole macro up through its pins in the first microsecond, RF
+# pins at 0 V and DIS low, so the detector enables the comparator by itself within
+# the hold. Only source values differ between ramps, because separate runs of one
+# mismatch sample draw the same mismatch only over the same device list.
 
-proc bench::ramp_deck {code direction args} {
-    set options [dict merge {hi 0.10 lo -0.08 rate 1e3 hold 5e-6 level vdd} $args]
-    dict with options {}
-    set span [expr {$hi - $lo}]
-    set ramp [expr {$span / $rate}]
-    if {$direction eq "fall"} {
-        set start $hi
-        set end $lo
-    } elseif {$direction eq "rise"} {
-        set start $lo
-        set end $hi
-    } else {
-        error "ramp direction must be fall or rise, not $direction"
+proc bench::ramp_deck {fixture setup} {
+    variable power_up
+    if {$fixture ni {core macro}} {
+        error "tester fixture must be core or macro, not '$fixture'"
     }
-    set stop [expr {$hold + $ramp}]
-    set text "* core ramp, code $code, $direction\n"
+    dict with setup {}
+    set text "* tester ramp on [expr {$fixture eq "core" ? "path_core" : "aldharvest"}], code $code, $direction\n"
     append text [header] \n
-    if {$level ne "vdd" && !([string is double -strict $level] && $level > 0)} {
-        error "VOUT level must be vdd or a positive number of volts, not '$level'"
+    if {$fixture eq "core"} {
+        set supply "{vlevel}"
+        set tester "pwl(0 {vlevel+ramp_begin} $ramp_at {vlevel+ramp_begin} $ramp_end {vlevel+ramp_finish} $stop {vlevel+ramp_finish})"
+    } else {
+        if {$ramp_at < $power_up + $window} {
+            error "the hold of $ramp_at s leaves no window after the power-up of $power_up s"
+        }
+        append text ".include $bench::root/spice/aldharvest.spice\n"
+        set supply "pwl(0 0 $power_up {vlevel})"
+        set tester "pwl(0 0 $power_up {vlevel+ramp_begin} $ramp_at {vlevel+ramp_begin} $ramp_end {vlevel+ramp_finish} $stop {vlevel+ramp_finish})"
     }
-    append text [string map [list @START@ $start @END@ $end @HOLD@ $hold @STOP@ $stop @LEVEL@ $level] {
-.param ramp_start=@START@ ramp_end=@END@ vlevel={@LEVEL@}
-vout vout 0 {vlevel}
-iref vout iref {iref}
-ven en 0 {vlevel}
-ven_b en_b 0 0
-vtester tester 0 pwl(0 {vlevel+ramp_start} @HOLD@ {vlevel+ramp_start} @STOP@ {vlevel+ramp_end})
-rtester tester vrect2 100
-xcore vrect2 vout vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 0 path_core
-}]
-    append text [trim_sources $code] \n
-    append text [string map [list @STOP@ $stop] {
-.tran 20n @STOP@ 0 50n
-.save v(vrect2) v(vout) v(xcore.vsw)
+    append text ".param vlevel={$level} ramp_begin=$begin ramp_finish=$finish\n"
+    append text "vout vout 0 $supply\n"
+    append text "vhp_meter vhp 0 $supply\n"
+    append text "vtester tester 0 $tester\n"
+    append text "rtester tester vrect2 $source_ohm\n"
+    append text "iref vout iref {iref}\n"
+    if {$fixture eq "core"} {
+        append text "ven en 0 {vlevel}\n"
+        append text "ven_b en_b 0 0\n"
+        append text "xcore vrect2 vhp vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 0 path_core\n"
+    } else {
+        append text "vrfp rfp 0 0\n"
+        append text "vrfn rfn 0 0\n"
+        append text "vdis dis 0 0\n"
+        append text "xdut rfp rfn vout vhp vrect2 iref trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 dis 0 aldharvest\n"
+    }
+    dict for {pin bit} $pins {
+        append text "e$pin $pin 0 vout 0 $bit\n"
+    }
+
+    # Gear integration, because the trapezoidal rule leaves an undamped alternating
+    # error of tenths of a microamp in the VHP source's current after each edge,
+    # larger than an open switch carries near 0 V. The output is interpolated onto the
+    # tester's sampling grid, since the simulator's own points crowd into each edge,
+    # where the gate swing couples into the pins.
+    append text [string map [list @SAMPLE@ $sample @STOP@ $stop] {
+.options method=gear interp
+.tran @SAMPLE@ @STOP@ 0 @SAMPLE@
+.save v(vrect2) v(vout) i(vhp_meter)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(vrect2) v(vout) v(xcore.vsw)
+wrdata ramp.txt v(vrect2) v(vout) i(vhp_meter)
 echo "ramp_done = 1"
 .endc
 .end
@@ -121,29 +140,55 @@ echo "ramp_done = 1"
     return $text
 }
 
-# Turn-off (fall) or turn-on (rise) threshold in mV at one code
-proc bench::threshold_mv {folder direction code args} {
-    set sub [file join $folder [format "ramp_%s_%+d" $direction $code]]
-    spice::run $sub [ramp_deck $code $direction {*}$args] ramp_done
-    set data [wave::read [file join $sub ramp.txt]]
-    set time [dict get $data time]
-    set vdiff {}
-    foreach r [dict get $data v(vrect2)] o [dict get $data v(vout)] {
-        lappend vdiff [expr {$r - $o}]
-    }
-    set vsw [dict get $data v(xcore.vsw)]
-    set vout [dict get $data v(vout)]
-    if {$direction eq "fall"} {
-        set volts [wave::threshold_off $time $vdiff $vsw $vout]
-    } else {
-        set volts [wave::threshold_on $time $vdiff $vsw $vout]
-    }
-    expr {1e3 * $volts}
+proc bench::tester_ramp {folder fixture setup} {
+    set sub [file join $folder [format "ramp_%s_%+d" [dict get $setup direction] [dict get $setup code]]]
+    spice::run $sub [ramp_deck $fixture $setup] ramp_done
+    tester::samples [file join $sub ramp.txt]
 }
 
-proc bench::trim_search {folder} {
+# Plan options and fixture from a bench's options; the fixture sets the hold unless
+# the bench does
+proc bench::Tester {options} {
+    variable fixtures
+    set fixture core
+    if {[dict exists $options fixture]} {
+        set fixture [dict get $options fixture]
+        dict unset options fixture
+    }
+    if {![dict exists $fixtures $fixture]} {
+        error "tester fixture must be one of [dict keys $fixtures], not '$fixture'"
+    }
+    list $fixture [dict merge [dict get $fixtures $fixture] $options]
+}
+
+# Turn-off (fall) or turn-on (rise) threshold in mV at one code
+proc bench::threshold_mv {folder direction code args} {
+    lassign [Tester $args] fixture plan
+    tester::threshold [list bench::tester_ramp $folder $fixture] $direction $plan $code
+}
+
+# The tester's search for the 10 mV target. Options are the fixture (core or macro),
+# turn_on (1 for the turn-on threshold at the code found) and the plan's. mv and
+# evaluations repeat the trimmed threshold and the falling ramps for older callers.
+proc bench::trim_search {folder args} {
     variable target_mv
-    trim::search [list bench::threshold_mv $folder fall] $target_mv
+    set turn_on 0
+    if {[dict exists $args turn_on]} {
+        set turn_on [dict get $args turn_on]
+        dict unset args turn_on
+    }
+    lassign [Tester $args] fixture plan
+    set result [tester::search [list bench::tester_ramp $folder $fixture] \
+        -target $target_mv -turn_on $turn_on -plan $plan]
+    dict set result mv [dict get $result trimmed_mv]
+    set evaluations {}
+    foreach ramp [dict get $result ramps] {
+        if {[lindex $ramp 0] eq "fall"} {
+            lappend evaluations [lrange $ramp 1 2]
+        }
+    }
+    dict set result evaluations $evaluations
+    return $result
 }
 
 # HARVESTER

@@ -9,23 +9,6 @@ proc near {a b {tolerance 1e-9}} {
     expr {abs($a - $b) <= $tolerance}
 }
 
-# Falling ramp of VRECT2 - VOUT from +50 mV to -30 mV over 80 us, one
-# sample a microsecond. VSW rises from 0 to rise_to between 40 and 41 us,
-# so it crosses VOUT/2 at a time set by rise_to and vout.
-proc falling_ramp {vout rise_to} {
-    set time {}
-    set vdiff {}
-    set vsw {}
-    set supply {}
-    for {set i 0} {$i <= 80} {incr i} {
-        lappend time [expr {$i * 1e-6}]
-        lappend vdiff [expr {0.050 - 0.001 * $i}]
-        lappend vsw [expr {$i <= 40 ? 0.0 : $rise_to}]
-        lappend supply $vout
-    }
-    return [list $time $vdiff $vsw $supply]
-}
-
 # READING
 
 test read-1 {columns of a wrdata file by name} -body {
@@ -161,64 +144,5 @@ test edges-1 {count inside a window only} -body {
     list [wave::edges $time $values 0.25 0 5] [wave::edges $time $values 0.25 1 5] \
         [wave::edges $time $values 0.25 2 4]
 } -result {3 2 0}
-
-# THRESHOLDS
-
-test threshold_off-1 {VSW crossing VOUT/2 on a falling ramp} -body {
-    lassign [falling_ramp 1.0 1.0] time vdiff vsw vout
-    near [wave::threshold_off $time $vdiff $vsw $vout] 0.0095
-} -result 1
-
-test threshold_off-2 {level follows VOUT, not a fixed half volt} -body {
-    lassign [falling_ramp 1.2 0.8] time vdiff vsw vout
-    near [wave::threshold_off $time $vdiff $vsw $vout] 0.00925
-} -result 1
-
-test threshold_off-3 {level follows a VOUT that moves during the ramp} -body {
-    lassign [falling_ramp 1.0 1.0] time vdiff vsw vout
-    set vout {}
-    for {set i 0} {$i <= 80} {incr i} {
-        lappend vout [expr {1.0 + 0.01 * $i}]
-    }
-    lset vsw 41 1.41
-    near [wave::threshold_off $time $vdiff $vsw $vout] [expr {0.050 - 0.001 * (40 + 0.7 / 1.405)}]
-} -result 1
-
-test threshold_off-4 {no edge} -body {
-    lassign [falling_ramp 1.0 0.0] time vdiff vsw vout
-    wave::threshold_off $time $vdiff $vsw $vout
-} -returnCodes error -match glob -result {*no edge*}
-
-test threshold_off-5 {chatter gives more than one edge} -body {
-    lassign [falling_ramp 1.0 1.0] time vdiff vsw vout
-    lset vsw 60 0.0
-    wave::threshold_off $time $vdiff $vsw $vout
-} -returnCodes error -match glob -result {*makes 3 edges*}
-
-test threshold_off-6 {window leaves out a late glitch} -body {
-    lassign [falling_ramp 1.0 1.0] time vdiff vsw vout
-    lset vsw 60 0.0
-    near [wave::threshold_off $time $vdiff $vsw $vout 0 50e-6] 0.0095
-} -result 1
-
-test threshold_off-7 {a falling edge is the wrong direction} -body {
-    lassign [falling_ramp 1.0 1.0] time vdiff vsw vout
-    wave::threshold_off $time $vdiff [lreverse $vsw] $vout
-} -returnCodes error -match glob -result {*is a fall, expected a rise*}
-
-test threshold_on-1 {VSW falling through VOUT/2 on a rising ramp} -body {
-    lassign [falling_ramp 1.0 1.0] time vdiff vsw vout
-    near [wave::threshold_on $time [lreverse $vdiff] [lreverse $vsw] $vout] 0.0095
-} -result 1
-
-test threshold_on-2 {a rising edge is the wrong direction} -body {
-    lassign [falling_ramp 1.0 1.0] time vdiff vsw vout
-    wave::threshold_on $time $vdiff $vsw $vout
-} -returnCodes error -match glob -result {*is a rise, expected a fall*}
-
-test threshold_on-3 {window with one time only} -body {
-    lassign [falling_ramp 1.0 1.0] time vdiff vsw vout
-    wave::threshold_on $time $vdiff $vsw $vout 10e-6
-} -returnCodes error -match glob -result {*two times*}
 
 cleanupTests
