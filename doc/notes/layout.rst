@@ -239,6 +239,9 @@ Known limits
   steps of 8.81 and 5.71 mV for neighbouring codes at ss_cold for that reason. A
   tighter truncation tolerance resolves the edge but then reads the fast VRECT2
   transient of the edge itself, and the schematic at ff_hot read a 9.24 mV step.
+  The thresholds are now read by the tester procedure from the VHP current, on a
+  50 ns grid and one sample before the edge, so neither effect enters (note
+  Production tester trim).
 - **Area.** The resistor column sets the height, and about a third of the outline is
   empty.
 

@@ -179,10 +179,15 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | detector_trip | the detector's trips on a slow VOUT ramp, its current and DIS |
 | off_start | the harvester from 0 V at -8 dBm with DIS low for 10 us; EN edges, and the time and VOUT of the EN rise |
 
-The trim search (tcl/trim.tcl) measures codes 0 and +2, estimates the code from the step
-between them and walks until the 10 mV target is bracketed. It keeps one deck and changes
-only the sources on the trim pins, so every ramp of a sample sees the same mismatch, and
-it fails on any ramp with more than one VSW edge or a non-monotonic step.
+The trim search is the production tester's procedure (tcl/tester.tcl, note Production
+tester trim). It holds VOUT and VHP, ramps VRECT2 through 100 ohm and reads the switch
+from the VHP current alone, on path_core for the core benches and on the whole macro
+through its pins for the harvester benches. It measures codes 0 and +2, estimates the
+code from the step between them and walks until the 10 mV target is bracketed. Only the
+sources' values change between ramps, so every ramp of a sample sees the same mismatch,
+and it fails on any ramp with no edge or more than one, or on a non-monotonic step. The
+threshold and trim_span figures above were read at the VSW edge by the earlier bench,
+and the tester note gives them as the procedure reads them.
 
 ## Building and checking
 
