@@ -193,7 +193,7 @@ proc tester::measure {record plan} {
     }
     lassign [lindex $edges 0] t_edge near
     set time [dict get $record time]
-    set latest [expr {[lindex $time $near] - 0.999 * [dict get $plan guard]}]
+    set latest [expr {[lindex $time $near] - 0.999 * [dict get $plan guard]}] ;# slack for rounded times
     set index [expr {$near - 1}]
     while {$index >= 0 && [lindex $time $index] > $latest} {
         incr index -1

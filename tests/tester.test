@@ -232,6 +232,16 @@ test fail-unsteady-both-ends {a low conductance at either end of the window fail
     set results
 } -result {1 1 1 1}
 
+test fail-early-edge {an edge as the ramp starts leaves nothing to read} -body {
+    lassign [record [part {0 10.0}] fall 0] data setup
+    set current {}
+    foreach t [dict get $data time] i [dict get $data current] {
+        lappend current [expr {$t > 5.01e-6 ? 0.0 : $i}]
+    }
+    dict set data current $current
+    tester::measure $data $setup
+} -returnCodes error -match glob -result {*too early in the ramp*}
+
 test fail-instrument {an instrument failure propagates} -body {
     reading {failing "ngspice died"} fall 0
 } -returnCodes error -result {ngspice died}
