@@ -5,7 +5,7 @@ LEAVES := lp_rectifier hp_rectifier detector comparator driver path_switch
 CELLS := lp_rectifier hp_rectifier detector path_core
 CONFIG := signoff/aldharvest.toml
 
-.PHONY: all netlists layout picture test unit signoff sweep bench crossings power-ramp clean
+.PHONY: all netlists layout osdi picture test unit signoff sweep bench crossings power-ramp clean
 
 all: netlists
 
@@ -37,6 +37,13 @@ $(GDS): layout/path_core.tcl
 	@mkdir -p build
 	$(MAGIC) layout/path_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout.log; echo "Magic wrote no $@"; exit 1; }
+
+# VERILOG-A MODELS
+osdi: $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # The picture in doc/ is generated here and committed
 PYTHON_EXE ?= python3
