@@ -7,7 +7,7 @@ CONFIG := signoff/aldharvest.toml
 
 .PHONY: all netlists layout osdi picture test unit signoff sweep bench crossings power-ramp clean
 
-all: netlists
+all: netlists osdi
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice)
 
@@ -51,11 +51,11 @@ picture: $(GDS)
 	$(PYTHON_EXE) layout/picture.py
 
 # TESTS
-unit:
+unit: osdi
 	tclsh tests/all.tcl
 
 # Both configurations run even when the first fails
-signoff: netlists layout
+signoff: netlists layout osdi
 	@status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/path_core.toml || status=1; \
@@ -67,10 +67,10 @@ test: unit signoff
 BENCH ?= pce_m8
 CORNER ?= tt
 
-sweep: netlists
+sweep: netlists osdi
 	signoff sim $(CONFIG) pce_sweep --corner tt
 
-bench: netlists
+bench: netlists osdi
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # RECORDED RUNS
