@@ -48,6 +48,7 @@ namespace eval rectifier {
     # Same constants as model/rectifier.va
     variable window_soft 0.01
     variable amplitude_floor 1e-6
+    variable g_floor 1e-12
 
     # FIT WEIGHTS
     # Each error counts against 2% of its own size plus 30% of the largest at that
@@ -358,7 +359,7 @@ proc rectifier::model {parameters amplitude vout} {
     lassign [shapes $shape $amplitude $vout] output input reverse floored
     set g_switch [expr {$g_in * $input}]
     dict create \
-        iout [expr {$g_out * $output - $g_reverse * $reverse}] \
+        iout [expr {$g_out * $output - $g_reverse * $reverse - $rectifier::g_floor * $vout}] \
         g [expr {$g_switch + $g_shunt - $g_reverse_in * $reverse / $floored}] \
         c [expr {$c_in + ($tau_in + $tau_vout * $vout) * $g_switch}]
 }
@@ -642,4 +643,82 @@ proc rectifier::report {folder cell} {
     }
     dict create parameters $parameters figures $figures points [dict get $data points] \
         checks [dict get $data checks]
+}
+
+# COMPILED MODEL
+# The module from model/rectifier.va, compiled with OpenVAF and run in ngspice at
+# the given points, with the pin phasor on the real axis
+
+proc rectifier::compile {folder} {
+    variable root
+    if {[auto_execok openvaf] eq ""} {
+        error "openvaf is not on the PATH"
+    }
+    file mkdir $folder
+    set osdi [file join [file normalize $folder] rectifier.osdi]
+    file delete -force $osdi
+    if {[catch {exec openvaf [file join $root model rectifier.va] -o $osdi 2>@1} message]} {
+        error "openvaf failed: $message"
+    }
+    if {![file isfile $osdi]} {
+        error "openvaf wrote no $osdi"
+    }
+    return $osdi
+}
+
+proc rectifier::model_deck {osdi parameters points} {
+    set text "* compiled rectifier model at [llength $points] points\n"
+    append text ".control\npre_osdi $osdi\n.endc\n"
+    set cards {}
+    foreach name [parameter_names] {
+        if {![dict exists $parameters $name]} {
+            error "model parameter $name is missing"
+        }
+        lappend cards "$name=[dict get $parameters $name]"
+    }
+    append text ".model harvest_rectifier rectifier [join $cards]\n"
+    set index 0
+    foreach point $points {
+        lassign $point amplitude vout
+        append text "vpr$index pr$index 0 [expr {0.5 * $amplitude}]\n"
+        append text "vpi$index pi$index 0 0\n"
+        append text "vnr$index nr$index 0 [expr {-0.5 * $amplitude}]\n"
+        append text "vni$index ni$index 0 0\n"
+        append text "vo$index o$index 0 $vout\n"
+        append text "n$index pr$index pi$index nr$index ni$index o$index 0 harvest_rectifier\n"
+        incr index
+    }
+    append text ".control\nop\n"
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        append text "let iout_$index = i(vo$index)\n"
+        append text "let ire_$index = -i(vpr$index)\n"
+        append text "let iim_$index = -i(vpi$index)\n"
+        foreach name [list iout_$index ire_$index iim_$index] {
+            append text "echo \"$name = \$&$name\"\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Output current, conductance and capacitance of the compiled model, as dicts
+proc rectifier::model_run {folder osdi parameters points} {
+    variable frequency
+    variable pi
+    set names {}
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        lappend names iout_$index ire_$index iim_$index
+    }
+    set figures [spice::run $folder [model_deck $osdi $parameters $points] $names]
+    set result {}
+    set index 0
+    foreach point $points {
+        set amplitude [lindex $point 0]
+        lappend result [dict create \
+            iout [dict get $figures iout_$index] \
+            g [expr {[dict get $figures ire_$index] / $amplitude}] \
+            c [expr {[dict get $figures iim_$index] / (2.0 * $pi * $frequency * $amplitude)}]]
+        incr index
+    }
+    return $result
 }
