@@ -173,6 +173,7 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | cold_start | the harvester from 0 V at -13 dBm with DIS tied to VOUT |
 | well_start | the harvester from 0 V at -5 dBm with DIS tied to VOUT, for the switch's well |
 | rect_fit | both rectifiers at the -8 dBm operating point, fitted to a parallel R and C |
+| rectifier_fit | each rectifier alone on a grid of pin amplitude and VOUT, fitted to the envelope model in model/rectifier.va; prints the parameters, the fit errors over the grid and the compiled module's errors at off-grid points, the first being the rect_fit operating point |
 | network_only | the board network into that fitted load |
 | hp_reverse | hp_rectifier's reverse current with VRECT2 held at 1.25 V under -13 dBm drive |
 | path_core_delay | path_core's turn-off and turn-on thresholds at code 0 on the trim_span ramp, then VRECT2 from 10 mV above the turn-on threshold stepped to 10 mV below the turn-off threshold; the turn-off delay and the supply current |
@@ -194,6 +195,7 @@ specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off
 |---|---|
 | `make` | netlists every xschem leaf and builds the cell netlists in build/netlist |
 | `make layout` | draws path_core in Magic and writes build/layout/path_core.gds |
+| `make osdi` | compiles every model/*.va with OpenVAF into build/osdi |
 | `make picture` | redraws the layout picture in doc/ from that GDS |
 | `make test` | runs the project's own tests, then `signoff run` on signoff/aldharvest.toml and signoff/path_core.toml |
 | `make sweep` | prints the typical PCE against input power |
