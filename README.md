@@ -29,7 +29,7 @@ junction areas). Figures of benches that use path_core are therefore from the
 extracted core. Note that the sign-off report labels the figures of the project's
 command benches "on the schematic" even when they ran on the extracted core. The
 verdict was SIGNOFF OPEN: every failed item is listed in signoff/pending. The
-failed items are the model row (not built) and pce_m5 at ss_cold with the five rows
+failed items are the model row (the model was not built at that commit) and pce_m5 at ss_cold with the five rows
 that come from the same run, which gave no figure because the start with the path
 held open does not settle there (below). In the same CI run `signoff run
 signoff/path_core.toml` gave SIGNOFF PASS (DRC, LVS, trim_span on the extracted
@@ -51,7 +51,7 @@ core, both planted faults caught).
 | trim_range_down | at least 40 mV | 49.7 mV | 52.8 mV | 45.8 mV |
 | quiescent (worst of codes -7, 0, +7) | at most 600 nA | 378 nA | | |
 | cold_start (VOUT through 0.2 V) | at most 3 us | 1.17 us | 1.52 us | 0.81 us |
-| model_pce_m8 | within 3 points | not built | | |
+| model_pce_m8 | within 3 points | not in this run (0.50, 0.58 and 0.67 points in later single-bench runs, see the model note) | | |
 | pce_m16_typical (stretch) | at least 20% | 14.9% (missed) | | |
 | pce_peak_typical (stretch) | at least 40% | 53.7% at -10 dBm | | |
 
@@ -179,6 +179,7 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | path_core_delay | path_core's turn-off and turn-on thresholds at code 0 on the trim_span ramp, then VRECT2 from 10 mV above the turn-on threshold stepped to 10 mV below the turn-off threshold; the turn-off delay and the supply current |
 | detector_trip | the detector's trips on a slow VOUT ramp, its current and DIS |
 | off_start | the harvester from 0 V at -8 dBm with DIS low for 10 us; EN edges, and the time and VOUT of the EN rise |
+| model_pce | trim search, the block benches and the fit of the Verilog-A model, then the model harvester and the transistor harvester at -8 dBm with the code found; PCE of both and `error_pts`, their difference (doc/notes/model.rst) |
 
 The trim search (tcl/trim.tcl) measures codes 0 and +2, estimates the code from the step
 between them and walks until the 10 mV target is bracketed. It keeps one deck and changes
@@ -187,7 +188,7 @@ it fails on any ramp with more than one VSW edge or a non-monotonic step.
 
 ## Building and checking
 
-The project needs make, tclsh with tcllib, ngspice, xschem, Magic, Netgen, KLayout
+The project needs make, tclsh with tcllib, ngspice, OpenVAF, xschem, Magic, Netgen, KLayout
 with its Python module (for the picture), the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which judges every row of the
 specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
