@@ -8,7 +8,7 @@ The model stands in for the macro on the envelope of the 915 MHz carrier. Every
 block is one Verilog-A module in model/, compiled by OpenVAF (``make osdi``) into
 build/osdi, and every parameter is a plain real that the ``model_pce`` testbench
 fits from the block benches at the same corner. A settled run of 20 us takes about
-0.05 s of CPU time against two to three minutes for 3 us of the transistor
+0.05 s of CPU time against 155 to 191 s for 3 us of the transistor
 harvester.
 
 OpenVAF is continuous-time only, so every state is a node that relaxes with a time
