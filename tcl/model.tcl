@@ -465,25 +465,17 @@ proc model::pce_sweep {folder parameters code powers args} {
 }
 
 # MODEL COMPARATOR RAMP
-# The tester's ramp of bench::ramp_deck on the comparator and switch models: VOUT
-# held, VRECT2 through 100 ohm at 1 mV/us, VHP joined to VOUT
+# One ramp of the tester procedure (tcl/tester.tcl) on the comparator and switch
+# models: VOUT held, VHP held at the VOUT level through the tester's current meter,
+# VRECT2 forced through the tester's source resistance. The threshold is read from the
+# VHP current as on the transistors.
 
-proc model::ramp_deck {parameters code direction args} {
-    set options [dict merge {hi 0.10 lo -0.08 rate 1e3 hold 1e-6 level 1.0} $args]
-    dict with options {}
-    foreach name {hi lo rate hold level} {
-        if {![string is double -strict [set $name]]} {
-            error "$name '[set $name]' is not a number"
-        }
+proc model::ramp_deck {parameters setup} {
+    dict with setup {}
+    if {![string is double -strict $level]} {
+        error "model ramp needs VOUT as a number of volts, not '$level'"
     }
-    if {$direction eq "fall"} {
-        lassign [list $hi $lo 1] start end close0
-    } elseif {$direction eq "rise"} {
-        lassign [list $lo $hi 0] start end close0
-    } else {
-        error "ramp direction must be fall or rise, not $direction"
-    }
-    set stop [expr {$hold + ($hi - $lo) / $rate}]
+    set state [expr {$direction eq "fall" ? 1 : 0}]
     set text "* model comparator ramp, code $code, $direction\n"
     foreach {key name module} {comparator comparator_model comparator path_switch switch_model path_switch} {
         if {![dict exists $parameters $key]} {
@@ -491,68 +483,38 @@ proc model::ramp_deck {parameters code direction args} {
         }
         append text [card $name $module [dict get $parameters $key]] \n
     }
+    set top [expr {$level + $begin}]
+    set bottom [expr {$level + $finish}]
     append text "vout vout 0 $level\n"
+    append text "vhp_meter vhp 0 $level\n"
     append text "ven en 0 $level\n"
-    append text "vtester tester 0 pwl(0 [expr {$level + $start}] $hold [expr {$level + $start}]\
-        $stop [expr {$level + $end}])\n"
-    append text "rtester tester vrect2 100\n"
+    append text "vtester tester 0 pwl(0 $top $ramp_at $top $ramp_end $bottom $stop $bottom)\n"
+    append text "rtester tester vrect2 $source_ohm\n"
     append text "ncomp vrect2 vout en trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 close 0 comparator_model\n"
-    append text "nswitch vrect2 vout close vout 0 switch_model\n"
-    append text [bench::trim_sources $code] \n
-    append text ".ic v(close)=$close0\n"
-    append text ".tran 20n $stop 0 20n\n"
+    append text "nswitch vrect2 vhp close vout 0 switch_model\n"
+    dict for {pin bit} $pins {
+        append text "e$pin $pin 0 vout 0 $bit\n"
+    }
+    append text ".ic v(close)=$state\n"
+    append text ".options interp\n"
+    append text ".tran $sample $stop 0 $sample\n"
     append text ".control\n[osdi_lines]\nrun\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
-    append text "wrdata ramp.txt v(vrect2) v(vout) v(close)\n"
+    append text "wrdata ramp.txt v(vrect2) v(vout) i(vhp_meter)\n"
     append text "echo \"ramp_done = 1\"\n.endc\n.end\n"
     return $text
 }
 
-# VRECT2 - VOUT where the switch state passes 0.6 on its way to open (0.4 to close).
-# The switch moves only within a few hundredths of one half, so this is the
-# comparator's input as it decided, before the path current through the tester's
-# 100 ohm moves VRECT2.
-proc model::switch_threshold {time vdiff state direction} {
-    wave::Check $time $vdiff
-    wave::Check $time $state
-    if {$direction ni {fall rise}} {
-        error "ramp direction must be fall or rise, not $direction"
-    }
-    set edges [wave::crossings $time $state 0.5]
-    if {[llength $edges] != 1} {
-        error "switch state makes [llength $edges] edges on the ramp, expected one"
-    }
-    lassign [lindex $edges 0] t edge
-    # The switch opens on a falling ramp, which is a falling state
-    if {$edge ne $direction} {
-        error "switch state makes a $edge edge on a $direction ramp"
-    }
-    set level [expr {$direction eq "fall" ? 0.6 : 0.4}]
-    set before {}
-    foreach crossing [wave::crossings $time $state $level] {
-        lassign $crossing moment way
-        if {$moment <= $t && $way eq $direction} {
-            set before $moment
-        }
-    }
-    if {$before eq ""} {
-        error "switch state never passes $level before its edge"
-    }
-    wave::at $time $vdiff $before
+proc model::tester_ramp {folder parameters setup} {
+    set sub [file join $folder [format "model_%s_%+d" [dict get $setup direction] [dict get $setup code]]]
+    spice::run $sub [ramp_deck $parameters $setup] ramp_done
+    tester::samples [file join $sub ramp.txt]
 }
 
-proc model::threshold_mv {folder parameters direction code args} {
-    if {$direction ni {fall rise}} {
-        error "ramp direction must be fall or rise, not $direction"
-    }
-    set sub [file join $folder [format "model_%s_%+d" $direction $code]]
-    spice::run $sub [ramp_deck $parameters $code $direction {*}$args] ramp_done
-    set data [wave::read [file join $sub ramp.txt]]
-    set vdiff {}
-    foreach r [dict get $data v(vrect2)] o [dict get $data v(vout)] {
-        lappend vdiff [expr {$r - $o}]
-    }
-    expr {1e3 * [switch_threshold [dict get $data time] $vdiff [dict get $data v(close)] $direction]}
+# Turn-off (fall) or turn-on (rise) threshold of the model in mV at one code
+proc model::threshold_mv {folder parameters direction code {level 1.0}} {
+    tester::threshold [list model::tester_ramp $folder $parameters] $direction \
+        [list level $level] $code
 }
 
 # FITS

@@ -257,53 +257,6 @@ test deck-3 {garbled start} -body {
 
 # VRECT2 - VOUT falls 1 mV a microsecond from +50 mV, and the state goes from 1 to
 # 0 between 40 and 41 us
-proc ramp {from to} {
-    set time {}
-    set vdiff {}
-    set state {}
-    for {set i 0} {$i <= 80} {incr i} {
-        lappend time [expr {$i * 1e-6}]
-        lappend vdiff [expr {0.050 - 0.001 * $i}]
-        lappend state [expr {$i <= 40 ? $from : $to}]
-    }
-    list $time $vdiff $state
-}
-
-test reading-1 {turn-off where the state passes 0.6} -body {
-    lassign [ramp 1.0 0.0] time vdiff state
-    near [model::switch_threshold $time $vdiff $state fall] 0.0096 1e-12
-} -result 1
-
-test reading-2 {a closing state on a falling ramp} -body {
-    lassign [ramp 0.0 1.0] time vdiff state
-    model::switch_threshold $time $vdiff $state fall
-} -returnCodes error -match glob -result {*rise edge on a fall ramp*}
-
-test reading-3 {no edge} -body {
-    lassign [ramp 1.0 1.0] time vdiff state
-    model::switch_threshold $time $vdiff $state fall
-} -returnCodes error -match glob -result {*0 edges*}
-
-test reading-4 {two edges} -body {
-    lassign [ramp 1.0 0.0] time vdiff state
-    lset state 60 1.0
-    model::switch_threshold $time $vdiff $state fall
-} -returnCodes error -match glob -result {*3 edges*}
-
-test reading-5 {turn-on where the state passes 0.4} -body {
-    lassign [ramp 0.0 1.0] time vdiff state
-    set rising {}
-    foreach value $vdiff {
-        lappend rising [expr {-$value}]
-    }
-    near [model::switch_threshold $time $rising $state rise] -0.0096 1e-12
-} -result 1
-
-test reading-6 {unknown direction} -body {
-    lassign [ramp 1.0 0.0] time vdiff state
-    model::switch_threshold $time $vdiff $state down
-} -returnCodes error -match glob -result {*fall or rise*}
-
 test figures-1 {PCE, pin power and amplitude of a settled model run} -body {
     set time {}
     set columns {v(vout) v(vrect2) v(close) v(on) v(en) i(vpath) i(vlp_out) i(vhp_out) v(rfp_re)
