@@ -108,25 +108,27 @@ power-ramp: netlists layout
 
 # MODEL RECORDS
 # Each run writes its small table into doc/tables, which is committed with the
-# commit id of the run in its header; the logs stay under build/records.
+# commit id taken as the run starts in its header; the logs stay under build/records.
 MODEL_RECORDS := records/model.toml
 COMMIT = $(shell git describe --always --dirty)
 
 model-sweep: netlists layout osdi
 	@rm -rf $(RECORDS)/model_sweep && mkdir -p $(RECORDS)/model_sweep doc/tables
+	@git describe --always --dirty > $(RECORDS)/model_sweep/commit
 	@set -o pipefail; status=0; \
 	signoff sim $(MODEL_RECORDS) model_sweep -j 3 --out $(RECORDS)/model_sweep/run 2>&1 \
 	  | tee $(RECORDS)/model_sweep/run.log || status=1; \
-	tclsh tcl/records.tcl sweep $(RECORDS)/model_sweep/run $(COMMIT) > $(RECORDS)/model_sweep/table.csv \
+	tclsh tcl/records.tcl sweep $(RECORDS)/model_sweep/run $$(cat $(RECORDS)/model_sweep/commit) > $(RECORDS)/model_sweep/table.csv \
 	  && cp $(RECORDS)/model_sweep/table.csv doc/tables/model_sweep.csv || status=1; \
 	exit $$status
 
 model-trim: netlists layout osdi
 	@rm -rf $(RECORDS)/model_trim && mkdir -p $(RECORDS)/model_trim doc/tables
+	@git describe --always --dirty > $(RECORDS)/model_trim/commit
 	@set -o pipefail; status=0; \
 	signoff sim $(MODEL_RECORDS) model_trim -j 3 --out $(RECORDS)/model_trim/run 2>&1 \
 	  | tee $(RECORDS)/model_trim/run.log || status=1; \
-	tclsh tcl/records.tcl trim $(RECORDS)/model_trim/run $(COMMIT) > $(RECORDS)/model_trim/table.csv \
+	tclsh tcl/records.tcl trim $(RECORDS)/model_trim/run $$(cat $(RECORDS)/model_trim/commit) > $(RECORDS)/model_trim/table.csv \
 	  && cp $(RECORDS)/model_trim/table.csv doc/tables/model_trim.csv || status=1; \
 	exit $$status
 

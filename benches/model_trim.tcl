@@ -12,10 +12,19 @@ set rise [bench::threshold_mv [file join $folder core] rise 0]
 
 # MODEL COMPARATOR
 # Fitted as in model_pce from codes 0 and +2, the first two ramps of the tester's
-# search, with the hysteresis at code 0 and the switch closed at three VOUT levels
+# search, with the hysteresis at code 0. The switch bench and the delay run at the
+# code nearest the 10 mV target, as in model_pce, because the switch bench holds
+# VRECT2 only 35 mV above VOUT, below the turn-on threshold of some codes.
 set evaluations [list [list 0 [dict get $measured 0]] [list 2 [dict get $measured 2]]]
-set switch [model::switch_bench [file join $folder switch] 0]
-set delay [model::delay_bench [file join $folder delay] 0 [dict get $measured 0] $rise]
+set nearest 0
+dict for {code mv} $measured {
+    if {abs($mv - $bench::target_mv) < abs([dict get $measured $nearest] - $bench::target_mv)} {
+        set nearest $code
+    }
+}
+set switch [model::switch_bench [file join $folder switch] $nearest]
+set delay [model::delay_bench [file join $folder delay] $nearest [dict get $measured $nearest] \
+    [bench::threshold_mv [file join $folder core] rise $nearest]]
 set parameters [dict create \
     comparator [dict merge [model::fit_trim $evaluations] [dict create \
         hysteresis [model::fit_hysteresis [dict get $measured 0] $rise] \

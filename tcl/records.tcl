@@ -4,11 +4,11 @@ namespace eval records {
 }
 
 # RUN FOLDERS
-# A signoff sim or run folder keeps each bench's output as spec/BENCH/CORNER/run.log,
-# with its figures printed as name = value.
+# A signoff sim or run folder keeps the output of each command bench as
+# spec/BENCH/CORNER/command.log, with its figures printed as name = value.
 
 proc records::figures {folder bench corner} {
-    set log [file join $folder spec $bench $corner run.log]
+    set log [file join $folder spec $bench $corner command.log]
     if {![file isfile $log]} {
         error "no run of $bench at $corner in $folder (missing $log)"
     }

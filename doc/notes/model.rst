@@ -156,11 +156,11 @@ reads ``error_pts``.
 
 For the recorded sweeps, ``model::pce_sweep`` runs the model harvester at a list of
 powers with fitted parameters, and ``model::threshold_mv`` runs the model comparator
-and switch on the tester's ramp at one code. The model's threshold is
-VRECT2 - VOUT where the state passes 0.6 on its way to open (0.4 on the way to
-close). The switch only moves within a few hundredths of one half, so this is the
-comparator's input as it decided, before the path current through the tester's
-100 ohm moves VRECT2.
+and switch on one ramp of the tester procedure at one code. The model's ramp deck
+holds VOUT, holds VHP at the VOUT level through the tester's current meter and forces
+VRECT2 through 100 ohm, and ``tester::measure`` reads the threshold from the VHP
+current exactly as on the transistors. Both recorded runs are described in the
+datasheet, which holds their tables.
 
 Results
 -------
