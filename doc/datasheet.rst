@@ -97,7 +97,7 @@ drives one word at a time:
 
 Each step is a unit current copied from IREF through a res_high_po resistor, about
 7 mV (the measured steps are in the table of electrical characteristics). The
-turn-on threshold sits about 20 mV above the turn-off threshold at every code. The
+turn-on threshold sits 20 to 27 mV above the turn-off threshold at every code. The
 production target is a turn-off threshold of 10 mV.
 
 The code is found by the tester procedure (tcl/tester.tcl), which uses only the
@@ -167,3 +167,437 @@ PCE is the lower of two starts, one with the path closed and one with DIS holdin
 path open until VOUT has risen on the low-power path. The corners are tt (27 C),
 ss_cold (ss, 0 C, high resistors and capacitors) and ff_hot (ff, 70 C, low resistors
 and capacitors).
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from one run of ``.ci/run`` on a clean clone of
+commit 71943b1 (``signoff run signoff/aldharvest.toml``), unless a row names
+another run. The benches that run the harvester or path_core simulate the extracted
+layout of path_core (Magic, with wire capacitance) and the schematic netlists of the
+rectifiers and the detector (xschem, with the kit's models, junction areas and
+estimated wire loads). Such figures are marked *extracted*. Figures of benches that
+run only the rectifiers or the detector are marked *schematic*, and figures of the
+Verilog-A model are marked *model*. Note that the sign-off report itself labels the
+figures of the project's command benches "on the schematic" even where they ran on
+the extracted core.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Figure
+   * - PCE at -8 dBm, 27 C (pce_m8_typical)
+     - at least 30%
+     - 48.3%
+     -
+     -
+     - extracted
+   * - PCE at -13 dBm (pce_m13)
+     - at least 15%
+     - 31.4%
+     - 25.9%
+     - 37.8%
+     - extracted
+   * - PCE at -8 dBm (pce_m8)
+     - at least 15%
+     - 48.3%
+     - 52.0%
+     - 42.2%
+     - extracted
+   * - PCE at -5 dBm (pce_m5)
+     - at least 15%
+     - 34.6%
+     - no figure (pending)
+     - 29.8%
+     - extracted
+   * - Largest terminal-pair voltage at -5 dBm (vpair_m5)
+     - at most 1.95 V
+     - 1.66 V
+     - no figure (pending)
+     - 1.58 V
+     - extracted
+   * - Reverse over forward path charge, 1 us after the -5 to -13 dBm step (reverse_charge)
+     - at most 5%
+     - 0.0%
+     - 0.0%
+     - 0.35%
+     - extracted
+   * - Largest terminal-pair voltage in that step (vpair_step)
+     - at most 1.95 V
+     - 1.70 V
+     - 1.77 V
+     - 1.58 V
+     - extracted
+   * - Turn-off threshold after trim, 30 mismatch samples (threshold_trimmed)
+     - 5 to 15 mV
+     - 6.86 to 13.32 mV
+     -
+     -
+     - extracted
+   * - Largest trim step (trim_step)
+     - at most 8 mV
+     - 6.80 mV
+     - 7.28 mV
+     - 6.20 mV
+     - extracted
+   * - Trim range upwards from code 0 (trim_range_up)
+     - at least 40 mV
+     - 45.7 mV
+     - 48.7 mV
+     - 42.0 mV
+     - extracted
+   * - Trim range downwards from code 0 (trim_range_down)
+     - at least 40 mV
+     - 47.2 mV
+     - 50.5 mV
+     - 43.2 mV
+     - extracted
+   * - Quiescent current of detector, enabled comparator and driver with IREF, VOUT 1.0 V, no RF, worst of codes -7, 0 and +7 (quiescent)
+     - at most 600 nA
+     - 378 nA
+     -
+     -
+     - extracted
+   * - Cold start, VOUT from 0 V through 0.2 V at -13 dBm, comparator disabled (cold_start)
+     - at most 3 us
+     - 1.17 us
+     - 1.52 us
+     - 0.81 us
+     - extracted
+   * - Model against transistors, PCE at -8 dBm (model_pce_m8)
+     - at most 3 points
+     - 0.50
+     - 0.58
+     - 0.67
+     - model against extracted
+
+pce_m5 at ss_cold and the five rows read
+from the same run have no figure: the start with the path closed settles at 38.3%
+with no VSW edge and 1.74 V across the largest terminal pair, but the start with DIS
+holding the path open does not settle (33.6% in its last window, one VSW edge), as
+described under What is not covered.
+
+.. list-table:: Stretch rows of the specification, at typical
+   :header-rows: 1
+
+   * - Row
+     - Goal
+     - tt
+     - Figure
+   * - PCE at -16 dBm (pce_m16_typical)
+     - at least 20%
+     - 14.9% (missed)
+     - extracted
+   * - Peak PCE of pce_sweep (-16, -13, -10, -8, -5 dBm) (pce_peak_typical)
+     - at least 40%
+     - 53.7% at -10 dBm
+     - extracted
+
+The project holds the plan's block budgets as rows of its own, at every corner, in
+the same run. Their figures are in the README. All are met.
+
+Offsets before and after trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The turn-off threshold is VRECT2 - VOUT at the pins when the switch opens on a
+falling VRECT2 ramp, as the tester procedure reads it. Its target is 10 mV and the
+specification allows 5 to 15 mV after trim.
+
+.. list-table:: Turn-off threshold before and after trim
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+     - Figure
+   * - Before trim (code 0), nominal part
+     - 14.89 mV
+     - 6.15 mV
+     - 27.48 mV
+     - extracted
+   * - Code found by the tester procedure on the macro
+     - -1
+     - +1
+     - -3
+     - extracted
+   * - After trim, nominal part
+     - 8.13 mV
+     - 13.12 mV
+     - 8.91 mV
+     - extracted
+   * - Before trim, 30 mismatch samples
+     - -12.99 to 29.41 mV, sigma 9.12 mV
+     -
+     -
+     - extracted
+   * - After trim, the same 30 samples
+     - 6.86 to 13.32 mV
+     -
+     -
+     - extracted
+   * - Turn-on threshold at code 0, nominal part
+     - 37.19 mV
+     - 32.69 mV
+     - 47.38 mV
+     - extracted
+   * - Smallest hysteresis over the 15 codes
+     - 22.3 mV
+     - 26.5 mV
+     - 19.9 mV
+     - extracted
+
+The nominal figures come from the trim search of pce_m8, which runs the tester
+procedure on the whole macro through its pins. The mismatch figures come from the
+threshold bench at tt, which runs the same procedure on path_core alone with 30
+fixed-seed samples, each with its own search. Codes of -3 to +3 covered every sample.
+The turn-on thresholds and the hysteresis come from trim_span, which ramps both ways
+at all 15 codes.
+
+Quiescent current and cold start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Supply current and start-up
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+     - Figure
+   * - Quiescent current at VOUT 1.0 V, no RF, codes -7 / 0 / +7, IREF included
+     - 378 / 301 / 365 nA
+     -
+     -
+     - extracted
+   * - path_core supply with IREF, enabled, switch closed, code 0
+     - 267 nA
+     - 259 nA
+     - 276 nA
+     - extracted
+   * - Detector supply at VOUT 1.0 V
+     - 4.2 nA
+     - 0.63 nA
+     - 38.1 nA
+     - schematic
+   * - Detector upper / lower trip (0.12 mV/us ramp of VOUT)
+     - 0.809 / 0.665 V
+     - 0.832 / 0.639 V
+     - 0.795 / 0.678 V
+     - schematic
+   * - Cold start, VOUT through 0.2 V at -13 dBm
+     - 1.17 us
+     - 1.52 us
+     - 0.81 us
+     - extracted
+
+Verilog-A model
+---------------
+
+The macro has an envelope model in Verilog-A (model/, compiled with OpenVAF by
+``make osdi``) for system simulation of the tag. It solves the board network as
+phasors at 915 MHz, so it runs on microsecond time steps instead of following the
+carrier. Each rectifier is a differential input admittance and a DC output current,
+both functions of the pin amplitude and the output voltage. The comparator is a
+turn-off threshold that moves linearly with the signed trim code, with hysteresis
+and a delay, the path switch is an on-conductance that follows VOUT, and the
+detector has two trips. Every parameter is fitted at each corner from block benches
+of the same corner, on the extracted path_core where the core is involved. The
+equations, the source of each parameter and what the model leaves out are in the
+model note (doc/notes/model.rst).
+
+.. list-table:: Model against transistors at -8 dBm, ``model_pce``, same run as above
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PCE, model
+     -
+     - 48.77%
+     - 52.55%
+     - 42.83%
+   * - PCE, transistors (extracted)
+     -
+     - 48.27%
+     - 51.97%
+     - 42.17%
+   * - error_pts (model_pce_m8)
+     - at most 3
+     - 0.50
+     - 0.58
+     - 0.67
+   * - VOUT, model / transistors
+     -
+     - 1.077 / 1.071 V
+     - 1.118 / 1.112 V
+     - 1.009 / 1.001 V
+   * - Power into the RF pins, model / transistors
+     -
+     - 127.7 / 119.0 uW
+     - 127.5 / 121.1 uW
+     - 127.3 / 116.3 uW
+   * - CPU time of one settled run, model / transistors
+     -
+     - 0.05 / 137 s
+     - 0.04 / 134 s
+     - 0.03 / 136 s
+
+Both harvesters run with the code that the tester procedure found on the
+transistors at that corner, from the settled start of pce_m8 with the path closed.
+The model also closes the switch by itself from a start with the path open.
+
+The recorded model runs are ``make model-sweep`` and ``make model-trim``, outside CI.
+Their tables are doc/tables/model_sweep.csv (run of commit 85aa27c) and
+doc/tables/model_trim.csv (run of commit 92b5b2e). Every point of the sweep settled.
+
+.. list-table:: Model PCE (model) against the transistors (extracted), ``make model-sweep``
+   :header-rows: 1
+
+   * - Input power
+     - tt model
+     - tt transistors
+     - ss_cold model
+     - ff_hot model
+   * - -20 dBm
+     - 0.7%
+     -
+     - 0.0%
+     - 4.8%
+   * - -16 dBm
+     - 13.2%
+     - 14.9%
+     - 8.6%
+     - 20.3%
+   * - -13 dBm
+     - 29.0%
+     - 31.4%
+     - 24.5%
+     - 33.1%
+   * - -12 dBm
+     - 52.2%
+     -
+     - 29.7%
+     - 54.3%
+   * - -10 dBm
+     - 56.0%
+     - 53.7%
+     - 57.0%
+     - 50.7%
+   * - -8 dBm
+     - 48.8%
+     - 48.3%
+     - 52.5%
+     - 42.8%
+   * - -5 dBm
+     - 36.2%
+     - 34.6%
+     - 39.8%
+     - 31.7%
+
+The transistor figures at tt are from the same run, at the powers of pce_sweep. The
+step between -13 and -12 dBm (-12 and -11 dBm at ss_cold) is the detector: below it
+VOUT stays under the upper trip and only the low-power rectifier drives VOUT, and
+above it the path closes. The model agrees with the transistors within 2.4 points
+at every transistor point of the sweep at tt. At -13 dBm, where the detector's trip
+decides, the sign-off run's transistor figures are 31.4, 25.9 and 37.8% (tt, ss_cold, ff_hot),
+so the model is furthest off at ff_hot. Below -16 dBm no transistor figure exists to
+compare with. The same run timed the ngspice runs of both harvesters at the five
+powers of pce_sweep at tt: the transistors took 987 s of CPU time and the model
+0.59 s, a ratio of about 1700.
+
+``make model-trim`` measures the transistor turn-off threshold at all 15 codes with
+the tester procedure on the extracted core, fits the model comparator from codes 0
+and +2 (the first two ramps of the trim search) and reads the model's threshold with
+the same procedure. The model stays within 1.3, 1.5 and 0.9 mV of the transistors at
+tt, ss_cold and ff_hot. The largest differences sit at the negative end, because
+the transistor step on the TRIMN side is about 0.2 mV longer than on the TRIMP side
+and the model has a single step.
+
+Plots
+-----
+
+Every plot is drawn by ``make plots`` (doc/plots.py) from the tables in doc/tables
+and from waveforms that the target simulates at tt, with the layout picture from
+``make picture``. The transistor points of the PCE plot are the sign-off run's
+(doc/tables/pce_transistor.csv).
+
+.. image:: pce.png
+   :alt: PCE against available input power, model curves and transistor points at every corner
+
+.. image:: threshold.png
+   :alt: turn-off threshold against trim code, model and extracted core at every corner
+
+.. image:: cold_start.png
+   :alt: cold start at -13 dBm, VOUT, VRECT2, VSW and path current
+
+.. image:: power_step.png
+   :alt: input step from -5 to -13 dBm, VOUT, VRECT2, VSW and path current
+
+Both waveform plots come from one ``make plots`` run of commit 85aa27c at tt
+(extracted). In the cold start DIS holds the comparator and driver off, and VOUT
+crosses 0.2 V at 1.17 us. VSW follows the switch's gate coupling between VOUT and
+VRECT2, and the switch still passes up to 9 uA forward, because VRECT2 stands more
+than a PMOS threshold above VOUT. In the step the input drops from -5 to -13 dBm at
+0 us. The path current falls from 50 uA to a few microamps within 0.1 us and
+recovers to about 23 uA, because Cstore and hp_rectifier keep VRECT2 above VOUT,
+so the comparator keeps the switch closed and no reverse current flows. At 4.9 us
+VOUT passes the detector's lower trip, EN falls and the driver opens the switch.
+The open switch then passes about 4 uA forward with VRECT2 0.4 V above VOUT.
+
+Layout
+------
+
+.. image:: path_core_layout.png
+   :alt: layout of path_core
+
+path_core is drawn by layout/path_core.tcl in Magic (``make layout``), DRC and LVS
+clean in the same CI run (``signoff run signoff/path_core.toml``). The rectifiers,
+the detector, Cstore and the top level are not drawn.
+
+What is not covered
+-------------------
+
+The items below are open in signoff/pending, which CI prints, each with its best
+figure and what has been tried.
+
+- **PCE at -5 dBm, ss_cold** (pce_m5 and the five rows read from the same run). The
+  start with the path closed settles at 38.3% with no VSW edge, but the start with DIS holding
+  the path open settles near VOUT 1.35 V with about 30 mV across the switch, where
+  the comparator's turn-off threshold has risen to that drop, so the switch
+  chatters and the run does not settle. The threshold rises 60 to 70 mV per volt of
+  VOUT. One redrawn fall detector was tried and not kept (note Corner crossings).
+- **Crossings of the specification's ranges** outside the sign-off corners (make
+  crossings): the trim step reaches 8.81 mV at ff, 70 C with high passives, the
+  threshold falls to -25 mV at the detector's lower trip at ss, 0 C with low
+  passives, and at VOUT 1.45 V the first turn-off ramp makes three edges.
+- **Slow power ramp** (make power-ramp): at tt and ss_cold the detector's EN does not
+  fall within the 6 us hold at -13 dBm, so the switch stays closed with the
+  comparator on about 0.5 V. A fast fall of VOUT at ss_cold shows the same.
+- **Driver edges** reach 28.5 ns at ss_cold with VOUT at 0.9 V against the plan's
+  10 ns budget (driver-only transient on the schematic).
+- **Stretch row** pce_m16_typical: 14.9% at -16 dBm against 20%.
+
+Estimates and limits of the figures:
+
+- The rectifiers, the detector, Cstore and the top level are schematic, with
+  estimated wire loads. Only path_core is drawn and extracted, with capacitance
+  only.
+- Mismatch is simulated only in the 30-sample threshold bench at tt. Every other
+  figure is of the nominal part at its corner.
+- Noise is not simulated. ngspice's devices are silent in transient.
+- The board network is ideal apart from the inductors' loss at Q 30, and it is tuned
+  once at -8 dBm, tt.
+- The model solves the board at the carrier alone and its rectifiers were fitted
+  under pure sine drive. At -8 dBm it takes 5 to 10% more power into the pins than the
+  transistors, and its rectifier output currents stay within a few percent, so its
+  PCE agrees within a point there. It leaves out the comparator's start-up hold,
+  the rise of the turn-off threshold with VOUT, the open switch's conduction, the
+  detector's slow response near its trips and mismatch.

@@ -82,7 +82,7 @@ def pce():
         points = sorted(
             (number(r, "dbm", "pce_transistor.csv"), number(r, "pce_pct", "pce_transistor.csv"))
             for r in transistors
-            if r["corner"] == corner
+            if r["corner"] == corner and r["status"] == "ok"
         )
         if points:
             axes.plot(*zip(*points), "o", color=colour, label=f"{corner} transistors")
@@ -125,9 +125,15 @@ def threshold():
 
 
 # WAVEFORMS
-def waveform(path, name, title, t_shift):
+# The step run restarts from a settled state 1.05 us before the step, so its first
+# half microsecond is left out as the bench leaves it out
+def waveform(path, name, title, t_shift, t_from):
     columns = ["time", "v(vout)", "v(vrect2)", "v(xdut.xcore.vsw)", "i(vpath)"]
     data = wave(path, columns)
+    kept = [i for i, t in enumerate(data["time"]) if t >= t_from]
+    if len(kept) < 2:
+        sys.exit(f"plots: {path} holds nothing after {t_from} s")
+    data = {column: [data[column][i] for i in kept] for column in columns}
     time = [1e6 * (t - t_shift) for t in data["time"]]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
@@ -153,9 +159,9 @@ def main():
     pce()
     threshold()
     waveform(os.path.join(sim, "spec", "cold_start_wave", "tt", "harvest.txt"), "cold_start.png",
-             "cold start at -13 dBm from 0 V, DIS high, tt", 0.0)
+             "cold start at -13 dBm from 0 V, DIS high, tt", 0.0, 0.0)
     waveform(os.path.join(sim, "spec", "reverse_step", "tt", "step", "harvest.txt"), "power_step.png",
-             "input step from -5 to -13 dBm at 0 us, tt", 1.5e-6)
+             "input step from -5 to -13 dBm at 0 us, tt", 1.5e-6, 1.0e-6)
 
 
 if __name__ == "__main__":

@@ -287,3 +287,26 @@ What the model leaves out
   VHP (100 fF in all) are left out.
 - Mismatch is not modelled. The parameters are those of the nominal part at each
   corner.
+
+Planted fault
+-------------
+
+The circuit fault tests/faults/detector_stack_source.patch labels the source of the
+detector's middle stack diode MND2 vss instead of mirror. signoff/aldharvest.toml
+runs it against the row detector_trip_down. Applied to a copy of commit 92b5b2e and
+run through ``model_pce`` at tt (``signoff sim``, outside CI), it moved the model's
+detector parameters, against the unpatched tt run of the results above, from 0.809 to 0.714 V (trip_up), from 0.665 to 0.510 V
+(trip_down) and from 4.2 to 31.4 nS (g_supply). The model's PCE at -8 dBm stayed at
+48.76% against 48.25% on the transistors, because the detector is on at that power
+either way.
+
+Failures on the way
+-------------------
+
+- The rectifier fit from a single start stopped in a local minimum at ff_hot, 23%
+  off in output current at the operating point. The fit now starts from four fixed
+  points and keeps the best.
+- ``make model-trim`` first ran the switch bench at code 0, where it holds VRECT2
+  35 mV above VOUT. At ff_hot the turn-on threshold at code 0 is about 47 mV, so the
+  switch never closed and the bench stopped. It now runs the switch bench and the
+  delay at the code nearest the 10 mV target, as ``model_pce`` does.

@@ -58,7 +58,7 @@ Detection and reading:
   the last microsecond at VOUT + 100 mV, which is the hold before a falling ramp and
   the hold after a rising one.
 - A sample counts as closed when its current, signed with VRECT2 - VOUT, is above
-  G |VRECT2 - VOUT| / 2, and as open otherwise. A sample at exactly 0 V is skipped.
+  ``G abs(VRECT2 - VOUT) / 2``, and as open otherwise. A sample at exactly 0 V is skipped.
   The sign makes thresholds on either side of 0 V read alike, since a closed switch
   below 0 V carries reverse current.
 - Edges are counted from the last microsecond of the hold before the ramp to the

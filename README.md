@@ -21,18 +21,19 @@ high enough for the path to matter.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e30f699
-(`signoff run signoff/aldharvest.toml`, 26 minutes on 8 cores). Every harvester
-bench simulates the extracted layout of path_core (Magic, with wire capacitance) and
-the schematic netlists of the other blocks (xschem leaves with the kit's models and
-junction areas). Figures of benches that use path_core are therefore from the
-extracted core. Note that the sign-off report labels the figures of the project's
-command benches "on the schematic" even when they ran on the extracted core. The
-verdict was SIGNOFF OPEN: every failed item is listed in signoff/pending. The
-failed items are the model row (the model was not built at that commit) and pce_m5 at ss_cold with the five rows
-that come from the same run, which gave no figure because the start with the path
-held open does not settle there (below). In the same CI run `signoff run
-signoff/path_core.toml` gave SIGNOFF PASS (DRC, LVS, trim_span on the extracted
+The macro's datasheet is doc/datasheet.rst, with its plots, the tester procedure and
+the Verilog-A model. Every figure below comes from one run of `.ci/run` on a clean
+clone of commit 71943b1 (`signoff run signoff/aldharvest.toml`, 35 minutes on 8
+cores). Every harvester bench simulates the extracted layout of path_core (Magic, with
+wire capacitance) and the schematic netlists of the other blocks (xschem leaves with
+the kit's models and junction areas). Figures of benches that use path_core are
+therefore from the extracted core. Note that the sign-off report labels the figures of
+the project's command benches "on the schematic" even when they ran on the extracted
+core. The verdict was SIGNOFF OPEN with 31 of 37 spec items met: the failed items are
+pce_m5 at ss_cold and the five rows that come from the same run, which gave no figure
+because the start with the path held open does not settle there (below), all listed
+in signoff/pending. The planted detector fault was caught. In the same CI run `signoff
+run signoff/path_core.toml` gave SIGNOFF PASS (DRC, LVS, trim_span on the extracted
 core, both planted faults caught).
 
 | row | limit | tt | ss_cold | ff_hot |
@@ -44,14 +45,14 @@ core, both planted faults caught).
 | vpair_m5 (largest terminal-pair voltage) | at most 1.95 V | 1.66 V | no figure | 1.58 V |
 | reverse_charge (after -5 to -13 dBm) | at most 5% | 0.0% | 0.0% | 0.35% |
 | vpair_step | at most 1.95 V | 1.70 V | 1.77 V | 1.58 V |
-| threshold_trimmed, 30 samples | 5 to 15 mV | 6.1 to 13.6 mV | | |
-| threshold_untrimmed, 30 samples | printed | -13.8 to 30.9 mV, sigma 9.6 mV | | |
-| trim_step | at most 8 mV | 7.15 mV | 7.71 mV | 6.62 mV |
-| trim_range_up | at least 40 mV | 48.3 mV | 50.9 mV | 44.7 mV |
-| trim_range_down | at least 40 mV | 49.7 mV | 52.8 mV | 45.8 mV |
+| threshold_trimmed, 30 samples | 5 to 15 mV | 6.86 to 13.32 mV | | |
+| threshold_untrimmed, 30 samples | printed | -12.99 to 29.41 mV, sigma 9.12 mV | | |
+| trim_step | at most 8 mV | 6.80 mV | 7.28 mV | 6.20 mV |
+| trim_range_up | at least 40 mV | 45.7 mV | 48.7 mV | 42.0 mV |
+| trim_range_down | at least 40 mV | 47.2 mV | 50.5 mV | 43.2 mV |
 | quiescent (worst of codes -7, 0, +7) | at most 600 nA | 378 nA | | |
 | cold_start (VOUT through 0.2 V) | at most 3 us | 1.17 us | 1.52 us | 0.81 us |
-| model_pce_m8 | within 3 points | not in this run (0.50, 0.58 and 0.67 points in later single-bench runs, see the model note) | | |
+| model_pce_m8 (model against transistors at -8 dBm) | at most 3 points | 0.50 | 0.58 | 0.67 |
 | pce_m16_typical (stretch) | at least 20% | 14.9% (missed) | | |
 | pce_peak_typical (stretch) | at least 40% | 53.7% at -10 dBm | | |
 
@@ -63,7 +64,7 @@ The same run gave these block figures, which the project holds as its own rows.
 | rectifier_efficiency (at the -8 dBm point) | at least 48% | 64.0% | 67.3% | 54.7% |
 | rectifier_input_capacitance | at most 300 fF | 18.7 fF | 17.4 fF | 20.4 fF |
 | hp_reverse_current (VRECT2 at 1.25 V, -13 dBm) | printed | 26.9 uA | 10.6 uA | 64.4 uA |
-| core_turnoff_delay (10 mV below the corner's own threshold) | at most 400 ns | 250 ns | 268 ns | 270 ns |
+| core_turnoff_delay (10 mV below the corner's own threshold) | at most 400 ns | 240 ns | 268 ns | 250 ns |
 | core_supply (enabled, closed, code 0) | at most 400 nA | 267 nA | 259 nA | 276 nA |
 | detector_trip_up (0.12 mV/us ramp) | 0.65 to 0.85 V | 0.809 V | 0.832 V | 0.795 V |
 | detector_trip_down | at least 0.55 V | 0.665 V | 0.639 V | 0.678 V |
@@ -99,13 +100,20 @@ the comparator on 0.5 V (pending as disable_fast_fall).
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
 path carries 43 uA with a mean drop of 34 mV across the switch, and VOUT settles at
 1.07 V. The typical sweep (pce_sweep) gives 14.9%, 31.4%, 53.7%, 48.3% and 34.6% at
--16, -13, -10, -8 and -5 dBm.
+-16, -13, -10, -8 and -5 dBm. The Verilog-A model gives 48.8%, 52.5% and 42.8% at
+-8 dBm against the transistors' 48.3%, 52.0% and 42.2% (model_pce).
 
-Two recorded runs stand outside CI, each described in its note under doc/notes with
-its open items in signoff/pending: the corner crossings (`make crossings`) and the
-slow power ramp (`make power-ramp`). On the power ramp of commit 4ba76cc the switch
-makes no chatter at any corner and EN rises once at each, but EN falls on the way
-down only at ff_hot.
+The threshold and trim figures are read by the production tester procedure from the
+VHP current, one sample before the switch opens. The reading at the VSW edge used
+before commit 883ae43 took in about half of VRECT2's jump at the edge, so its steps
+and ranges read about 0.35 mV a step longer.
+
+Recorded runs stand outside CI, each described in its note under doc/notes or in the
+datasheet, with its open items in signoff/pending: the corner crossings (`make
+crossings`), the slow power ramp (`make power-ramp`), the model's sweep and trim
+(`make model-sweep`, `make model-trim`) and the datasheet's plots (`make plots`). On
+the power ramp of commit 4ba76cc the switch makes no chatter at any corner and EN
+rises once at each, but EN falls on the way down only at ff_hot.
 
 ## Pins
 
@@ -187,15 +195,16 @@ from the VHP current alone, on path_core for the core benches and on the whole m
 through its pins for the harvester benches. It measures codes 0 and +2, estimates the
 code from the step between them and walks until the 10 mV target is bracketed. Only the
 sources' values change between ramps, so every ramp of a sample sees the same mismatch,
-and it fails on any ramp with no edge or more than one, or on a non-monotonic step. The
-threshold and trim_span figures above were read at the VSW edge by the earlier bench,
-and the tester note gives them as the procedure reads them.
+and it fails on any ramp with no edge or more than one, or on a non-monotonic step.
 
 ## Building and checking
 
-The project needs make, tclsh with tcllib, ngspice, OpenVAF, xschem, Magic, Netgen, KLayout
-with its Python module (for the picture), the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which judges every row of the
-specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The project needs make, tclsh with tcllib, ngspice, OpenVAF, xschem, Magic, Netgen,
+KLayout with its Python module (for the layout picture), the SKY130 kit under PDK_ROOT,
+and the sign-off command `signoff`, which judges every row of the specification. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off. `make plots` also needs
+python3 with venv, and installs matplotlib from PyPI into build/plotenv; CI does not
+draw plots.
 
 | command | what it does |
 |---|---|
@@ -207,6 +216,10 @@ specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off
 | `make sweep` | prints the typical PCE against input power |
 | `make bench BENCH=pce_m8 CORNER=tt` | one bench at one corner while designing |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (records/crossings.toml), outside CI; see the crossings note |
+| `make model-sweep` | the Verilog-A model's PCE from -20 to -5 dBm in 1 dB steps at every corner, with its parameters fitted at that corner, and at tt the transistor harvester at the powers of pce_sweep for the run-time ratio (records/model.toml); writes doc/tables/model_sweep.csv, outside CI |
+| `make model-trim` | the transistor and model turn-off thresholds at all 15 codes at every corner; writes doc/tables/model_trim.csv, outside CI |
+| `make pce-table RUN=folder RUN_COMMIT=id` | the transistor PCE of a sign-off run folder into doc/tables/pce_transistor.csv |
+| `make plots` | the datasheet's plots in doc/ from those tables and from a cold start and a power step simulated at tt |
 | `make power-ramp` | the harvester on a slow input ramp from -13 to -5 dBm and back at tt, ss_cold and ff_hot (records/power_ramp.toml), about an hour on three cores, outside CI; see the power ramp note |
 
 `.ci/run` installs what is missing, runs `make test` and prints its wall time.
