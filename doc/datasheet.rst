@@ -3,15 +3,17 @@ aldharvest datasheet
 
 aldharvest is a dual-path 915 MHz RF energy-harvesting rectifier, a hard macro on
 SKY130 that turns the RF from a tag's 50 ohm antenna into the DC supply VOUT of a
-batteryless sensor tag. It holds at least 15% power conversion efficiency (PCE) from
--13 to -5 dBm of available input power at every corner, with no supply of its own.
+batteryless sensor tag, with no supply of its own. Its specification asks for at
+least 15% power conversion efficiency (PCE) from -13 to -5 dBm of available input
+power at every corner. The figures below meet it everywhere except at -5 dBm and
+ss_cold, where one of the two starts does not settle (What is not covered).
 
 Two complementary cross-coupled rectifiers share the differential RF input. The
 low-power rectifier drives VOUT directly and does all the work at low input power.
 The wider high-power rectifier charges its own node VRECT2, which reaches VOUT
 through a PMOS path switch. A trimmed complementary common-gate comparator closes the
 switch while VRECT2 is above VOUT and opens it as VRECT2 falls, before the current
-reverses, so the high-power path never discharges VOUT. A diode-stack voltage
+reverses, so that the high-power path does not discharge VOUT. A diode-stack voltage
 detector on VOUT powers the comparator up only when VOUT is high enough for it to
 work and for the path to matter.
 
