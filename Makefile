@@ -112,25 +112,23 @@ power-ramp: netlists layout
 MODEL_RECORDS := records/model.toml
 COMMIT = $(shell git describe --always --dirty)
 
-model-sweep: netlists layout osdi
-	@rm -rf $(RECORDS)/model_sweep && mkdir -p $(RECORDS)/model_sweep doc/tables
-	@git describe --always --dirty > $(RECORDS)/model_sweep/commit
+# One recorded run of a bench of records/model.toml at every corner, and its table
+define model_record
+	@rm -rf $(RECORDS)/$(1) && mkdir -p $(RECORDS)/$(1) doc/tables
+	@git describe --always --dirty > $(RECORDS)/$(1)/commit
 	@set -o pipefail; status=0; \
-	signoff sim $(MODEL_RECORDS) model_sweep -j 3 --out $(RECORDS)/model_sweep/run 2>&1 \
-	  | tee $(RECORDS)/model_sweep/run.log || status=1; \
-	tclsh tcl/records.tcl sweep $(RECORDS)/model_sweep/run $$(cat $(RECORDS)/model_sweep/commit) > $(RECORDS)/model_sweep/table.csv \
-	  && cp $(RECORDS)/model_sweep/table.csv doc/tables/model_sweep.csv || status=1; \
+	signoff sim $(MODEL_RECORDS) $(1) -j 3 --out $(RECORDS)/$(1)/run 2>&1 \
+	  | tee $(RECORDS)/$(1)/run.log || status=1; \
+	tclsh tcl/records.tcl $(2) $(RECORDS)/$(1)/run $$(cat $(RECORDS)/$(1)/commit) > $(RECORDS)/$(1)/table.csv \
+	  && cp $(RECORDS)/$(1)/table.csv doc/tables/$(1).csv || status=1; \
 	exit $$status
+endef
+
+model-sweep: netlists layout osdi
+	$(call model_record,model_sweep,sweep)
 
 model-trim: netlists layout osdi
-	@rm -rf $(RECORDS)/model_trim && mkdir -p $(RECORDS)/model_trim doc/tables
-	@git describe --always --dirty > $(RECORDS)/model_trim/commit
-	@set -o pipefail; status=0; \
-	signoff sim $(MODEL_RECORDS) model_trim -j 3 --out $(RECORDS)/model_trim/run 2>&1 \
-	  | tee $(RECORDS)/model_trim/run.log || status=1; \
-	tclsh tcl/records.tcl trim $(RECORDS)/model_trim/run $$(cat $(RECORDS)/model_trim/commit) > $(RECORDS)/model_trim/table.csv \
-	  && cp $(RECORDS)/model_trim/table.csv doc/tables/model_trim.csv || status=1; \
-	exit $$status
+	$(call model_record,model_trim,trim)
 
 # Transistor PCE from a signoff run folder, by default the last make signoff
 RUN ?= build/signoff/aldharvest

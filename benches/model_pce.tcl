@@ -32,7 +32,7 @@ set figures [dict create \
     pce_transistor_pct $transistor_pct \
     error_pts [expr {abs($model_pct - $transistor_pct)}] \
     code $code \
-    trimmed_mv [dict get $search mv] \
+    trimmed_mv [dict get $search trimmed_mv] \
     turn_on_mv [dict get $fitted turn_on_mv] \
     model_cpu_s [dict get $model_run cpu_s] \
     transistor_cpu_s [dict get $transistor cpu_s]]

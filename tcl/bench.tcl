@@ -168,8 +168,7 @@ proc bench::threshold_mv {folder direction code args} {
 }
 
 # The tester's search for the 10 mV target. Options are the fixture (core or macro),
-# turn_on (1 for the turn-on threshold at the code found) and the plan's. mv and
-# evaluations repeat the trimmed threshold and the falling ramps for older callers.
+# turn_on (1 for the turn-on threshold at the code found) and the plan's.
 proc bench::trim_search {folder args} {
     variable target_mv
     set turn_on 0
@@ -178,17 +177,74 @@ proc bench::trim_search {folder args} {
         dict unset args turn_on
     }
     lassign [Tester $args] fixture plan
-    set result [tester::search [list bench::tester_ramp $folder $fixture] \
-        -target $target_mv -turn_on $turn_on -plan $plan]
-    dict set result mv [dict get $result trimmed_mv]
-    set evaluations {}
-    foreach ramp [dict get $result ramps] {
-        if {[lindex $ramp 0] eq "fall"} {
-            lappend evaluations [lrange $ramp 1 2]
+    tester::search [list bench::tester_ramp $folder $fixture] \
+        -target $target_mv -turn_on $turn_on -plan $plan
+}
+
+# TURN-OFF DELAY
+# path_core with VRECT2 held 10 mV above the turn-on threshold, so that the switch
+# is closed, then stepped to 10 mV below the turn-off threshold, both measured at the
+# same code. Prints the delay from the middle of the step to VSW rising through
+# VOUT/2, and the supply current in the 2 us before the step.
+
+proc bench::delay_deck {code off_mv on_mv} {
+    foreach value [list $off_mv $on_mv] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "threshold '$value' is not a number"
         }
     }
-    dict set result evaluations $evaluations
-    return $result
+    if {$on_mv <= $off_mv} {
+        error "turn-on threshold $on_mv mV is not above turn-off threshold $off_mv mV"
+    }
+    set text "* path_core turn-off delay and supply current, code $code\n"
+    append text [header] \n
+    append text [string map [list @OFF@ $off_mv @ON@ $on_mv] {
+.param v_high = {vdd + @ON@*1e-3 + 0.010}
+.param v_low = {vdd + @OFF@*1e-3 - 0.010}
+.param t_step = 10u
+.csparam v_middle = {(v_high + v_low) / 2}
+.csparam v_half = {vdd / 2}
+.csparam t_step_at = {t_step}
+
+* SUPPLIES AND BIAS
+vout vout 0 {vdd}
+iref vout iref {iref}
+
+* ENABLE
+ven en_src 0 pwl(0 0 0.2u 0 0.205u {vdd})
+venb en_b_src 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0)
+ren en_src en 1k
+renb en_b_src en_b 1k
+
+* VRECT2 STEP
+vrect vrect2_src 0 pwl(0 {v_high} {t_step} {v_high} {t_step + 5n} {v_low})
+rrect vrect2_src vrect2 10
+
+xcore vrect2 vout vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 0 path_core
+}]
+    append text [trim_sources $code] \n
+    append text {.tran 1n 11u 0 10n
+.save v(vrect2_src) v(xcore.vsw) i(vout) i(vrect)
+
+.control
+run
+
+* DELAY
+meas tran t_middle when v(vrect2_src) = v_middle fall=1
+meas tran t_open when v(xcore.vsw) = v_half rise=1 td=t_middle
+let turnoff_delay_ns = (t_open - t_middle) * 1e9
+echo "turnoff_delay_ns = $&turnoff_delay_ns"
+
+* SUPPLY
+let t_from = t_step_at - 2u
+meas tran i_out avg i(vout) from=t_from to=t_step_at
+meas tran i_rect avg i(vrect) from=t_from to=t_step_at
+let supply_na = -(i_out + i_rect) * 1e9
+echo "supply_na = $&supply_na"
+.endc
+.end
+}
+    return $text
 }
 
 # HARVESTER

@@ -702,48 +702,9 @@ proc model::switch_bench {folder code {levels {1.0 0.9 1.15}}} {
     dict create points $points supply [dict get $figures supply0]
 }
 
-# path_core_delay at the trim code: VRECT2 from 10 mV above the turn-on threshold
-# stepped to 10 mV below the turn-off threshold, both measured at that code
-proc model::delay_deck {code off_mv on_mv} {
-    Numbers [list $off_mv $on_mv] threshold
-    if {$on_mv <= $off_mv} {
-        error "turn-on threshold $on_mv mV is not above turn-off threshold $off_mv mV"
-    }
-    set text "* path_core turn-off delay, code $code\n"
-    append text [spice::header] \n
-    append text [string map [list @OFF@ $off_mv @ON@ $on_mv] {
-.param v_high = {vdd + @ON@*1e-3 + 0.010}
-.param v_low = {vdd + @OFF@*1e-3 - 0.010}
-.param t_step = 10u
-.csparam v_middle = {(v_high + v_low) / 2}
-.csparam v_half = {vdd / 2}
-vout vout 0 {vdd}
-iref vout iref {iref}
-ven en_src 0 pwl(0 0 0.2u 0 0.205u {vdd})
-venb en_b_src 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0)
-ren en_src en 1k
-renb en_b_src en_b 1k
-vrect vrect2_src 0 pwl(0 {v_high} {t_step} {v_high} {t_step + 5n} {v_low})
-rrect vrect2_src vrect2 10
-xcore vrect2 vout vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 0 path_core
-}]
-    append text [bench::trim_sources $code] \n
-    append text {.tran 1n 11u 0 10n
-.save v(vrect2_src) v(xcore.vsw)
-.control
-run
-meas tran t_middle when v(vrect2_src) = v_middle fall=1
-meas tran t_open when v(xcore.vsw) = v_half rise=1 td=t_middle
-let delay_s = t_open - t_middle
-echo "delay_s = $&delay_s"
-.endc
-.end
-}
-    return $text
-}
-
 proc model::delay_bench {folder code off_mv on_mv} {
-    set delay [dict get [spice::run $folder [delay_deck $code $off_mv $on_mv] delay_s] delay_s]
+    set figures [spice::run $folder [bench::delay_deck $code $off_mv $on_mv] turnoff_delay_ns]
+    set delay [expr {1e-9 * [dict get $figures turnoff_delay_ns]}]
     if {$delay <= 0} {
         error "switch opened $delay s after the step"
     }
@@ -816,8 +777,8 @@ proc model::fit_and_run {folder search first level args} {
     set hp [rectifier::fit [file join $folder hp] hp_rectifier]
     set switch [switch_bench [file join $folder switch] $code]
     set rise [bench::threshold_mv [file join $folder hysteresis] rise $code]
-    set hysteresis [fit_hysteresis [dict get $search mv] $rise]
-    set delay [delay_bench [file join $folder delay] $code [dict get $search mv] $rise]
+    set hysteresis [fit_hysteresis [dict get $search trimmed_mv] $rise]
+    set delay [delay_bench [file join $folder delay] $code [dict get $search trimmed_mv] $rise]
     set parameters [parameters [dict get $first lp] $hp $search $hysteresis $delay $switch \
         [dict get $first detector] $level]
     set closed_start [dict remove $options open_start]

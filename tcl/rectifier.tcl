@@ -68,6 +68,7 @@ namespace eval rectifier {
 }
 
 source [file join $rectifier::root tcl spice.tcl]
+source [file join $rectifier::root tcl wave.tcl]
 
 proc rectifier::parameter_names {} {
     variable shape_names
@@ -185,22 +186,7 @@ proc rectifier::grid_deck {cell points} {
 proc rectifier::read_grid {path count} {
     variable columns
     variable number
-    if {![file isfile $path]} {
-        error "grid file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
-    }
-    if {[llength $lines] == 0} {
-        error "grid file $path is empty"
-    }
+    set lines [wave::lines $path grid]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     foreach name $columns {
         if {$name ni $names} {

@@ -220,18 +220,10 @@ proc tester::threshold {instrument direction overrides code} {
 # TRIM SEARCH
 # Turn-off thresholds on falling ramps, searched by trim::search. The turn-on
 # threshold at the code found costs one more ramp and is taken only on request.
+# evaluations keeps the search's {code mV} pairs of the falling ramps.
 
 proc tester::search {instrument args} {
-    set options [dict create -target 10.0 -turn_on 0 -plan {}]
-    if {[llength $args] % 2} {
-        error "option '[lindex $args end]' has no value"
-    }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            error "unknown option '$name', expected one of [dict keys $options]"
-        }
-        dict set options $name $value
-    }
+    set options [::trim::options {-target 10.0 -turn_on 0 -plan {}} $args]
     set overrides [dict get $options -plan]
     plan fall $overrides
 
@@ -243,7 +235,8 @@ proc tester::search {instrument args} {
         lappend ramps [list fall {*}$evaluation]
     }
     set result [dict create code $code untrimmed_mv [dict get $search untrimmed_mv] \
-        trimmed_mv [dict get $search mv] ramps $ramps in_range [dict get $search in_range]]
+        trimmed_mv [dict get $search mv] ramps $ramps evaluations [dict get $search evaluations] \
+        in_range [dict get $search in_range]]
 
     if {[dict get $options -turn_on]} {
         set on [threshold $instrument rise $overrides $code]

@@ -30,20 +30,26 @@ proc trim::pins {k} {
 
 # SEARCH
 
+# Options given as name and value pairs over their defaults
+proc trim::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "option '[lindex $arguments end]' has no value"
+    }
+    set options $defaults
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            error "unknown option '$name', expected one of [dict keys $defaults]"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
 proc trim::search {measure target args} {
     variable lowest
     variable highest
 
-    set options [dict create -probe 2]
-    if {[llength $args] % 2} {
-        error "option '[lindex $args end]' has no value"
-    }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            error "unknown option '$name', expected one of [dict keys $options]"
-        }
-        dict set options $name $value
-    }
+    set options [options {-probe 2} $args]
     if {![string is double -strict $target]} {
         error "target '$target' is not a number"
     }

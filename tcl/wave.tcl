@@ -4,10 +4,10 @@ namespace eval wave {
 
 # READING
 
-proc wave::read {path} {
-    variable number
+# The lines of a text file that hold more than blanks, for a file of the kind named
+proc wave::lines {path kind} {
     if {![file isfile $path]} {
-        error "wave file $path is missing"
+        error "$kind file $path is missing"
     }
     set channel [open $path r]
     set text [::read $channel]
@@ -20,8 +20,14 @@ proc wave::read {path} {
         }
     }
     if {[llength $lines] == 0} {
-        error "wave file $path is empty"
+        error "$kind file $path is empty"
     }
+    return $lines
+}
+
+proc wave::read {path} {
+    variable number
+    set lines [lines $path wave]
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     foreach name $names {

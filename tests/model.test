@@ -196,7 +196,7 @@ test delay-1 {delay deck steps across both thresholds at the code} -setup {
     set ::env(SIGNOFF_HEADER) [file join $cases model_pins.spice]
     set ::env(SIGNOFF_NETLIST) [file join $cases model_pins.spice]
 } -body {
-    set deck [model::delay_deck -3 9.5 28.0]
+    set deck [bench::delay_deck -3 9.5 28.0]
     list [regexp {v_high = \{vdd \+ 28\.0\*1e-3 \+ 0\.010\}} $deck] \
         [regexp {v_low = \{vdd \+ 9\.5\*1e-3 - 0\.010\}} $deck] [regexp {etrimn0 trimn0 0 vout 0 1\n} $deck] \
         [regexp {etrimn1 trimn1 0 vout 0 1\n} $deck] [regexp {etrimp0 trimp0 0 vout 0 0\n} $deck]
@@ -205,7 +205,7 @@ test delay-1 {delay deck steps across both thresholds at the code} -setup {
 } -result {1 1 1 1 1}
 
 test delay-2 {swapped thresholds} -body {
-    model::delay_deck 0 28.0 9.5
+    bench::delay_deck 0 28.0 9.5
 } -returnCodes error -match glob -result {*not above*}
 
 test parameters-1 {every block from its bench figures} -body {
