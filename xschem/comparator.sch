@@ -126,13 +126,13 @@ T {2 pF MIM across each resistor holds its drop through a turn-off (1.4 us time 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1560 0 0 {name=CN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 1530 0 0 {name=l79 lab=vout}
 C {lab_pin.sym} 280 1590 0 0 {name=l80 lab=vos}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MPA L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MPA L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 0 {name=l81 lab=gate_r}
 C {lab_pin.sym} -20 1820 0 0 {name=l82 lab=gate_r}
 C {lab_pin.sym} 20 1790 0 0 {name=l83 lab=vrs}
 C {lab_pin.sym} 20 1820 0 0 {name=l84 lab=vrs}
-T {falling half, 5 units: lvt W 2.5 L 1 in weak inversion leaves room for the sinks at low VOUT. L 1 keeps the DIBL offset between halves near 5 mV} 40 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 1820 0 0 {name=MPF L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {VRECT2-side half: diode MPA on vrs sets gate_r, MPF on vos compares. Three units a branch. lvt W 5 L 1 deep in weak inversion keeps the source-gate drop low for the floor. L 1 holds the DIBL offset between halves to a few mV} 40 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 1820 0 0 {name=MPF L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 1850 0 0 {name=l85 lab=fall}
 C {lab_pin.sym} 260 1820 0 0 {name=l86 lab=gate_r}
 C {lab_pin.sym} 300 1790 0 0 {name=l87 lab=vos}
@@ -152,49 +152,14 @@ C {lab_pin.sym} 1140 1790 0 0 {name=l97 lab=gate_r}
 C {lab_pin.sym} 1100 1820 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 1140 1850 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1140 1820 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1820 0 0 {name=MNA3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1790 0 0 {name=l101 lab=gate_r}
-C {lab_pin.sym} 1380 1820 0 0 {name=l102 lab=vbn}
-C {lab_pin.sym} 1420 1850 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1420 1820 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1820 0 0 {name=MNA4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1790 0 0 {name=l105 lab=gate_r}
-C {lab_pin.sym} 1660 1820 0 0 {name=l106 lab=vbn}
-C {lab_pin.sym} 1700 1850 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 1700 1820 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 1820 0 0 {name=MNF0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 1790 0 0 {name=l109 lab=fall}
-C {lab_pin.sym} 1940 1820 0 0 {name=l110 lab=vbn}
-C {lab_pin.sym} 1980 1850 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1980 1820 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MNF1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2050 0 0 {name=l113 lab=fall}
-C {lab_pin.sym} -20 2080 0 0 {name=l114 lab=vbn}
-C {lab_pin.sym} 20 2110 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 20 2080 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 280 2080 0 0 {name=MNF2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 300 2050 0 0 {name=l117 lab=fall}
-C {lab_pin.sym} 260 2080 0 0 {name=l118 lab=vbn}
-C {lab_pin.sym} 300 2110 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 300 2080 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 560 2080 0 0 {name=MNF3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 2050 0 0 {name=l121 lab=fall}
-C {lab_pin.sym} 540 2080 0 0 {name=l122 lab=vbn}
-C {lab_pin.sym} 580 2110 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 580 2080 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2080 0 0 {name=MNF4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2050 0 0 {name=l125 lab=fall}
-C {lab_pin.sym} 820 2080 0 0 {name=l126 lab=vbn}
-C {lab_pin.sym} 860 2110 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 860 2080 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2340 0 0 {name=MPB L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2340 0 0 {name=MPB L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l129 lab=gate_o}
 C {lab_pin.sym} -20 2340 0 0 {name=l130 lab=gate_o}
 C {lab_pin.sym} 20 2310 0 0 {name=l131 lab=vos}
 C {lab_pin.sym} 20 2340 0 0 {name=l132 lab=vos}
-T {rising half, 2 units at the same current density (W 1 L 1). Only turn-off needs speed} 40 2265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2340 0 0 {name=MPR L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 300 2370 0 0 {name=l133 lab=rise}
+T {VOUT-side half, the mirror image: diode MPB on vos sets gate_o, MPR on vrs feeds the mirror diode mir. Three units as the other half, so the two halves balance at equal currents} 40 2265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2340 0 0 {name=MPR L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 2370 0 0 {name=l133 lab=mir}
 C {lab_pin.sym} 260 2340 0 0 {name=l134 lab=gate_o}
 C {lab_pin.sym} 300 2310 0 0 {name=l135 lab=vrs}
 C {lab_pin.sym} 300 2340 0 0 {name=l136 lab=vrs}
@@ -208,22 +173,12 @@ C {lab_pin.sym} 860 2310 0 0 {name=l141 lab=gate_o}
 C {lab_pin.sym} 820 2340 0 0 {name=l142 lab=vbn}
 C {lab_pin.sym} 860 2370 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 860 2340 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 2340 0 0 {name=MNR0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 2310 0 0 {name=l145 lab=rise}
-C {lab_pin.sym} 1100 2340 0 0 {name=l146 lab=vbn}
-C {lab_pin.sym} 1140 2370 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 1140 2340 0 0 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2340 0 0 {name=MNR1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 2310 0 0 {name=l149 lab=rise}
-C {lab_pin.sym} 1380 2340 0 0 {name=l150 lab=vbn}
-C {lab_pin.sym} 1420 2370 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 1420 2340 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MNOFS L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MNOFS L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l153 lab=vrs}
 C {lab_pin.sym} -20 2600 0 0 {name=l154 lab=vbn}
 C {lab_pin.sym} 20 2630 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 20 2600 0 0 {name=l156 lab=vss}
-T {W 1 L 16, about a third of a unit, puts the untrimmed turn-off threshold near 10 mV} 40 2525 0 0 0.2 0.2 {}
+T {one unit (W 1 L 4) and a third (W 1 L 16) on vrs put the untrimmed turn-off threshold near 10 mV} 40 2525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MNHS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 0 {name=l157 lab=vrs}
 C {lab_pin.sym} -20 2860 0 0 {name=l158 lab=close_b}
@@ -387,127 +342,109 @@ C {lab_pin.sym} 20 5690 0 0 {name=l277 lab=det}
 C {lab_pin.sym} -20 5720 0 0 {name=l278 lab=fall}
 C {lab_pin.sym} 20 5750 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 20 5720 0 0 {name=l280 lab=vss}
-T {fall detector: lvt input against a one-unit PMOS source trips well below VOUT/2} 40 5645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 5720 0 0 {name=MPDET L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fall detector: lvt input against a three-unit PMOS source, so det recovers in tens of ns after a turn-off} 40 5645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 5720 0 0 {name=MPDET L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 5750 0 0 {name=l281 lab=det}
 C {lab_pin.sym} 260 5720 0 0 {name=l282 lab=vbp}
 C {lab_pin.sym} 300 5690 0 0 {name=l283 lab=vout}
 C {lab_pin.sym} 300 5720 0 0 {name=l284 lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5980 0 0 {name=MPRU L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 6010 0 0 {name=l285 lab=rise}
-C {lab_pin.sym} -20 5980 0 0 {name=l286 lab=en}
-C {lab_pin.sym} 20 5950 0 0 {name=l287 lab=vout}
-C {lab_pin.sym} 20 5980 0 0 {name=l288 lab=vout}
-T {rise and fall pulled to vout while disabled so the lvt CG devices see no drain bias} 40 5905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 280 5980 0 0 {name=MPFU L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 6010 0 0 {name=l289 lab=fall}
 C {lab_pin.sym} 260 5980 0 0 {name=l290 lab=en}
 C {lab_pin.sym} 300 5950 0 0 {name=l291 lab=vout}
 C {lab_pin.sym} 300 5980 0 0 {name=l292 lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6240 0 0 {name=MPI1 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 6270 0 0 {name=l293 lab=rise_b}
-C {lab_pin.sym} -20 6240 0 0 {name=l294 lab=rise}
-C {lab_pin.sym} 20 6210 0 0 {name=l295 lab=vout}
-C {lab_pin.sym} 20 6240 0 0 {name=l296 lab=vout}
-T {logic PMOS at L 0.35, where pfet_01v8 leaks about 1 pA/um} 40 6165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 6240 0 0 {name=MNI1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 300 6210 0 0 {name=l297 lab=rise_b}
-C {lab_pin.sym} 260 6240 0 0 {name=l298 lab=rise}
-C {lab_pin.sym} 300 6270 0 0 {name=l299 lab=vss}
-C {lab_pin.sym} 300 6240 0 0 {name=l300 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 560 6240 0 0 {name=MPI3 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {logic in lvt so it switches in tens of ns at the floor (0.6 V at ss_cold). PMOS at L 1, where an lvt PMOS leaks about 3 nA/um at ff_hot and 1.5 V; NMOS at L 0.5, a few pA} 40 6165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 6240 0 0 {name=MPI3 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 6270 0 0 {name=l301 lab=fall_x}
 C {lab_pin.sym} 540 6240 0 0 {name=l302 lab=det}
 C {lab_pin.sym} 580 6210 0 0 {name=l303 lab=vout}
 C {lab_pin.sym} 580 6240 0 0 {name=l304 lab=vout}
-C {sky130_fd_pr/nfet_01v8.sym} 840 6240 0 0 {name=MNI3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 6240 0 0 {name=MNI3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 6210 0 0 {name=l305 lab=fall_x}
 C {lab_pin.sym} 820 6240 0 0 {name=l306 lab=det}
 C {lab_pin.sym} 860 6270 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 860 6240 0 0 {name=l308 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6500 0 0 {name=MPN1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6500 0 0 {name=MPN1 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 6530 0 0 {name=l309 lab=nor1}
 C {lab_pin.sym} -20 6500 0 0 {name=l310 lab=en_b}
 C {lab_pin.sym} 20 6470 0 0 {name=l311 lab=vout}
 C {lab_pin.sym} 20 6500 0 0 {name=l312 lab=vout}
-T {NOR4 closes only when both halves agree, the hold has ended and en is high. fall_x nearest the output} 40 6425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 280 6500 0 0 {name=MPN2 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {NOR3 closes once the comparison says VRECT2 is above the threshold, the hold has ended and en is high. fall_x nearest the output} 40 6425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 6500 0 0 {name=MPN2 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 6530 0 0 {name=l313 lab=nor2}
 C {lab_pin.sym} 260 6500 0 0 {name=l314 lab=hold}
 C {lab_pin.sym} 300 6470 0 0 {name=l315 lab=nor1}
 C {lab_pin.sym} 300 6500 0 0 {name=l316 lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 560 6500 0 0 {name=MPN3 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 6530 0 0 {name=l317 lab=nor3}
-C {lab_pin.sym} 540 6500 0 0 {name=l318 lab=rise_b}
-C {lab_pin.sym} 580 6470 0 0 {name=l319 lab=nor2}
-C {lab_pin.sym} 580 6500 0 0 {name=l320 lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 840 6500 0 0 {name=MPN4 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 6500 0 0 {name=MPN4 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 6530 0 0 {name=l321 lab=close}
 C {lab_pin.sym} 820 6500 0 0 {name=l322 lab=fall_x}
-C {lab_pin.sym} 860 6470 0 0 {name=l323 lab=nor3}
+C {lab_pin.sym} 860 6470 0 0 {name=l323 lab=nor2}
 C {lab_pin.sym} 860 6500 0 0 {name=l324 lab=vout}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 6500 0 0 {name=MNN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 6500 0 0 {name=MNN1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 6470 0 0 {name=l325 lab=close}
 C {lab_pin.sym} 1100 6500 0 0 {name=l326 lab=en_b}
 C {lab_pin.sym} 1140 6530 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 1140 6500 0 0 {name=l328 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 6500 0 0 {name=MNN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 6500 0 0 {name=MNN2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 6470 0 0 {name=l329 lab=close}
 C {lab_pin.sym} 1380 6500 0 0 {name=l330 lab=hold}
 C {lab_pin.sym} 1420 6530 0 0 {name=l331 lab=vss}
 C {lab_pin.sym} 1420 6500 0 0 {name=l332 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 6500 0 0 {name=MNN3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 6470 0 0 {name=l333 lab=close}
-C {lab_pin.sym} 1660 6500 0 0 {name=l334 lab=rise_b}
-C {lab_pin.sym} 1700 6530 0 0 {name=l335 lab=vss}
-C {lab_pin.sym} 1700 6500 0 0 {name=l336 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 6500 0 0 {name=MNN4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 6500 0 0 {name=MNN4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 6470 0 0 {name=l337 lab=close}
 C {lab_pin.sym} 1940 6500 0 0 {name=l338 lab=fall_x}
 C {lab_pin.sym} 1980 6530 0 0 {name=l339 lab=vss}
 C {lab_pin.sym} 1980 6500 0 0 {name=l340 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6760 0 0 {name=MPI2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6760 0 0 {name=MPI2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 6790 0 0 {name=l341 lab=close_b}
 C {lab_pin.sym} -20 6760 0 0 {name=l342 lab=close}
 C {lab_pin.sym} 20 6730 0 0 {name=l343 lab=vout}
 C {lab_pin.sym} 20 6760 0 0 {name=l344 lab=vout}
-C {sky130_fd_pr/nfet_01v8.sym} 280 6760 0 0 {name=MNI2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 6760 0 0 {name=MNI2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 6730 0 0 {name=l345 lab=close_b}
 C {lab_pin.sym} 260 6760 0 0 {name=l346 lab=close}
 C {lab_pin.sym} 300 6790 0 0 {name=l347 lab=vss}
 C {lab_pin.sym} 300 6760 0 0 {name=l348 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 7020 0 0 {name=MPI4 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 7020 0 0 {name=MPI4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 7050 0 0 {name=l349 lab=kick}
 C {lab_pin.sym} -20 7020 0 0 {name=l350 lab=close_b}
 C {lab_pin.sym} 20 6990 0 0 {name=l351 lab=vout}
 C {lab_pin.sym} 20 7020 0 0 {name=l352 lab=vout}
 T {kick follows close through close_b, so the 43 fF does not load close and slow the turn-off} 40 6945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 7020 0 0 {name=MNI4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 7020 0 0 {name=MNI4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 6990 0 0 {name=l353 lab=kick}
 C {lab_pin.sym} 260 7020 0 0 {name=l354 lab=close_b}
 C {lab_pin.sym} 300 7050 0 0 {name=l355 lab=vss}
 C {lab_pin.sym} 300 7020 0 0 {name=l356 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 7200 0 0 {name=MPCL L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 7230 0 0 {name=l901 lab=vcl}
-C {lab_pin.sym} -20 7200 0 0 {name=l902 lab=vbp}
-C {lab_pin.sym} 20 7170 0 0 {name=l903 lab=vout}
-C {lab_pin.sym} 20 7200 0 0 {name=l904 lab=vout}
-T {one-unit source for the clamp reference, as MPDET} 40 7125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 7200 0 0 {name=MNCR1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 300 7170 0 0 {name=l905 lab=vcl}
-C {lab_pin.sym} 260 7200 0 0 {name=l906 lab=vcl}
-C {lab_pin.sym} 300 7230 0 0 {name=l907 lab=vmid}
-C {lab_pin.sym} 300 7200 0 0 {name=l908 lab=vss}
-T {replica of the clamp at L 1, a quarter of its L 4, so the clamp carries about a quarter unit once fall reaches the trip} 320 7125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 7200 0 0 {name=MNCR2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 7170 0 0 {name=l909 lab=vmid}
-C {lab_pin.sym} 540 7200 0 0 {name=l910 lab=vmid}
-C {lab_pin.sym} 580 7230 0 0 {name=l911 lab=vss}
-C {lab_pin.sym} 580 7200 0 0 {name=l912 lab=vss}
-T {replica of MNDET: vmid is the fall level at which det trips} 600 7125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 7460 0 0 {name=MNCL L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 7430 0 0 {name=l913 lab=vout}
-C {lab_pin.sym} -20 7460 0 0 {name=l914 lab=vcl}
-C {lab_pin.sym} 20 7490 0 0 {name=l915 lab=fall}
-C {lab_pin.sym} 20 7460 0 0 {name=l916 lab=vss}
-T {clamp holds fall near the trip while the switch is closed, so a turn-off swings fall by tens of mV instead of 0.3 V. Without it the 10 fF of wiring on fall set a 640 ns turn-off} 40 7385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 2340 0 0 {name=MNB2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 2310 0 0 {name=ln1 lab=gate_o}
+C {lab_pin.sym} 1100 2340 0 0 {name=ln2 lab=vbn}
+C {lab_pin.sym} 1140 2370 0 0 {name=ln3 lab=vss}
+C {lab_pin.sym} 1140 2340 0 0 {name=ln4 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 7460 0 0 {name=MNM1 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 7430 0 0 {name=ln5 lab=mir}
+C {lab_pin.sym} -20 7460 0 0 {name=ln6 lab=mir}
+C {lab_pin.sym} 20 7490 0 0 {name=ln7 lab=vss}
+C {lab_pin.sym} 20 7460 0 0 {name=ln8 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 7460 0 0 {name=MNM2 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 7430 0 0 {name=ln9 lab=fall}
+C {lab_pin.sym} 260 7460 0 0 {name=ln10 lab=mir}
+C {lab_pin.sym} 300 7490 0 0 {name=ln11 lab=vss}
+C {lab_pin.sym} 300 7460 0 0 {name=ln12 lab=vss}
+T {mirror load: MPR current, copied by MNM2, pulls fall down against MPF. The decision is a comparison of the halves' currents, so its level at balance does not follow VOUT. lvt W 0.5 L 4 keeps mir above the CG source-gate drop, so at low VOUT MPR runs out of headroom before the sinks do and the switch stays open} 40 7385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 7720 0 0 {name=MNCM L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 7690 0 0 {name=ln13 lab=fall}
+C {lab_pin.sym} -20 7720 0 0 {name=ln14 lab=fall}
+C {lab_pin.sym} 20 7750 0 0 {name=ln15 lab=cmx}
+C {lab_pin.sym} 20 7720 0 0 {name=ln16 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 7720 0 0 {name=MNCMS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 7690 0 0 {name=ln17 lab=cmx}
+C {lab_pin.sym} 260 7720 0 0 {name=ln18 lab=en}
+C {lab_pin.sym} 300 7750 0 0 {name=ln19 lab=mir}
+C {lab_pin.sym} 300 7720 0 0 {name=ln20 lab=vss}
+T {upper clamp: fall above mir by one lvt drop feeds the mirror, so an open comparator holds fall near 0.75 V instead of vos and a turn-on swings it less. The en switch cuts the path from the disabled pull-up on fall} 40 7645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 2600 0 0 {name=MNOFS2 L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 2570 0 0 {name=ln21 lab=vrs}
+C {lab_pin.sym} 260 2600 0 0 {name=ln22 lab=vbn}
+C {lab_pin.sym} 300 2630 0 0 {name=ln23 lab=vss}
+C {lab_pin.sym} 300 2600 0 0 {name=ln24 lab=vss}
