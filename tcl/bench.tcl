@@ -80,7 +80,7 @@ proc bench::header {} {
 # the hold. Only source values differ between ramps, because separate runs of one
 # mismatch sample draw the same mismatch only over the same device list.
 
-proc bench::ramp_deck {fixture setup} {
+proc bench::ramp_deck {fixture setup {probe 0}} {
     variable power_up
     if {$fixture ni {core macro}} {
         error "tester fixture must be core or macro, not '$fixture'"
@@ -124,20 +124,30 @@ proc bench::ramp_deck {fixture setup} {
     # larger than an open switch carries near 0 V. The output is interpolated onto the
     # tester's sampling grid, since the simulator's own points crowd into each edge,
     # where the gate swing couples into the pins.
-    append text [string map [list @SAMPLE@ $sample @STOP@ $stop] {
+    # With probe 1 the deck also writes VSW, path_core's net between driver and
+    # switch, which keeps its name in the extracted netlist; the tester never reads it.
+    set columns "v(vrect2) v(vout) i(vhp_meter)"
+    if {$probe} {
+        append columns " v([vsw_node $fixture])"
+    }
+    append text [string map [list @SAMPLE@ $sample @STOP@ $stop @COLUMNS@ $columns] {
 .options method=gear interp
 .tran @SAMPLE@ @STOP@ 0 @SAMPLE@
-.save v(vrect2) v(vout) i(vhp_meter)
+.save @COLUMNS@
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(vrect2) v(vout) i(vhp_meter)
+wrdata ramp.txt @COLUMNS@
 echo "ramp_done = 1"
 .endc
 .end
 }]
     return $text
+}
+
+proc bench::vsw_node {fixture} {
+    dict get {core xcore.vsw macro xdut.xcore.vsw} $fixture
 }
 
 proc bench::tester_ramp {folder fixture setup} {
@@ -185,9 +195,18 @@ proc bench::trim_search {folder args} {
 # path_core with VRECT2 held 10 mV above the turn-on threshold, so that the switch
 # is closed, then stepped to 10 mV below the turn-off threshold, both measured at the
 # same code. Prints the delay from the middle of the step to VSW rising through
-# VOUT/2, and the supply current in the 2 us before the step.
+# VOUT/2, the time of that rise, and the supply current in the 2 us before the step.
+# Options:
+#   level    VOUT in volts (default the corner's vdd)
+#   high_mv  VRECT2 - VOUT before the step, in place of 10 mV above the turn-on
+#            threshold (a level that a tester hold has shown to close the switch)
+#   back_at  time at which VRECT2 returns, in 5 ns, to back_mv (default 20) above the
+#            turn-on threshold; the deck then also prints the turn-on delay, from the
+#            middle of that return to VSW falling through VOUT/2
 
-proc bench::delay_deck {code off_mv on_mv} {
+proc bench::delay_deck {code off_mv on_mv args} {
+    set options [trim::options {level vdd high_mv {} back_at {} back_mv 20.0} $args]
+    dict with options {}
     foreach value [list $off_mv $on_mv] {
         if {![string is double -strict $value] || $value != $value} {
             error "threshold '$value' is not a number"
@@ -196,34 +215,67 @@ proc bench::delay_deck {code off_mv on_mv} {
     if {$on_mv <= $off_mv} {
         error "turn-on threshold $on_mv mV is not above turn-off threshold $off_mv mV"
     }
+    if {$level ne "vdd" && (![string is double -strict $level] || !($level > 0))} {
+        error "VOUT level must be vdd or a positive number of volts, not '$level'"
+    }
+    foreach name {high_mv back_at} {
+        set value [set $name]
+        if {$value ne "" && (![string is double -strict $value] || $value != $value)} {
+            error "$name '$value' is not a number"
+        }
+    }
+    if {![string is double -strict $back_mv] || $back_mv <= 0} {
+        error "back_mv '$back_mv' must be a positive number"
+    }
+    if {$high_mv ne "" && $high_mv <= $off_mv + 10.0} {
+        error "start $high_mv mV is not above the step's end at [expr {$off_mv - 10.0}] mV"
+    }
+    if {$back_at ne "" && $back_at <= 10.005e-6} {
+        error "the return at $back_at s comes before the step has ended"
+    }
+    set high [expr {$high_mv eq "" ? "$on_mv*1e-3 + 0.010" : "$high_mv*1e-3"}]
+    set stop 11u
+    set pwl "pwl(0 {v_high} {t_step} {v_high} {t_step + 5n} {v_low})"
+    if {$back_at ne ""} {
+        set back_at [format %.6g $back_at]
+        set stop [format %.6g [expr {$back_at + 2e-6}]]
+        set pwl "pwl(0 {v_high} {t_step} {v_high} {t_step + 5n} {v_low} {t_back} {v_low} {t_back + 5n} {v_back})"
+    }
     set text "* path_core turn-off delay and supply current, code $code\n"
     append text [header] \n
-    append text [string map [list @OFF@ $off_mv @ON@ $on_mv] {
-.param v_high = {vdd + @ON@*1e-3 + 0.010}
-.param v_low = {vdd + @OFF@*1e-3 - 0.010}
+    append text [string map [list @OFF@ $off_mv @HIGH@ $high @LEVEL@ $level @PWL@ $pwl] {
+.param v_high = {@LEVEL@ + @HIGH@}
+.param v_low = {@LEVEL@ + @OFF@*1e-3 - 0.010}
 .param t_step = 10u
 .csparam v_middle = {(v_high + v_low) / 2}
-.csparam v_half = {vdd / 2}
+.csparam v_half = {@LEVEL@ / 2}
 .csparam t_step_at = {t_step}
-
+}]
+    if {$back_at ne ""} {
+        append text [string map [list @ON@ $on_mv @BACK@ $back_mv @AT@ $back_at @LEVEL@ $level] {.param t_back = @AT@
+.param v_back = {@LEVEL@ + @ON@*1e-3 + @BACK@*1e-3}
+.csparam v_back_middle = {(v_low + v_back) / 2}
+}]
+    }
+    append text [string map [list @LEVEL@ $level @PWL@ $pwl] {
 * SUPPLIES AND BIAS
-vout vout 0 {vdd}
+vout vout 0 {@LEVEL@}
 iref vout iref {iref}
 
 * ENABLE
-ven en_src 0 pwl(0 0 0.2u 0 0.205u {vdd})
-venb en_b_src 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0)
+ven en_src 0 pwl(0 0 0.2u 0 0.205u {@LEVEL@})
+venb en_b_src 0 pwl(0 {@LEVEL@} 0.2u {@LEVEL@} 0.205u 0)
 ren en_src en 1k
 renb en_b_src en_b 1k
 
 * VRECT2 STEP
-vrect vrect2_src 0 pwl(0 {v_high} {t_step} {v_high} {t_step + 5n} {v_low})
+vrect vrect2_src 0 @PWL@
 rrect vrect2_src vrect2 10
 
 xcore vrect2 vout vout iref en en_b trimp0 trimp1 trimp2 trimn0 trimn1 trimn2 0 path_core
 }]
     append text [trim_sources $code] \n
-    append text {.tran 1n 11u 0 10n
+    append text [string map [list @STOP@ $stop] {.tran 1n @STOP@ 0 10n
 .save v(vrect2_src) v(xcore.vsw) i(vout) i(vrect)
 
 .control
@@ -234,7 +286,18 @@ meas tran t_middle when v(vrect2_src) = v_middle fall=1
 meas tran t_open when v(xcore.vsw) = v_half rise=1 td=t_middle
 let turnoff_delay_ns = (t_open - t_middle) * 1e9
 echo "turnoff_delay_ns = $&turnoff_delay_ns"
-
+echo "turnoff_at_s = $&t_open"
+}]
+    if {$back_at ne ""} {
+        append text {
+* TURN-ON AFTER THE TURN-OFF
+meas tran t_back when v(vrect2_src) = v_back_middle rise=1 td=t_open
+meas tran t_close when v(xcore.vsw) = v_half fall=1 td=t_back
+let turnon_delay_ns = (t_close - t_back) * 1e9
+echo "turnon_delay_ns = $&turnon_delay_ns"
+}
+    }
+    append text {
 * SUPPLY
 let t_from = t_step_at - 2u
 meas tran i_out avg i(vout) from=t_from to=t_step_at
@@ -494,4 +557,242 @@ proc bench::worst {figures names} {
         error "no figures to compare"
     }
     return $worst
+}
+
+# COMPARATOR OVER ITS SUPPLY
+# path_core alone on the core fixture with VOUT held at any level, through its ports
+# and VSW only, so the benches run on any comparator behind the same ports.
+
+namespace eval bench {
+    # The floor's tests: threshold shift from 1.0 V, turn-off delay, edges a ramp
+    variable supply_rows {tolerance_mv 5.0 delay_ns 400.0 edges 1}
+}
+
+# One tester ramp with VSW written too. Options are the fixture's and the plan's, as
+# for threshold_mv. The result holds the plan (setup), the tester's record, VSW's
+# edges through VOUT/2 over the whole run and its range, and, where the tester reads
+# the ramp, the threshold in mV at the first edge and the tester's count of edges.
+# Where it cannot read it, message says why. A failed simulation fails.
+proc bench::supply_ramp {folder direction code args} {
+    lassign [Tester $args] fixture plan
+    set setup [tester::plan $direction $plan]
+    dict set setup pins [trim::pins $code]
+    dict set setup code $code
+    set sub [file join $folder [format "ramp_%s_%+d" $direction $code]]
+    spice::run $sub [ramp_deck $fixture $setup 1] ramp_done
+    set path [file join $sub ramp.txt]
+    set data [wave::read $path]
+    set node v([vsw_node $fixture])
+    if {![dict exists $data $node]} {
+        error "ramp file $path has no column $node"
+    }
+    set result [vsw_figures [dict get $data time] [dict get $data $node] [dict get $data v(vout)]]
+    dict set result setup $setup
+    dict set result record [tester::samples $path]
+    try {
+        set reading [tester::measure [dict get $result record] $setup 1]
+        dict set result mv [dict get $reading mv]
+        dict set result edges [dict get $reading edges]
+    } on error {message} {
+        dict set result message $message
+    }
+    return $result
+}
+
+# VSW's edges through VOUT/2 over the whole wave, its lowest and highest value and the
+# time of its first rise ("" if it never rises)
+proc bench::vsw_figures {time vsw vout} {
+    wave::Check $time $vsw
+    wave::Check $time $vout
+    set edges [wave::crossings $time $vsw [halves $vout]]
+    set opened {}
+    foreach edge $edges {
+        if {[lindex $edge 1] eq "rise"} {
+            set opened [lindex $edge 0]
+            break
+        }
+    }
+    dict create vsw_edges [llength $edges] vsw_opened $opened \
+        vsw_min [tcl::mathfunc::min {*}$vsw] vsw_max [tcl::mathfunc::max {*}$vsw]
+}
+
+# Forward and reverse charge through the switch in pC over the ramp of a supply_ramp
+# result, forward being from VRECT2 into VHP, and the reverse charge before VSW first
+# rose (all of it if VSW never rose), which the closed switch carried
+proc bench::ramp_charges {ramp} {
+    set setup [dict get $ramp setup]
+    set record [dict get $ramp record]
+    set time [dict get $record time]
+    set current [dict get $record current]
+    set from [dict get $setup ramp_at]
+    set to [dict get $setup ramp_end]
+    set q [charges $time $current $from $to]
+    set closed_to $to
+    if {[dict exists $ramp vsw_opened] && [dict get $ramp vsw_opened] ne ""} {
+        set closed_to [expr {max($from, min($to, [dict get $ramp vsw_opened]))}]
+    }
+    set closed 0.0
+    if {$closed_to > $from} {
+        set closed [dict get [charges $time $current $from $closed_to] reverse]
+    }
+    dict create forward_pc [expr {1e12 * [dict get $q forward]}] \
+        reverse_pc [expr {1e12 * [dict get $q reverse]}] reverse_closed_pc [expr {1e12 * $closed}]
+}
+
+# Turn-off delay (delay_deck) and, after it, the turn-on delay: a second run of the
+# same deck returns VRECT2 100 ns after VSW rose in the first. Options are
+# delay_deck's level and high_mv. An error names a switch that did not move.
+proc bench::turn_delays {folder code off_mv on_mv args} {
+    set first [spice::run [file join $folder off] \
+        [delay_deck $code $off_mv $on_mv {*}$args] {turnoff_delay_ns turnoff_at_s}]
+    set back_at [expr {[dict get $first turnoff_at_s] + 100e-9}]
+    set second [spice::run [file join $folder on] \
+        [delay_deck $code $off_mv $on_mv {*}$args back_at $back_at] {turnoff_delay_ns turnon_delay_ns}]
+    dict create turnoff_ns [dict get $first turnoff_delay_ns] turnon_ns [dict get $second turnon_delay_ns]
+}
+
+# A deck whose measure found no VSW edge fails with one of these words
+proc bench::Unswitched {message} {
+    regexp -nocase {meas.*failed|no such vector} $message
+}
+
+# Why a ramp fails the floor at one code, or "" if it holds: read by the tester with
+# exactly one edge and one VSW edge, and a threshold within tolerance of the code's
+# own threshold at 1.0 V
+proc bench::floor_verdict {ramp reference} {
+    variable supply_rows
+    dict with supply_rows {}
+    if {![dict exists $ramp mv]} {
+        return "no reading: [dict get $ramp message]"
+    }
+    if {[dict get $ramp edges] != $edges || [dict get $ramp vsw_edges] != $edges} {
+        return "[dict get $ramp edges] tester edges and [dict get $ramp vsw_edges] VSW edges"
+    }
+    set shift [expr {[dict get $ramp mv] - $reference}]
+    if {abs($shift) > $tolerance_mv} {
+        return [format "threshold %.2f mV, %+.2f mV from %.2f mV at 1.0 V" \
+            [dict get $ramp mv] $shift $reference]
+    }
+    return ""
+}
+
+# Lowest level on a grid of step volts between low (taken as failing, not run) and
+# high (run) at which check, a command prefix called with the level, returns 1,
+# by bisection with a fixed count. Assumes that a level that holds has every level
+# above it holding too. Returns floor ("" if high fails) and tried, {level ok} pairs.
+proc bench::bisect_floor {check low high step} {
+    foreach value [list $low $high $step] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$step <= 0 || $high <= $low} {
+        error "grid from $low to $high V by $step V is empty"
+    }
+    set bottom 0
+    set top [expr {int(round(($high - $low) / $step))}]
+    set tried {}
+    set ok [uplevel #0 [list {*}$check $high]]
+    lappend tried [list $high $ok]
+    if {!$ok} {
+        return [dict create floor {} tried $tried]
+    }
+    while {$top - $bottom > 1} {
+        set middle [expr {($top + $bottom) / 2}]
+        set level [expr {round(($low + $middle * $step) * 1e6) / 1e6}]
+        set ok [uplevel #0 [list {*}$check $level]]
+        lappend tried [list $level $ok]
+        if {$ok} {
+            set top $middle
+        } else {
+            set bottom $middle
+        }
+    }
+    dict create floor [expr {round(($low + $top * $step) * 1e6) / 1e6}] tried $tried
+}
+
+# One level of the floor search: at each code, a turn-off ramp from 60 mV above to
+# 20 mV below the code's threshold at 1.0 V, then, if it holds, the turn-off delay
+# from the ramp's hold level, which the tester found closes the switch. Stops at the
+# first code that fails, and says why on stderr.
+proc bench::floor_holds {folder references level} {
+    variable supply_rows
+    set sub [file join $folder [format "floor_%.3f" $level]]
+    dict for {code reference} $references {
+        set hi [expr {$reference + 60.0}]
+        set ramp [supply_ramp $sub fall $code level $level \
+            hi [expr {1e-3 * $hi}] lo [expr {1e-3 * ($reference - 20.0)}]]
+        set why [floor_verdict $ramp $reference]
+        if {$why eq ""} {
+            set mv [dict get $ramp mv]
+            set deck [delay_deck $code $mv [expr {$hi - 10.0}] level $level high_mv $hi]
+            try {
+                set delay [dict get [spice::run [file join $sub [format "delay_%+d" $code]] $deck \
+                    turnoff_delay_ns] turnoff_delay_ns]
+                if {$delay > [dict get $supply_rows delay_ns]} {
+                    set why [format "turn-off delay %.1f ns" $delay]
+                }
+            } on error {message} {
+                if {![Unswitched $message]} {
+                    error $message
+                }
+                set why "no turn-off after the step"
+            }
+        }
+        if {$why ne ""} {
+            puts stderr [format "floor: VOUT %.3f V fails at code %+d: %s" $level $code $why]
+            return 0
+        }
+    }
+    return 1
+}
+
+# The comparator's floor at this corner: turn-off thresholds at codes -7, 0 and +7
+# at VOUT 1.0 V on the whole tester ramp, then bisect_floor over 10 mV steps from
+# 0.29 V (taken as failing) to 1.0 V, seven levels and the top. Returns the floor
+# ("" if 1.0 V itself fails), the references and the levels tried.
+proc bench::comparator_floor {folder} {
+    set references [dict create]
+    foreach code {-7 0 7} {
+        set ramp [supply_ramp [file join $folder reference] fall $code level 1.0]
+        if {![dict exists $ramp mv]} {
+            error "no threshold at code $code and VOUT 1.0 V: [dict get $ramp message]"
+        }
+        dict set references $code [dict get $ramp mv]
+    }
+    set search [bisect_floor [list bench::floor_holds $folder $references] 0.29 1.0 0.01]
+    dict set search references $references
+    return $search
+}
+
+# Summary of the turn-off ramps at several levels, a dict name -> supply_ramp result:
+# the smallest and largest threshold (only when every ramp was read), the smallest and
+# largest VSW edge count, and the number of ramps the tester could not read.
+proc bench::supply_summary {ramps} {
+    if {[dict size $ramps] == 0} {
+        error "no ramps to sum up"
+    }
+    set thresholds {}
+    set counts {}
+    set unread 0
+    dict for {name ramp} $ramps {
+        lappend counts [dict get $ramp vsw_edges]
+        if {[dict exists $ramp mv]} {
+            lappend thresholds [dict get $ramp mv]
+        } else {
+            incr unread
+        }
+    }
+    set result [dict create edges_min [tcl::mathfunc::min {*}$counts] \
+        edges_max [tcl::mathfunc::max {*}$counts] unread $unread]
+    if {$unread == 0} {
+        dict set result threshold_min_mv [tcl::mathfunc::min {*}$thresholds]
+        dict set result threshold_max_mv [tcl::mathfunc::max {*}$thresholds]
+    }
+    return $result
+}
+
+# A level as part of a figure's name: 0.8 -> 0p8, 1.5 -> 1p5
+proc bench::level_name {level} {
+    string map {. p} [format %g $level]
 }

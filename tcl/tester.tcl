@@ -115,7 +115,9 @@ proc tester::Check {record plan} {
     }
     set first [lindex $time 0]
     set last [lindex $time end]
-    if {$first > [dict get $plan closed_from] || $last < [dict get $plan stop] - [dict get $plan sample]} {
+    # A thousandth of a sample of slack for a stop time that does not fall on the grid
+    # by rounding (a window of 80 mV from hi and lo taken off another reading)
+    if {$first > [dict get $plan closed_from] || $last < [dict get $plan stop] - 1.001 * [dict get $plan sample]} {
         error "ramp record runs from $first to $last s, short of the plan's 0 to [dict get $plan stop] s"
     }
 }
@@ -131,8 +133,12 @@ proc tester::Check {record plan} {
 # current step, and a sample caught there can still count on the edge's near side.
 # The reading is therefore taken at the last sample at least the guard time (one
 # sample, 0.05 mV of a 1 mV/us ramp) before the last sample on the near side.
+#
+# A ramp with two or more edges fails the part. A bench that judges the edge count
+# by a row of its own (comparator_supply) passes first 1, and the reading is then
+# taken at the first edge; the result always holds the count of edges.
 
-proc tester::measure {record plan} {
+proc tester::measure {record plan {first 0}} {
     Check $record $plan
     set direction [dict get $plan direction]
     set from [dict get $plan closed_from]
@@ -184,7 +190,7 @@ proc tester::measure {record plan} {
     if {[llength $edges] == 0} {
         error "no edge on the $direction ramp: the switch stayed [lindex $ends 0]"
     }
-    if {[llength $edges] > 1} {
+    if {[llength $edges] > 1 && !$first} {
         set times {}
         foreach edge $edges {
             lappend times [format %.3f [expr {1e6 * [lindex $edge 0]}]]
@@ -202,7 +208,7 @@ proc tester::measure {record plan} {
         error "the $direction edge at [format %.3f [expr {1e6 * $t_edge}]] us comes too early in the ramp to read"
     }
     dict create mv [expr {1e3 * [lindex [dict get $record vdiff] $index]}] t_edge $t_edge \
-        t_read [lindex $time $index] siemens $siemens
+        t_read [lindex $time $index] siemens $siemens edges [llength $edges]
 }
 
 # RAMPS

@@ -242,6 +242,22 @@ test fail-early-edge {an edge as the ramp starts leaves nothing to read} -body {
     tester::measure $data $setup
 } -returnCodes error -match glob -result {*too early in the ramp*}
 
+test first-reads-chatter {with first 1 a chattering ramp reads at its first edge and counts three} -body {
+    lassign [record [part {0 10.0} chatter {100e-6 101e-6}] fall 0] data setup
+    set reading [tester::measure $data $setup 1]
+    list [near [dict get $reading mv] [reading [part {0 10.0}] fall 0] 1e-9] [dict get $reading edges]
+} -result {1 3}
+
+test first-one-edge {a clean ramp counts one edge, with first or without} -body {
+    lassign [record [part {0 10.0}] fall 0] data setup
+    list [dict get [tester::measure $data $setup] edges] [dict get [tester::measure $data $setup 1] edges]
+} -result {1 1}
+
+test first-no-edge {with first 1 a ramp with no edge still fails} -body {
+    lassign [record [part {0 -1000.0}] fall 0] data setup
+    tester::measure $data $setup 1
+} -returnCodes error -match glob -result {*no edge on the fall ramp*}
+
 test fail-instrument {an instrument failure propagates} -body {
     reading {failing "ngspice died"} fall 0
 } -returnCodes error -result {ngspice died}
@@ -267,6 +283,21 @@ test record-short {a record that stops before the plan fails} -body {
     }
     tester::measure $data $setup
 } -returnCodes error -match glob -result {*short of the plan*}
+
+test record-rounded-stop {a record ending a rounding short of the last sample is whole} -body {
+    set setup [tester::plan fall {hi 0.047000000000000003 lo -0.033}]
+    dict set setup pins [trim::pins 0]
+    dict set setup code 0
+    set data [synthetic [dict create thresholds {0 10.0} hysteresis 20.0 ron 900.0 chatter {} kick 0 late 0] $setup]
+    set last [expr {[dict get $setup stop] - 1.0000001 * [dict get $setup sample]}]
+    set time [lrange [dict get $data time] 0 end-1]
+    lset time end $last
+    foreach name {time vdiff current} {
+        dict set data $name [lrange [dict get $data $name] 0 [expr {[llength $time] - 1}]]
+    }
+    dict set data time $time
+    near [dict get [tester::measure $data $setup] mv] 10.0 0.2
+} -result 1
 
 test record-missing-name {a record without a current fails} -body {
     lassign [record [part {0 10.0}] fall 0] data setup

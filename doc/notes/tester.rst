@@ -62,7 +62,9 @@ Detection and reading:
   The sign makes thresholds on either side of 0 V read alike, since a closed switch
   below 0 V carries reverse current.
 - Edges are counted from the last microsecond of the hold before the ramp to the
-  end. Exactly one edge is a measurement.
+  end. Exactly one edge is a measurement. A bench that judges the count by a row of
+  its own (comparator_supply) asks for the reading at the first of several edges,
+  and the count comes back with every reading.
 - The threshold is VRECT2 - VOUT at the pins one sample (50 ns) before the last
   sample on the near side of the edge. This is the comparator's input as it trips,
   before the path current's step through the 100 ohm moves the VRECT2 pin.
@@ -113,7 +115,8 @@ the same mismatch only when the device list is identical.
    * - core
      - path_core through its own ports, EN and EN_B driven from the start
      - 5 us
-     - threshold, trim_span, path_core_delay, core_levels
+     - threshold, trim_span, path_core_delay, core_levels, comparator_supply,
+       below_floor
    * - macro
      - aldharvest through its pins, powered up from 0 V in 1 us
      - 15 us

@@ -185,6 +185,8 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | network_only | the board network into that fitted load |
 | hp_reverse | hp_rectifier's reverse current with VRECT2 held at 1.25 V under -13 dBm drive |
 | path_core_delay | path_core's turn-off and turn-on thresholds at code 0 on the trim_span ramp, then VRECT2 from 10 mV above the turn-on threshold stepped to 10 mV below the turn-off threshold; the turn-off delay and the supply current |
+| comparator_supply | path_core alone: trim search at VOUT 1.0 V, the comparator's floor (bisection on a 10 mV grid from 0.3 to 1.0 V, codes -7, 0 and +7: one VSW edge on a turn-off ramp, threshold within 5 mV of the code's own at 1.0 V, turn-off delay at most 400 ns), then with the code found the turn-off threshold and VSW edges at the floor, 0.8, 1.0, 1.2 and 1.5 V, and at the floor and 1.5 V the turn-off delay and the turn-on delay after VRECT2 returns 100 ns later to 20 mV above the turn-on threshold |
+| below_floor | path_core alone, the same trim search and floor search, then VOUT 100 mV below the floor with EN high and VRECT2 ramped through 100 ohm at 1 mV/us from 80 mV above to 80 mV below VOUT; reverse and forward charge over the ramp and VSW's range |
 | detector_trip | the detector's trips on a slow VOUT ramp, its current and DIS |
 | off_start | the harvester from 0 V at -8 dBm with DIS low for 10 us; EN edges, and the time and VOUT of the EN rise |
 | model_pce | trim search, the block benches and the fit of the Verilog-A model, then the model harvester and the transistor harvester at -8 dBm with the code found; PCE of both and `error_pts`, their difference (doc/notes/model.rst) |
