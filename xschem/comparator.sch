@@ -179,12 +179,12 @@ C {lab_pin.sym} -20 2600 0 0 {name=l154 lab=vbn}
 C {lab_pin.sym} 20 2630 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 20 2600 0 0 {name=l156 lab=vss}
 T {one unit (W 1 L 4) and a third (W 1 L 16) on vrs put the untrimmed turn-off threshold near 10 mV} 40 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MNHS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2860 0 0 {name=MNHS L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 0 {name=l157 lab=vrs}
 C {lab_pin.sym} -20 2860 0 0 {name=l158 lab=close_b}
 C {lab_pin.sym} 20 2890 0 0 {name=l159 lab=leg_h}
 C {lab_pin.sym} 20 2860 0 0 {name=l160 lab=vss}
-T {three units on the VRECT2 side while the switch is open, about 20 mV of hysteresis, well above the 8 mV load step of a 100 ohm source at code +7} 40 2785 0 0 0.2 0.2 {}
+T {three units on the VRECT2 side while the switch is open, about 20 mV of hysteresis, well above the 8 mV load step of a 100 ohm source at code +7. Its switch MNHS is lvt as the trim switches, so the hysteresis holds at the floor} 40 2785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 2860 0 0 {name=MNHUA L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 2830 0 0 {name=l161 lab=leg_h}
 C {lab_pin.sym} 260 2860 0 0 {name=l162 lab=vbn}
@@ -200,22 +200,22 @@ C {lab_pin.sym} 860 2830 0 0 {name=l169 lab=leg_h}
 C {lab_pin.sym} 820 2860 0 0 {name=l170 lab=vbn}
 C {lab_pin.sym} 860 2890 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 860 2860 0 0 {name=l172 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3120 0 0 {name=CHK model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3120 0 0 {name=CHK model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3090 0 0 {name=l173 lab=kick}
 C {lab_pin.sym} 0 3150 0 0 {name=l174 lab=vrs}
-T {4.5 x 4.5 MIM (43 fF) from kick steps vrs by the full hysteresis at once. The leg alone takes 1.4 us, and the load step reopened the switch meanwhile} 40 3045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3380 0 0 {name=MNTP0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3.6 x 3.6 MIM (27 fF) from kick steps vrs by the hysteresis at once (13 mV at VOUT 1.0 V, 20 mV at 1.5 V). The leg alone takes 1.4 us, and the load step reopened the switch meanwhile. A larger kick overshoots the leg at high VOUT and slows a turn-on that follows soon after a turn-off} 40 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3380 0 0 {name=MNTP0 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 3350 0 0 {name=l175 lab=vrs}
 C {lab_pin.sym} -20 3380 0 0 {name=l176 lab=trimp0}
 C {lab_pin.sym} 20 3410 0 0 {name=l177 lab=legp0}
 C {lab_pin.sym} 20 3380 0 0 {name=l178 lab=vss}
-T {trimp legs: one unit sink per step, each its own instance, minimum-size switches} 40 3305 0 0 0.2 0.2 {}
+T {trimp legs: one unit sink per step, each its own instance. lvt switches at L 0.5, so a leg still passes its unit at the floor (a regular switch at 0.6 V and ss_cold lost most of it and shrank the code +7 threshold by 35 mV) and leaks only pA while off} 40 3305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 3380 0 0 {name=MNUP0A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 3350 0 0 {name=l179 lab=legp0}
 C {lab_pin.sym} 260 3380 0 0 {name=l180 lab=vbn}
 C {lab_pin.sym} 300 3410 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 300 3380 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3640 0 0 {name=MNTP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3640 0 0 {name=MNTP1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 0 {name=l183 lab=vrs}
 C {lab_pin.sym} -20 3640 0 0 {name=l184 lab=trimp1}
 C {lab_pin.sym} 20 3670 0 0 {name=l185 lab=legp1}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 580 3610 0 0 {name=l191 lab=legp1}
 C {lab_pin.sym} 540 3640 0 0 {name=l192 lab=vbn}
 C {lab_pin.sym} 580 3670 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 580 3640 0 0 {name=l194 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3900 0 0 {name=MNTP2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=MNTP2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 0 {name=l195 lab=vrs}
 C {lab_pin.sym} -20 3900 0 0 {name=l196 lab=trimp2}
 C {lab_pin.sym} 20 3930 0 0 {name=l197 lab=legp2}
@@ -255,18 +255,18 @@ C {lab_pin.sym} 1140 3870 0 0 {name=l211 lab=legp2}
 C {lab_pin.sym} 1100 3900 0 0 {name=l212 lab=vbn}
 C {lab_pin.sym} 1140 3930 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 1140 3900 0 0 {name=l214 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4160 0 0 {name=MNTN0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4160 0 0 {name=MNTN0 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 4130 0 0 {name=l215 lab=vos}
 C {lab_pin.sym} -20 4160 0 0 {name=l216 lab=trimn0}
 C {lab_pin.sym} 20 4190 0 0 {name=l217 lab=legn0}
 C {lab_pin.sym} 20 4160 0 0 {name=l218 lab=vss}
-T {trimn legs: one unit sink per step, each its own instance, minimum-size switches} 40 4085 0 0 0.2 0.2 {}
+T {trimn legs: one unit sink per step, each its own instance, switches as the trimp legs} 40 4085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 4160 0 0 {name=MNUN0A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 4130 0 0 {name=l219 lab=legn0}
 C {lab_pin.sym} 260 4160 0 0 {name=l220 lab=vbn}
 C {lab_pin.sym} 300 4190 0 0 {name=l221 lab=vss}
 C {lab_pin.sym} 300 4160 0 0 {name=l222 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4420 0 0 {name=MNTN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4420 0 0 {name=MNTN1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 4390 0 0 {name=l223 lab=vos}
 C {lab_pin.sym} -20 4420 0 0 {name=l224 lab=trimn1}
 C {lab_pin.sym} 20 4450 0 0 {name=l225 lab=legn1}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 580 4390 0 0 {name=l231 lab=legn1}
 C {lab_pin.sym} 540 4420 0 0 {name=l232 lab=vbn}
 C {lab_pin.sym} 580 4450 0 0 {name=l233 lab=vss}
 C {lab_pin.sym} 580 4420 0 0 {name=l234 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4680 0 0 {name=MNTN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4680 0 0 {name=MNTN2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 4650 0 0 {name=l235 lab=vos}
 C {lab_pin.sym} -20 4680 0 0 {name=l236 lab=trimn2}
 C {lab_pin.sym} 20 4710 0 0 {name=l237 lab=legn2}
@@ -343,7 +343,7 @@ C {lab_pin.sym} -20 5720 0 0 {name=l278 lab=fall}
 C {lab_pin.sym} 20 5750 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 20 5720 0 0 {name=l280 lab=vss}
 T {fall detector: lvt input against a three-unit PMOS source, so det recovers in tens of ns after a turn-off} 40 5645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 5720 0 0 {name=MPDET L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 5720 0 0 {name=MPDET L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 5750 0 0 {name=l281 lab=det}
 C {lab_pin.sym} 260 5720 0 0 {name=l282 lab=vbp}
 C {lab_pin.sym} 300 5690 0 0 {name=l283 lab=vout}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 260 5980 0 0 {name=l290 lab=en}
 C {lab_pin.sym} 300 5950 0 0 {name=l291 lab=vout}
 C {lab_pin.sym} 300 5980 0 0 {name=l292 lab=vout}
 T {logic in lvt so it switches in tens of ns at the floor (0.6 V at ss_cold). PMOS at L 1, where an lvt PMOS leaks about 3 nA/um at ff_hot and 1.5 V; NMOS at L 0.5, a few pA} 40 6165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 6240 0 0 {name=MPI3 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 6240 0 0 {name=MPI3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 6270 0 0 {name=l301 lab=fall_x}
 C {lab_pin.sym} 540 6240 0 0 {name=l302 lab=det}
 C {lab_pin.sym} 580 6210 0 0 {name=l303 lab=vout}
@@ -364,18 +364,18 @@ C {lab_pin.sym} 860 6210 0 0 {name=l305 lab=fall_x}
 C {lab_pin.sym} 820 6240 0 0 {name=l306 lab=det}
 C {lab_pin.sym} 860 6270 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 860 6240 0 0 {name=l308 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6500 0 0 {name=MPN1 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6500 0 0 {name=MPN1 L=1 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 6530 0 0 {name=l309 lab=nor1}
 C {lab_pin.sym} -20 6500 0 0 {name=l310 lab=en_b}
 C {lab_pin.sym} 20 6470 0 0 {name=l311 lab=vout}
 C {lab_pin.sym} 20 6500 0 0 {name=l312 lab=vout}
 T {NOR3 closes once the comparison says VRECT2 is above the threshold, the hold has ended and en is high. fall_x nearest the output} 40 6425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 6500 0 0 {name=MPN2 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 6500 0 0 {name=MPN2 L=1 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 6530 0 0 {name=l313 lab=nor2}
 C {lab_pin.sym} 260 6500 0 0 {name=l314 lab=hold}
 C {lab_pin.sym} 300 6470 0 0 {name=l315 lab=nor1}
 C {lab_pin.sym} 300 6500 0 0 {name=l316 lab=vout}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 6500 0 0 {name=MPN4 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 6500 0 0 {name=MPN4 L=1 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 6530 0 0 {name=l321 lab=close}
 C {lab_pin.sym} 820 6500 0 0 {name=l322 lab=fall_x}
 C {lab_pin.sym} 860 6470 0 0 {name=l323 lab=nor2}
@@ -432,7 +432,7 @@ C {lab_pin.sym} 260 7460 0 0 {name=ln10 lab=mir}
 C {lab_pin.sym} 300 7490 0 0 {name=ln11 lab=vss}
 C {lab_pin.sym} 300 7460 0 0 {name=ln12 lab=vss}
 T {mirror load: MPR current, copied by MNM2, pulls fall down against MPF. The decision is a comparison of the halves' currents, so its level at balance does not follow VOUT. lvt W 0.5 L 4 keeps mir above the CG source-gate drop, so at low VOUT MPR runs out of headroom before the sinks do and the switch stays open} 40 7385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 7720 0 0 {name=MNCM L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 7720 0 0 {name=MNCM L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 7690 0 0 {name=ln13 lab=fall}
 C {lab_pin.sym} -20 7720 0 0 {name=ln14 lab=fall}
 C {lab_pin.sym} 20 7750 0 0 {name=ln15 lab=cmx}

@@ -15,23 +15,23 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=close}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vout}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vout}
 T {first stage small to load close lightly. lvt throughout the first two stages, so the chain still switches in tens of ns at the floor (0.6 V at ss_cold), where pfet_01v8 barely conducts. PMOS at L 1 to hold leakage near 3 nA/um at ff_hot, NMOS at L 0.5 (pA)} 40 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 0 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 0 0 0 {name=MN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=d1}
 C {lab_pin.sym} 260 0 0 0 {name=l6 lab=close}
 C {lab_pin.sym} 300 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 300 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MP2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MP2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=d2}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=d1}
 C {lab_pin.sym} 20 230 0 0 {name=l11 lab=vout}
 C {lab_pin.sym} 20 260 0 0 {name=l12 lab=vout}
-T {MP2 at W 2 only charges d2 on a turn-on, so it stays narrow to cut its off leakage while the switch is open} 40 185 0 0 0.2 0.2 {}
+T {MP2 (4/1) only charges d2 on a turn-on. At W 2 it set half of a 470 ns turn-on at the floor at ss_cold, and W 4 leaks about 10 nA at ff_hot and 1.5 V while the switch is open} 40 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 260 0 0 {name=MN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 230 0 0 {name=l13 lab=d2}
 C {lab_pin.sym} 260 260 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 300 290 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 300 260 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MP3 L=0.35 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MP3 L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l17 lab=vsw}
 C {lab_pin.sym} -20 520 0 0 {name=l18 lab=d2}
 C {lab_pin.sym} 20 490 0 0 {name=l19 lab=vout}
