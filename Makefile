@@ -1,8 +1,8 @@
 SHELL := /bin/bash
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x
 NETLIST := build/netlist
-LEAVES := lp_rectifier hp_rectifier detector comparator driver path_switch
-CELLS := lp_rectifier hp_rectifier detector path_core
+LEAVES := lp_rectifier hp_rectifier detector comparator driver path_switch trim_bias
+CELLS := lp_rectifier hp_rectifier detector path_core trim_bias
 CONFIG := signoff/aldharvest.toml
 
 .PHONY: all netlists layout osdi picture test unit signoff sweep bench crossings power-ramp \
@@ -80,7 +80,7 @@ bench: netlists osdi
 RECORDS := build/records
 CROSSINGS := records/crossings.toml
 JOBS ?= 2
-CROSSING_BENCHES := rect_fit hp_reverse detector_trip path_core_delay core_levels
+CROSSING_BENCHES := rect_fit hp_reverse detector_trip path_core_delay core_levels trim_bias_start
 
 # ff_hot_low runs a second time with VOUT held at the lower trip that detector_trip
 # measured there at 1.0 V
