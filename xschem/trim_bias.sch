@@ -311,6 +311,6 @@ T {lvt kick device pulls the mirror gates down from the zero-current state. lvt 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2860 0 0 {name=MNSE L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 2830 0 0 {name=l217 lab=ks}
 C {lab_pin.sym} 820 2860 0 0 {name=l218 lab=en}
-C {lab_pin.sym} 860 2890 0 0 {name=l219 lab=vss}
+C {lab_pin.sym} 860 2890 0 0 {name=l219 lab=vr}
 C {lab_pin.sym} 860 2860 0 0 {name=l220 lab=vss}
-T {opens the kick path while disabled, when kick and the mirror gates both sit at VOUT} 880 2785 0 0 0.2 0.2 {}
+T {kick current returns through the setting resistor, which limits it to tens of nA. Returned to vss it reached several uA at VOUT 1.5 V and the step overshot 100 times} 880 2785 0 0 0.2 0.2 {}
