@@ -1,8 +1,8 @@
 * trim_bias_start: trim_bias enabled twice from zero current, loaded by 15 unit sinks
 
 * TIMING
-* Each enable follows 20 us with the cell disabled and its nodes discharged. The two
-* windows are long enough for the slowest start seen at ss_cold with margin.
+* Each enable follows 20 us with the cell disabled and its nodes discharged. Each
+* enabled window is 60 us, against at most 44 us to settle at the cell's floor.
 .param t_en1=20u t_dis=80u t_en2=100u t_end=160u edge=20n
 .csparam t_en1={t_en1}
 .csparam t_dis={t_dis}

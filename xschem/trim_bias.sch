@@ -21,7 +21,7 @@ C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=vbt}
 C {lab_pin.sym} 260 0 0 0 {name=l6 lab=vout}
 C {lab_pin.sym} 300 30 0 0 {name=l7 lab=dn}
 C {lab_pin.sym} 300 0 0 0 {name=l8 lab=vss}
-T {gate on VOUT holds the drain of MN1 one gate drop below VOUT up to vbt. At the floor MN1 then sits near 0.1 V like a starved sink and the sinks' own drain-voltage gain over VOUT is partly cancelled} 320 -75 0 0 0.2 0.2 {}
+T {gate on VOUT holds the drain of MN1 a gate drop below VOUT, at most at vbt. At the floor MN1 then runs near 0.1 V of drain voltage, which cancels part of the trim units' gain over VOUT} 320 -75 0 0 0.2 0.2 {}
 T {DEGENERATED BRANCH} -60 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN2A L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l9 lab=x}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1980 230 0 0 {name=l37 lab=x}
 C {lab_pin.sym} 1940 260 0 0 {name=l38 lab=vbt}
 C {lab_pin.sym} 1980 290 0 0 {name=l39 lab=vr}
 C {lab_pin.sym} 1980 260 0 0 {name=l40 lab=vss}
-T {K = 8 units, each its own instance. UT ln 8 is 49 mV at 0 C, large against the unit mismatch} 40 185 0 0 0.2 0.2 {}
+T {K = 8 units, each its own instance. UT ln 8 is 49 mV at 0 C} 40 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 520 0 0 {name=MNC2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l41 lab=pg}
 C {lab_pin.sym} -20 520 0 0 {name=l42 lab=vbt}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l43 lab=x}
 C {lab_pin.sym} 20 520 0 0 {name=l44 lab=vss}
 T {lvt cascode on vbt keeps the drains of the eight units near 0.15 V, so VOUT does not move their current} 40 445 0 0 0.2 0.2 {}
 T {SETTING RESISTOR} -60 640 0 0 0.3 0.3 {}
-T {44 x 165 um res_high_po at W 0.35, 11 times the trim string, so the step is UT ln 8 x 4 / 44 and the resistor corner cancels. 44 puts the step near 6 mV at 0 C} 40 705 0 0 0.2 0.2 {}
+T {44 x 165 um res_high_po at W 0.35, 11 times the trim string, so the step is the drop here times 4 / 44 and the resistor corner cancels. 44 puts the step between 5.9 and 7.7 mV over the corners} 40 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=RS1 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 750 0 0 {name=l45 lab=vr}
 C {lab_pin.sym} 0 810 0 0 {name=l46 lab=rs1}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 20 2370 0 0 {name=l177 lab=d1}
 C {lab_pin.sym} -20 2340 0 0 {name=l178 lab=pg}
 C {lab_pin.sym} 20 2310 0 0 {name=l179 lab=vp}
 C {lab_pin.sym} 20 2340 0 0 {name=l180 lab=vout}
-T {self-cascoded lvt mirror: the W 4 L 8 top device runs at a few tens of mV and its W 20 L 0.5 partner takes the VOUT swing. A plain L 8 mirror moved the unit current 5% per 0.5 V of VOUT} 40 2265 0 0 0.2 0.2 {}
+T {self-cascoded lvt mirror: the W 4 L 8 top device runs at a few tens of mV and its W 20 L 0.5 partner takes the VOUT swing. A plain L 8 mirror moved the unit current about 5% per 0.5 V of VOUT} 40 2265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2340 0 0 {name=MP1C L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 2370 0 0 {name=l181 lab=vbt}
 C {lab_pin.sym} 260 2340 0 0 {name=l182 lab=pg}
@@ -307,10 +307,10 @@ C {lab_pin.sym} 580 2830 0 0 {name=l213 lab=pg}
 C {lab_pin.sym} 540 2860 0 0 {name=l214 lab=kick}
 C {lab_pin.sym} 580 2890 0 0 {name=l215 lab=ks}
 C {lab_pin.sym} 580 2860 0 0 {name=l216 lab=vss}
-T {lvt kick device pulls the mirror gates down from the zero-current state. lvt because a standard device with its gate at 0.6 V did not start the cell at ss and 0 C} 600 2785 0 0 0.2 0.2 {}
+T {kick device pulls the mirror gates down from the zero-current state. lvt, as is MNSE, because standard devices with their gates at 0.6 V did not start the cell at ss and 0 C} 600 2785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2860 0 0 {name=MNSE L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 2830 0 0 {name=l217 lab=ks}
 C {lab_pin.sym} 820 2860 0 0 {name=l218 lab=en}
 C {lab_pin.sym} 860 2890 0 0 {name=l219 lab=vr}
 C {lab_pin.sym} 860 2860 0 0 {name=l220 lab=vss}
-T {kick current returns through the setting resistor, which limits it to tens of nA. Returned to vss it reached several uA at VOUT 1.5 V and the step overshot 100 times} 880 2785 0 0 0.2 0.2 {}
+T {kick current returns through the setting resistor, which limits it to tens of nA. Returned to vss it reached several uA at VOUT 1.5 V and the step overshot up to 150 times} 880 2785 0 0 0.2 0.2 {}

@@ -141,6 +141,7 @@ comparator's thresholds by about 7 mV a step.
 | comparator | xschem/comparator.sch | two PMOS common-gate halves with one trimmed input offset, hysteresis leg, start-up hold, and a replica-biased lvt clamp that holds the falling half's output just below its detector's trip |
 | driver | xschem/driver.sch | three tapered inverters on VOUT, the last on an EN-gated foot, and an lvt pull-up that holds VSW at VOUT while EN is low |
 | path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector and a well tie to VRECT2 while closed |
+| trim_bias | xschem/trim_bias.sch | PTAT unit current for the comparator's trim legs: a subthreshold beta multiplier over a res_high_po resistor with a self-cascoded lvt mirror and a start-up kick; not yet wired into the comparator |
 | path_core | spice/path_core.spice | comparator, driver and switch; drawn by layout/path_core.tcl |
 | aldharvest | spice/aldharvest.spice | the macro, with Cstore and estimated wire loads |
 
@@ -186,6 +187,7 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | hp_reverse | hp_rectifier's reverse current with VRECT2 held at 1.25 V under -13 dBm drive |
 | path_core_delay | path_core's turn-off and turn-on thresholds at code 0 on the trim_span ramp, then VRECT2 from 10 mV above the turn-on threshold stepped to 10 mV below the turn-off threshold; the turn-off delay and the supply current |
 | detector_trip | the detector's trips on a slow VOUT ramp, its current and DIS |
+| trim_bias_start | trim_bias with 15 unit sinks, each through a 4 x 165 um string, enabled twice from zero current at the cell's floor, at vdd and at 1.5 V; the step, the unit current, the time to within 5%, and the supply current enabled and disabled (doc/notes/trim_bias.rst) |
 | off_start | the harvester from 0 V at -8 dBm with DIS low for 10 us; EN edges, and the time and VOUT of the EN rise |
 | model_pce | trim search, the block benches and the fit of the Verilog-A model, then the model harvester and the transistor harvester at -8 dBm with the code found; PCE of both and `error_pts`, their difference (doc/notes/model.rst) |
 
