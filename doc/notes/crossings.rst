@@ -44,6 +44,10 @@ neighbours at 1.0 V, at VOUT equal to the lower trip (taken from its own run of 
 ``detector_trip`` deck at the same corner) and at 1.45 V, the top of the detector's
 range. The trim step at each level is the larger of the two steps around the code.
 
+``trim_bias_start`` runs the trim bias cell at its floor, at 1.0 V and at 1.5 V at
+each crossing. It is not yet part of the comparator, so it is reported in note Trim
+bias rather than below.
+
 Results
 -------
 
