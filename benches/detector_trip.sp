@@ -20,7 +20,12 @@ Xdet vout dis en en_b 0 detector
 Cen en 0 5f
 Cen_b en_b 0 5f
 
-.save v(vout) v(en) v(en_b) i(Vsrc)
+* The pull-up's drain current is read by its instance name, so a drawn detector needs the
+* extracted name here.
+.save v(vout) v(en) v(en_b) i(Vsrc) v(xdet.sense) @m.xdet.xmpu.msky130_fd_pr__pfet_01v8_hvt[id]
+* Gear integration, because the trapezoidal rule rang on trigger at VOUT near 0.37 V and
+* counted false EN edges.
+.option method=gear
 .tran 2u {fall_end} 0 5u
 
 .control
@@ -63,17 +68,27 @@ if en_settled lt 0.9*vhold
 end
 
 * FIGURES
+* The sense current at a trip is the pull-up's current where sense crosses half of VOUT,
+* which is then also the current of the sinks.
 meas tran trip_up find v(vout) when half=0 rise=1
 meas tran trip_down find v(vout) when half=0 fall=1 td=$&fall_start
+let sense_half = v(xdet.sense) - 0.5*v(vout)
+let pull_up = @m.xdet.xmpu.msky130_fd_pr__pfet_01v8_hvt[id]
+meas tran sense_up find pull_up when sense_half=0 rise=1
+meas tran sense_down find pull_up when sense_half=0 fall=1 td=$&fall_start
 let trip_up_v = trip_up
 let trip_down_v = trip_down
 let hysteresis_mv = (trip_up - trip_down)*1000
 let idd_na = -iavg*1e9
+let sense_up_na = abs(sense_up)*1e9
+let sense_down_na = abs(sense_down)*1e9
 let dis_ok = (en_max_dis lt 0.1*vhold) * (en_b_min_dis gt 0.9*vhold)
 echo "trip_up_v = $&trip_up_v"
 echo "trip_down_v = $&trip_down_v"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "idd_na = $&idd_na"
+echo "sense_up_na = $&sense_up_na"
+echo "sense_down_na = $&sense_down_na"
 echo "dis_ok = $&dis_ok"
 .endc
 .end

@@ -9,25 +9,31 @@ C {ipin.sym} -600 -370 0 0 {name=p2 lab=dis}
 C {opin.sym} -600 -340 0 0 {name=p3 lab=en}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=en_b}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=vss}
-T {PULL-UP AND HOLD LEG} -60 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MPU L=3 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {PULL-UP AND HYSTERESIS SINK} -60 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MPU L=0.8 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=vout}
 C {lab_pin.sym} 20 -370 0 0 {name=l2 lab=sense}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vout}
-T {Single hvt device at VSG = VOUT, the one-device side of the comparison. 8.6/3 puts the upper trip near 0.80 V at tt. L=3 rather than 2 cuts its fall with temperature from about 0.3 to 0.2 mV/K} 60 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -200 0 0 {name=MPH L=0.5 W=6.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=vout}
-C {lab_pin.sym} 20 -170 0 0 {name=l6 lab=hold}
-C {lab_pin.sym} -20 -200 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vout}
-T {Hold leg, nine to ten pull-ups while on at tt and ss_cold, for about 120 mV of hysteresis. L=0.5 keeps its drain small on sense} 60 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPW L=1.7 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=hold}
-C {lab_pin.sym} 20 30 0 0 {name=l10 lab=sense}
-C {lab_pin.sym} -20 0 0 0 {name=l11 lab=release}
-C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vout}
-T {Closes the hold leg while release is low. This regular device limits the hold current to about five pull-ups at ff_hot, so the hysteresis does not grow with temperature. 1.26/1.7 rather than 0.42/2 for matching} 60 -40 0 0 0.2 0.2 {}
+T {Single hvt device at VSG = VOUT, the one-device side of the comparison. 8.6/0.8 puts the lower trip near 0.70 V at tt. At this length its threshold falls faster with temperature than at L=3, so the trips sit about 60 mV higher at ss_cold than at ff_hot} 60 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MNW L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=sense}
+C {lab_pin.sym} 20 -170 0 0 {name=l6 lab=hyst_cascode}
+C {lab_pin.sym} -20 -200 0 0 {name=l7 lab=release}
+C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
+T {Switches the hysteresis sink onto sense while release is high. Minimum size keeps its drain small on sense, and lvt so that it conducts at 0.6 V and ss_cold} 60 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNCH L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=hyst_cascode}
+C {lab_pin.sym} 20 30 0 0 {name=l10 lab=hyst_sink}
+C {lab_pin.sym} -20 0 0 0 {name=l11 lab=stack}
+C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
+T {Cascode of twenty MNC units, so the hysteresis sink sees the reference VDS} 60 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNSH L=0.65 W=192 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l117 lab=hyst_sink}
+C {lab_pin.sym} 20 230 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l119 lab=mirror}
+C {lab_pin.sym} 20 200 0 0 {name=l120 lab=vss}
+T {Twenty MND3 units while the detector is off, for a DC hysteresis of about 90 mV at ss_cold and 130 mV at ff_hot. The pull-up has no leg to fight on the way down. Its gate area holds mirror after a fast fall, so the sinks keep their earlier current for microseconds, hundreds of them at ss_cold} 60 160 0 0 0.2 0.2 {}
 T {DIODE STACK AND SINK} 340 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MND1 L=0.5 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l13 lab=vout}
@@ -79,7 +85,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l47 lab=mirror}
 C {lab_pin.sym} 1120 0 0 0 {name=l48 lab=vss}
 T {Three copies of MND3, each its own instance for its own mismatch draw. The pull-up trips against three stack currents} 640 100 0 0 0.2 0.2 {}
 T {RELEASE AND BUFFER} 1340 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MPR L=0.7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MPR L=0.7 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 0 {name=l49 lab=vout}
 C {lab_pin.sym} 1420 -370 0 0 {name=l50 lab=release}
 C {lab_pin.sym} 1380 -400 0 0 {name=l51 lab=sense}
@@ -89,7 +95,7 @@ C {lab_pin.sym} 1420 -230 0 0 {name=l53 lab=release}
 C {lab_pin.sym} 1420 -170 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1380 -200 0 0 {name=l55 lab=sense}
 C {lab_pin.sym} 1420 -200 0 0 {name=l56 lab=vss}
-T {lvt PMOS against a plain NMOS sets a high threshold, so release opens the hold leg soon after sense leaves VOUT. L=0.7 charges the gate of MPW fast enough on a fast VOUT fall at ss_cold, for 1.7 nA more leakage at ff_hot than L=1} 1340 -100 0 0 0.2 0.2 {}
+T {lvt PMOS against a plain NMOS sets a high threshold, so release switches in the hysteresis sink soon after sense leaves VOUT. 0.84/0.7 brings the EN edge on the 2 us fall at ss_cold from 0.65 to 0.69 V, for 3 nA more leakage at ff_hot than 0.42/0.7} 1340 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -400 0 0 {name=MPB L=2 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -430 0 0 {name=l57 lab=vout}
 C {lab_pin.sym} 1720 -370 0 0 {name=l58 lab=sense_buf}
