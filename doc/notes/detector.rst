@@ -5,68 +5,74 @@ Design
 ------
 
 The detector enables the comparator and driver once VOUT is high enough for them
-to work and for the high-power path to matter. It senses VOUT, which is also its
+to work and for the high-power path to matter, and it must disable them again
+before VOUT falls below the comparator's floor. It senses VOUT, which is also its
 own supply, so the path that it enables can only push VOUT further up.
 
 The trip compares two currents that both grow with VOUT, taken from two stacks of
 different kinds:
 
-- A single pfet_01v8_hvt (MPU, 8.6/3) with its gate at VSS pulls ``sense`` up. It
-  is the one-device stack, and its current grows by a decade for every 80 mV or so
+- A single pfet_01v8_hvt (MPU, 8.6/0.8) with its gate at VSS pulls ``sense`` up. It
+  is the one-device stack, and its current grows by a decade for every 70 to 90 mV
   of VOUT.
 - A stack of three NMOS diodes (two nfet_01v8 of 3.2/0.5 and the nfet_01v8_lvt
   reference MND3 of 9.6/0.65) runs from VOUT to VSS. Its current grows a third as
   fast. Three copies of MND3 (MNS1 to MNS3) sink it from ``sense``.
 
-Below the trip the three sink copies win and ``sense`` sits at VSS. Above it the
-pull-up wins and ``sense`` goes to VOUT, so the node swings rail to rail and the
-Schmitt trigger sees a clean logic level. The trip is where the two currents are
-equal. Both thresholds fall with temperature and move the same way with process,
-and with one device on one side and three on the other their shifts mostly cancel.
-What is left is a fall of the upper trip with temperature of about 0.2 mV/K. A
-pull-up length of 3 rather than 2 raises the upper trip by 18 mV at ss_cold and by
-30 mV at ff_hot, which brings that fall down from about 0.3 mV/K.
+Below the trip the sinks win and ``sense`` sits at VSS. Above it the pull-up wins
+and ``sense`` goes to VOUT, so the node swings rail to rail and the Schmitt trigger
+sees a clean logic level. The trip is where the two currents are equal. With one
+device on one side and three on the other, the threshold shifts of process and
+temperature mostly cancel. With the pull-up at L 0.8 rather than 3 the trips fall
+with temperature, and the lower trip sits about 55 mV higher at ss_cold than at
+ff_hot. That is the direction that the comparator's floor moves (about 0.60 V at
+ss_cold, 0.50 V at tt and 0.42 V at ff_hot), and it gives the slow corner a little
+more current at its trip.
 
 Each sink has a cascode that copies the middle stack device (MNC1 to MNC3, gate at
 ``stack``). The cascode holds the sink's drain at the reference's own VDS, so the
 copy is exact, and it keeps the wide sink drains off ``sense``.
 
-Hysteresis comes from a hold leg that joins the pull-up while the detector is on.
-It is an hvt device (MPH, pfet_01v8_hvt 6.85/0.5) in series with the hold switch
-(MPW, pfet_01v8 1.26/1.7), and each of the two limits the leg at one end of the
-corners. A ratio of two hvt currents barely moves with temperature, so a leg set by
-MPH alone makes a hysteresis that grows with absolute temperature and with the fast
-process, as it did with a minimum switch (DC 113 mV at ss_cold, 163 mV at ff_hot).
-A regular-threshold switch loses current against MPH from ss_cold to ff_hot. At the
-same bias near the lower trip it carries 1.9 times the current of MPH at ss_cold,
-0.75 times at tt and 0.31 times at ff_hot. The leg therefore carries 10 times the
-pull-up's current at ss_cold, 9 times at tt and only 5 times at ff_hot, where
-MPH is left with 9 mV across it.
+Hysteresis comes from a sink of twenty units that joins the three sinks while the
+detector is off. MNSH (nfet_01v8_lvt 192/0.65, eight fingers) is twenty MND3 units
+and MNCH (nfet_01v8 64/0.5, four fingers) its cascode, and the minimum lvt switch
+MNW puts them on ``sense`` while ``release`` is high. The upper trip is therefore
+where the pull-up beats 23 units, and the lower trip where it falls under three.
+On the way down nothing holds ``sense`` up, so it falls as soon as the pull-up
+drops below the three sinks, and the hysteresis sink then joins and snaps it to
+VSS. An earlier hold leg on the pull-up side (below, under design problems) had to
+be released before ``sense`` could fall, which cost microseconds at ss_cold.
 
-The result is a DC hysteresis of 115 to 128 mV at every corner and crossing, and a
-lower trip that stays between 0.657 and 0.689 V instead of falling to 0.598 V at
-ff_hot.
+The gates of MNSH put about twenty times the gate area of one sink on ``mirror``,
+and MND3 alone discharges that node once the upper diodes cut off. After a fast
+fall of VOUT the sinks therefore keep the current of the earlier, higher VOUT for
+some microseconds at tt and ff_hot and for hundreds of microseconds at ss_cold.
+This memory is what makes the detector fast enough on the 2 us fall (below). The
+same memory makes it trip early on a fast fall that ends between the trips, and
+it makes the first lower trip after a fast power-up low at ss_cold, while
+``mirror`` is still charging. Both are given with figures under open items.
 
-MPW is driven by ``release``, the output of a skewed inverter on ``sense`` (an lvt
-PMOS of 0.42/0.7 against a plain nfet_01v8 of 0.42/1). Its threshold sits high, so
-the hold leg lets go as soon as ``sense`` starts to leave VOUT, and the comparison
-then snaps. A second inverter restores the polarity into the Schmitt trigger, whose
-output ``trigger`` is high while the detector is off. A NOR of ``trigger`` and
-``dis`` gives ``en``, and an inverter gives ``en_b``.
+``release`` is the output of a skewed inverter on ``sense`` (an lvt PMOS of 0.84/0.7
+against a plain nfet_01v8 of 0.42/1). Its threshold sits high, so the hysteresis
+sink joins as soon as ``sense`` starts to leave VOUT. A second inverter restores the
+polarity into the Schmitt trigger, whose output ``trigger`` is high while the
+detector is off. A NOR of ``trigger`` and ``dis`` gives ``en``, and an inverter gives
+``en_b``.
 
 The logic is lvt so that it still switches in microseconds at 0.6 V and ss_cold.
 Every other lvt PMOS has L of 1 to 4, because at ff_hot a 0.42/0.5 lvt PMOS leaks
 about 10 nA with its gate at its source, against 0.1 to 0.9 nA at these lengths.
-The release PMOS is shorter so that it charges the gate of MPW quickly, and it adds
-1.7 nA at ff_hot against L 1. Two
-18 fF MIM capacitors hold ``sense_buf`` and ``en`` at VSS while VOUT rises from 0.
-Without them the gates of the lvt PMOS that these nodes drive pull them up with
-VOUT.
+The release PMOS is wider and shorter so that the inverter switches early and
+fast at ss_cold, and it adds about 5 nA at ff_hot against 0.42/1. Two 18 fF MIM
+capacitors hold ``sense_buf`` and ``en`` at VSS while VOUT rises from 0. Without
+them the gates of the lvt PMOS that these nodes drive pull them up with VOUT.
 
-The supply current is the stack current plus the three sink copies, set by the
-stack's widths. It is 38 nA at ff_hot and 1.0 V, and only 0.6 nA at ss_cold,
-because the threshold spread between the corners scales a subthreshold current
-by nearly sixty. That current ratio is what limits the speed at ss_cold.
+The supply current while the detector is on is the stack current plus the three
+sink copies, set by the stack's widths, and the logic's leakage. It is 41 nA at
+ff_hot and 1.0 V, and only 0.65 nA at ss_cold, because the threshold spread
+between the corners scales a subthreshold current by nearly sixty at a fixed
+VOUT. The stack's current also grows by a decade for about 230 mV of VOUT, so at
+1.5 V the detector draws 0.86 uA at ff_hot.
 
 Ports
 -----
@@ -74,7 +80,7 @@ Ports
 =========  =========  ====================================================
 Port       Direction  Use
 =========  =========  ====================================================
-vout       supply     sensed voltage and supply, 0 to 1.45 V
+vout       supply     sensed voltage and supply, 0 to 1.5 V
 dis        input      high forces en low and en_b high
 en         output     high above the upper trip, swings vss to vout
 en_b       output     complement of en
@@ -89,90 +95,112 @@ The ``detector_trip`` testbench ramps VOUT from 0 to 1.2 V and back at
 40 us for the supply current and raises DIS for 10 us inside the hold. A trip is
 where ``en`` crosses half of VOUT, and the deck stops with an error unless ``en``
 makes exactly one rising edge on the way up and one falling edge on the way down.
-Nothing sets the detector's state at the start.
+Nothing sets the detector's state at the start. The sense current at a trip is the
+pull-up's drain current where ``sense`` crosses half of VOUT, which is then also the
+current of the sinks that are on.
 
-The figures below come from the schematic netlist, one
-``signoff sim signoff/aldharvest.toml detector_trip --corner X --schematic`` run at
-each corner at commit 186e321.
+The ``detector_fall`` testbench first finds the lower trip on the same 0.12 mV/us
+ramp. It then returns VOUT to 1.35 V, lets the detector settle on, and steps the
+source to 0.50 V behind 15 kohm into 133 pF, a fall with a 2 us time constant like
+the one after the input step from -5 to -13 dBm. It prints VOUT where ``en`` falls
+through half of VOUT and the lag from VOUT crossing the ramp's lower trip, in time
+and in VOUT, and it stops with an error unless ``en`` falls exactly once on each of
+the two falls. The row ``detector_fall_vout`` holds that VOUT at 0.62 V or more at
+every corner, the comparator's expected floor at ss_cold plus 20 mV. The floor has
+not been measured on the redesigned comparator yet. Last, the source goes to 1.5 V
+for the supply current there.
 
-=========  ===========  =============  ==============  ========  ======
-Corner     Upper trip   Lower trip     Hysteresis      Current   DIS
-=========  ===========  =============  ==============  ========  ======
-tt         0.809 V      0.665 V        144 mV          4.2 nA    1
-ss_cold    0.832 V      0.639 V        193 mV          0.63 nA   1
-ff_hot     0.795 V      0.678 V        117 mV          38.1 nA   1
-=========  ===========  =============  ==============  ========  ======
+The figures below come from ``signoff sim`` runs of the schematic netlist of commit
+a613254 with no mismatch, one run of each bench at each corner.
 
-These are ramp trips. Near its trips at ss_cold the detector runs on tens of
-picoamps and takes a few hundred microseconds to switch, so the ramp raises the
-upper trip and lowers the lower one. We design on DC sweeps of the comparison
-alone, with the hold switch's gate forced to VOUT or VSS and the logic left out.
-A trip is where ``sense`` crosses half of VOUT, and the current is what the
-comparison draws there. These sweeps were run on the schematic devices of commit
-186e321 as scratch decks and are not kept as a testbench.
+=======  ==========  ==========  ==========  =========  ===========  =============  =============
+Corner   Upper trip  Lower trip  Hysteresis  Sense, up  Sense, down  Supply, 1.0 V  Supply, 1.5 V
+=======  ==========  ==========  ==========  =========  ===========  =============  =============
+tt       0.819 V     0.697 V     121 mV      7.5 nA     0.28 nA      4.2 nA         197 nA
+ss_cold  0.834 V     0.720 V     114 mV      1.23 nA    0.036 nA     0.65 nA        47 nA
+ff_hot   0.797 V     0.665 V     132 mV      49 nA      2.8 nA       41.1 nA        859 nA
+=======  ==========  ==========  ==========  =========  ===========  =============  =============
 
-==================  ==========  ==========  ==========  =============  =============
-Process and temp    Upper trip  Lower trip  Hysteresis  At upper trip  At lower trip
-==================  ==========  ==========  ==========  =============  =============
-tt, 27 C            0.797 V     0.676 V     121 mV      865 pA         344 pA
-ss, 0 C             0.802 V     0.686 V     116 mV      115 pA         44 pA
-ff, 70 C            0.791 V     0.675 V     116 mV      8.5 nA         3.9 nA
-ss, 70 C            0.785 V     0.657 V     128 mV      3.0 nA         1.3 nA
-ff, 0 C             0.804 V     0.689 V     115 mV      412 pA         157 pA
-tt, 0 C             0.803 V     0.685 V     118 mV      217 pA         82 pA
-tt, 70 C            0.788 V     0.664 V     123 mV      5.0 nA         2.2 nA
-==================  ==========  ==========  ==========  =============  =============
+DIS held ``en`` low and ``en_b`` high at every corner. The supply at 1.5 V comes from
+``detector_fall``, with VOUT at 1.497, 1.499 and 1.487 V behind the 15 kohm source.
 
-The detector has no resistor, and its two capacitors do not enter a DC sweep. The
-sweeps at ss, 0 C with low passives and at ff, 70 C with high ones therefore give
-exactly the ss_cold and ff_hot rows. The upper trip moves by 19 mV over all of
-these, and the lower trip by 32 mV. The ramp adds 4 to 30 mV to the upper trip and
-takes up to 47 mV (ss_cold) off the lower one.
+=======  ===============  ===========  ===========
+Corner   VOUT at en edge  Lag in time  Lag in VOUT
+=======  ===============  ===========  ===========
+tt       0.835 V          -1.06 us     -138 mV
+ss_cold  0.694 V          0.24 us      26 mV
+ff_hot   0.771 V          -1.00 us     -107 mV
+=======  ===============  ===========  ===========
 
-The speed at ss_cold is no worse than before by any of the measures below. The
-earlier figures are for the detector of commit 44bf671 (8.6/2 pull-up, 0.42/0.5
-switch, release PMOS at L 1), run the same way. Its ss_cold ramp trips, 0.814 and
-0.616 V, were rerun with ``detector_trip``. The transients are scratch decks of
-the detector alone on the schematic devices, with VOUT driven through 100 ohm and
-5 fF on each output.
+A negative lag means that ``en`` fell before VOUT reached the ramp's lower trip,
+which the sinks' memory does at tt and ff_hot. At ss_cold VOUT falls at about
+110 mV/us through the lower trip, and ``en`` falls 0.24 us later, 74 mV above the
+0.62 V row. With the floors expected from the comparator, the lower trip sits above
+the floor by more than the lag plus 20 mV at every corner (0.720 V against
+0.60 + 0.026 + 0.02 V at ss_cold). The deck counts the ``en`` edges over the whole of each fall. We read
+the waveforms of the tt and ss_cold falls in a scratch copy of the deck on the same
+netlist. ``en`` is high and settled at 1.35 V before the step, falls once, and stays
+low down to 0.50 V, while ``mirror`` at ss_cold is still within 45 mV of its value at
+1.35 V 30 us after the step.
 
-==================================================  ===========  ==========
-Measure at ss_cold                                  Now          Before
-==================================================  ===========  ==========
-Current of the comparison at the DC upper trip      115 pA       99 pA
-Current of the comparison at the DC lower trip      44 pA        39 pA
-``detector_trip`` ramp trip above DC, upper         30 mV        30 mV
-``detector_trip`` ramp trip below DC, lower         47 mV        55 mV
-``en`` after a 40 mV step up across the trip        227 us       228 us
-``en`` after a 40 mV step down across the trip      417 us       533 us
-``en`` after VOUT falls at 1 mV/us to 0.3 V         176 us       282 us
-``en`` after VOUT falls at 10 mV/us to 0.45 V       101 us       102 us
-``en`` after VOUT falls at 10 mV/us to 0.6 V        76 us        83 us
-==================================================  ===========  ==========
+The design rests on DC sweeps of the comparison alone, with the switch's gate forced
+to VOUT or VSS and the logic left out. A trip is where ``sense`` crosses half of
+VOUT, and the current is what the comparison draws from VOUT there (stack and sinks,
+or stack and pull-up). These sweeps were run as scratch decks on the schematic
+devices and are not kept as a testbench.
 
-The steps start from VOUT settled 20 mV short of the design's own DC trip, reached
-on a 0.12 mV/us ramp, and end 20 mV past it. The falls start from 1.0 V, and the
-time is counted from the end of the fall.
+=========  ==========  ==========  ==========  =============  =============
+Corner     Upper trip  Lower trip  Hysteresis  At upper trip  At lower trip
+=========  ==========  ==========  ==========  =============  =============
+tt         0.805 V     0.701 V     104 mV      5.6 nA         0.42 nA
+ss_cold    0.817 V     0.728 V     89 mV       0.79 nA        0.063 nA
+ff_hot     0.793 V     0.664 V     130 mV      52 nA          3.7 nA
+=========  ==========  ==========  ==========  =============  =============
 
-Ten mismatch samples of ``detector_trip`` at each corner (``--samples 10``, the
-kit's fixed seeds, same commit) gave the spreads below. At ff_hot the lowest lower
-trip is 0.668 V (sample 4), and the lower trip's sigma is 6.6 mV. At ss_cold the
-highest upper trip is 0.837 V.
+The ramp lowers the lower trip at ss_cold by 8 mV and raises the upper trip by
+17 mV, against 47 and 30 mV before. The hysteresis rows are met on the ramp, where
+the 0.12 mV/us ramp adds 25 mV at ss_cold.
 
-=========  ===================  ===================  ===============  ==============
-Corner     Upper trip           Lower trip           Hysteresis       Current
-=========  ===================  ===================  ===============  ==============
-tt         0.806 to 0.815 V     0.656 to 0.672 V     139 to 151 mV    4.0 to 4.5 nA
-ss_cold    0.830 to 0.837 V     0.625 to 0.648 V     184 to 205 mV    0.60 to 0.68 nA
-ff_hot     0.792 to 0.801 V     0.668 to 0.686 V     111 to 124 mV    36.0 to 41.3 nA
-=========  ===================  ===================  ===============  ==============
+Ten mismatch samples of each bench at each corner (``--samples 10``, the kit's fixed
+seeds, same commit) gave the spreads below. The highest upper trip is 0.846 V at
+ss_cold, with a sigma of 5.4 mV there, so the 0.85 V row has less than one sigma of
+margin in the worst sample. The lowest VOUT at the ``en`` edge is 0.673 V, at
+ss_cold.
 
-With the detector in place, ``quiescent`` gave 378 nA at tt (code -7, the worst of
-the three codes), and ``cold_start`` (-13 dBm from 0 V, DIS tied to VOUT) crossed
-0.2 V at 1.18 us (tt), 1.53 us (ss_cold) and 0.82 us (ff_hot), all from
-``signoff sim`` runs with ``--schematic`` at commit 186e321. The same ``quiescent``
-run with the detector of commit 44bf671 also gave 378 nA, so the rise from the
-368 nA quoted at that commit comes from the path core, not from the detector.
+=======  ================  ================  =============  ===============  ================
+Corner   Upper trip        Lower trip        Hysteresis     Supply 1.0 V     VOUT at en edge
+=======  ================  ================  =============  ===============  ================
+tt       0.815 to 0.828 V  0.695 to 0.705 V  118 to 124 mV  4.20 to 4.54 nA  0.820 to 0.835 V
+ss_cold  0.830 to 0.846 V  0.719 to 0.730 V  105 to 120 mV  0.64 to 0.70 nA  0.673 to 0.727 V
+ff_hot   0.793 to 0.808 V  0.663 to 0.672 V  128 to 137 mV  40.6 to 46.6 nA  0.771 to 0.800 V
+=======  ================  ================  =============  ===============  ================
+
+With the detector in place, ``disable`` (``signoff sim`` of the schematic detector and
+the extracted path_core at commit a613254) gave the release and VOUT at the ``en``
+edge below. ``disable`` holds VOUT at 1.0 V for only 13 us after a 2 us rise, and
+at ss_cold ``mirror`` is still charging then, so ``en`` falls 48 mV below the
+``detector_trip`` lower trip.
+
+=========  ===============  ================  ===============
+Corner     Release          VOUT at en edge   Path current
+=========  ===============  ================  ===============
+tt         20 ns            0.697 V           21.8 uA
+ss_cold    54 ns            0.672 V           13.4 uA
+ff_hot     11 ns            0.664 V           24.8 uA
+=========  ===============  ================  ===============
+
+The crossings of ``records/crossings.toml`` were run once for ``detector_trip`` and
+``detector_fall`` (``signoff sim records/crossings.toml BENCH --corner X``, schematic
+of commit a613254). The detector has no resistor, and its capacitors do not enter
+its trips, so the crossings repeat their sign-off corners within 2 mV.
+
+=============  ==========  ==========  ==========  =========  ===============
+Crossing       Upper trip  Lower trip  Hysteresis  Supply     VOUT at en edge
+=============  ==========  ==========  ==========  =========  ===============
+ss_cold_rclow  0.834 V     0.720 V     114 mV      0.65 nA    0.696 V
+ff_hot_rchigh  0.797 V     0.664 V     133 mV      41.1 nA    0.771 V
+ff_hot_low     0.797 V     0.665 V     132 mV      41.1 nA    0.771 V
+=============  ==========  ==========  ==========  =========  ===============
 
 Starting in the off state
 -------------------------
@@ -183,22 +211,22 @@ state. ``en`` counts as high above half of VOUT and as low while VOUT is under
 0.3 V, where the logic has no defined level. The rows require exactly one edge, a
 rise, with VOUT at least 0.65 V at that moment.
 
-==========  =========  ===========  =============  ==================  ==============
-Corner      EN edges   EN rises     VOUT at rise   Switch first shut   VOUT at 10 us
-==========  =========  ===========  =============  ==================  ==============
-tt          1          3.09 us      0.929 V        7.2 us              1.071 V
-ss_cold     1          4.35 us      0.967 V        9.8 us              1.052 V
-ff_hot      1          2.23 us      0.867 V        5.9 us              1.001 V
-==========  =========  ===========  =============  ==================  ==============
+==========  =========  ===========  =============  ==============
+Corner      EN edges   EN rises     VOUT at rise   VOUT at 10 us
+==========  =========  ===========  =============  ==============
+tt          1          2.67 us      0.911 V        1.070 V
+ss_cold     1          3.82 us      0.958 V        0.975 V
+ff_hot      1          1.88 us      0.839 V        1.001 V
+==========  =========  ===========  =============  ==============
 
-The figures come from ``signoff sim signoff/aldharvest.toml off_start --corner X
---schematic`` runs at commit 186e321. The switch column was read from the same
-waveforms (VSW falling through half of VOUT). ``en`` rises 0.66 us (ff_hot) to
-2.4 us (ss_cold) after VOUT passes the DC upper trip, because VOUT rises faster
-than the detector settles. Before the rise, ``en`` stays under 0.23 of VOUT
-wherever VOUT is above 0.3 V. The comparator's start-up hold keeps the switch open
-for another 3.6 us (ff_hot) to 5.5 us (ss_cold), and closing it lifts VOUT towards
-1.0 to 1.1 V without another ``en`` edge.
+The figures come from ``signoff sim signoff/aldharvest.toml off_start --corner X``
+runs (schematic detector, extracted path_core) at commit a613254. We read the
+waveforms of the tt run. ``en`` stays under 0.27 of VOUT wherever VOUT is above
+0.3 V before the rise, rises once at 2.67 us, and the comparator closes the switch at
+7.99 us without another ``en`` edge. The ss_cold and ff_hot waveforms were not kept
+and were not read, so those rows rest on the bench's own edge count over the whole
+run. At ff_hot ``en`` now rises at 1.88 us against 2.23 us with the detector of
+commit 89d94e8, at 0.839 V against the 0.65 V row.
 
 Design problems met
 -------------------
@@ -231,15 +259,15 @@ Design problems met
   with every lvt PMOS at L of 1 to 4.
 - With the Schmitt trigger driving the hold switch, ``sense`` had to fall to the
   Schmitt's low threshold before the hold leg let go, and at ss_cold the lower trip
-  lagged the 0.12 mV/us ramp by over 200 mV. The skewed inverter on ``sense`` now
-  drives the switch.
+  lagged the 0.12 mV/us ramp by over 200 mV. The skewed inverter on ``sense`` took
+  over the switch.
 - A hold leg of the pull-up's length (138/4) put about 90 fF on ``sense`` through
   the switch, and three bare sinks added about 17 fF to ``sense`` itself. The hold
-  leg is now 6.85/0.5, and cascodes keep the sink drains off ``sense``, which
-  brings it to about 25 fF.
+  leg became 6.85/0.5, and cascodes keep the sink drains off ``sense``, which
+  brought it to about 25 fF.
 - A hold leg of regular pfet_01v8 was tried to cancel the rise of the hysteresis
   with temperature. It overcorrected, to 170 mV at ss_cold and 66 mV at ff_hot. The
-  hold leg is hvt like the pull-up.
+  hold leg stayed hvt like the pull-up.
 - In the harvester start at ss_cold, ``en`` reached 0.43 of VOUT at 0.49 V before
   the trip, pulled up with VOUT through the gates of the lvt PMOS that ``en`` and
   ``sense_buf`` drive. The two 18 fF capacitors keep it under 0.2 there.
@@ -250,15 +278,15 @@ Design problems met
   The hold leg, set by MPH at every corner, gave a hysteresis that grew with
   absolute temperature and with the fast process. The upper trip could not simply
   be raised, because at ss_cold it was already 0.814 V on the ramp against the
-  0.85 V row. The pull-up at L 3 raises the upper trip by 30 mV at ff_hot and by
-  18 mV at ss_cold, and the longer switch limits the hold current at ff_hot only.
+  0.85 V row. The pull-up at L 3 raised the upper trip by 30 mV at ff_hot and by
+  18 mV at ss_cold, and a longer switch limited the hold current at ff_hot only.
 - Narrowing MPH, or adding a narrow regular device (0.42 wide, L of 4 to 16) beside
   it, did not help. The current of the short hvt device fell by only a quarter from
   6.85 to 3.4 um of width, and the regular device added hysteresis at ss_cold, where
   it is strongest, instead of taking it away at ff_hot.
 - A 0.42/2 switch gave the same trips, but ten samples at ff_hot spread the lower
   trip with a sigma of 9.4 mV (lowest 0.660 V), because the switch then sets the
-  current there on 0.84 um2 of gate. At 1.26/1.7 the sigma is 6.6 mV. A 0.42 um
+  current there on 0.84 um2 of gate. At 1.26/1.7 the sigma was 6.6 mV. A 0.42 um
   device carries more current for its width than a wider one, so the wider switch
   needs less than three times the length.
 - The 1.26/1.7 switch puts about ten times the gate area of the minimum switch on
@@ -268,39 +296,63 @@ Design problems met
   gate faster and raises the inverter's threshold, for 1.7 nA more leakage at
   ff_hot. A width of 0.84 at L 1 did even more for the falls, but its gate on
   ``sense`` slowed the step up across the upper trip from 225 to 245 us.
+- The hold leg on the pull-up side had to be released before ``sense`` could fall,
+  and at 0.5 to 0.6 V and ss_cold the release inverter switched only once ``sense``
+  was down near 0.15 V. On the 2 us fall the old detector of commit 89d94e8 let
+  ``en`` fall 16.3 us after VOUT crossed its lower trip at ss_cold, at 0.500 V, and
+  4.0 us after it at tt, at 0.522 V (both ``detector_fall``). Even at ff_hot it fell
+  at 0.597 V. The hold leg was replaced by a sink of twenty units that joins while the
+  detector is off, so nothing fights ``sense`` on the way down.
+- A MIM capacitor on ``mirror`` alone (the old hold leg kept) gave ``en`` at 0.68 V
+  at tt and 0.70 V at ff_hot on the 2 us fall, but at ss_cold it still fell at
+  0.52 V, because the release inverter and the logic ran at 0.5 V there.
+- A capacitor from ``mirror`` to VOUT, sized to make ``mirror`` follow a fast fall,
+  removed the early trip on falls that end between the trips, but at ss_cold ``en``
+  then made no falling edge within 30 us of the step. The speed at ss_cold comes
+  from the sinks' memory, so that capacitor is left out.
+- A plain nfet_01v8 as the hysteresis switch MNW left ``trigger`` ringing between
+  -0.33 and 0.41 V at VOUT near 0.37 V on the ``detector_trip`` ramp at tt, which
+  counted as extra ``en`` edges. The same ringing appeared with the lvt switch once
+  the release PMOS was 0.84 wide. It is trapezoidal-rule ringing, not a circuit
+  oscillation: with Gear integration, or with a 1 us step limit, both trips move by
+  under 0.5 mV and the edges are clean. ``detector_trip`` and ``detector_fall`` now
+  integrate with Gear.
+- A hysteresis sink of shorter lvt devices (L 0.15 to 0.35) was tried to cut the
+  gate area on ``mirror``. Short lvt NMOS carry less current per square here, so the
+  area hardly fell.
+- With the release PMOS at 0.42/1, ``en`` at ss_cold fell at 0.602 V on the 2 us
+  fall. At 0.42/0.7 it fell at 0.648 V and at 0.84/0.7 at 0.694 V (scratch runs of
+  ``detector_fall``). 0.42/0.5 was as fast as 0.84/0.7 but leaked 4 nA more at
+  ff_hot.
+- The first ``detector_fall`` held VOUT at 1.5 V before the slow ramp. The knee from
+  1.5 to 0.85 V at 19 mV/us then turned ``en`` off early at ss_cold, through the
+  sinks' memory, and it stayed off through the slow ramp. The deck now takes the
+  1.5 V current at its end.
 
 Open items
 ----------
 
-- The slow power ramp from -13 to -5 dBm and back has not been rerun with these
-  trips. The lower trip at ff_hot now lies 68 mV above the 0.610 V at which VOUT
-  settled there, and 58 mV above it in the lowest of ten mismatch samples.
-- The higher lower trip does not by itself keep the comparator's turn-off
-  threshold above zero there. Fall ramps of the path_core schematic at 1 mV/us,
-  copied from the ``threshold`` testbench and run without mismatch at commit
-  186e321, give the thresholds below at a fixed trim code, the code that the note
-  *Corner crossings* found at 1.0 V on the extracted core. At ff_hot the threshold
-  falls by about 70 mV for each volt of VOUT and crosses zero near 0.68 V.
-
-  ============================================  ===============  ================
-  VOUT                                          ff_hot, code -2  ss_cold, code +1
-  ============================================  ===============  ================
-  1.0 V                                         13.5 mV          13.8 mV
-  0.686 V, DC lower trip at ss_cold                              0.4 mV
-  0.678 V, ramp lower trip at ff_hot            -0.2 mV
-  0.675 V, DC lower trip at ff_hot              -0.4 mV
-  0.639 V, ramp lower trip at ss_cold                            -11.1 mV
-  0.616 V, earlier ramp lower trip at ss_cold                    -24.1 mV
-  0.597 V, earlier ramp lower trip at ff_hot    -5.8 mV
-  ============================================  ===============  ================
-
-  For a margin of 5 mV at ff_hot the lower trip would have to reach about 0.75 V,
-  and with 100 mV of hysteresis the upper trip would then pass the 0.85 V row, so
-  that margin has to come from the comparator.
-- At ss_cold the ramp still takes 47 mV off the lower trip, so on the
-  ``detector_trip`` ramp it is 0.639 V against 0.686 V DC. More stack current
-  would speed it up, but the current at ff_hot is already 38 nA of the 50 nA row.
-- The upper trip at ss_cold is 0.832 V on the ramp, and 0.837 V in the highest of
-  ten samples, against the 0.85 V row.
-- The crossings of the corners were run only as the DC sweeps above, not on the
-  testbenches.
+- Sense currents of at least 1 nA at both trips are not met at tt and ss_cold. At
+  the lower trip they are 0.28 nA at tt and 0.036 nA at ss_cold. At a fixed VOUT
+  the stack's current spreads by about 57 between ss_cold and ff_hot (0.62 and
+  34.6 nA for the comparison at 1.0 V), and from the lower trip to 1.0 V it grows
+  by about ten at ss_cold. With 50 nA at ff_hot and 1.0 V, no sizing of a
+  subthreshold stack brings ss_cold to 1 nA at its lower trip. It would take a
+  current that does not follow the thresholds, or a stack current that stops
+  growing above the trips, and we have neither at these levels.
+- At these currents the junction and gate leakage that the models leave out can
+  move the trips at ss_cold, where the comparison runs on tens of picoamps at the
+  lower trip.
+- The sinks' memory trips the detector early on a fast fall that ends between the
+  trips. At ss_cold a step of the source from 1.35 to 0.85 V behind 15 kohm into
+  133 pF turns ``en`` off 5.6 us after the step, and ``en`` rises again 715 us later.
+  At tt and ss_cold a fall to 0.80 V also turns it off. At ff_hot falls to 0.80 V and at every
+  corner falls to 0.90 V leave it on. These are scratch runs of ``detector_fall``
+  with the end level changed.
+- After a power-up within about a millisecond, ``mirror`` at ss_cold is still
+  charging, so the sinks are weak. ``disable`` then sees ``en`` fall at 0.672 V
+  against the 0.720 V of ``detector_trip``.
+- The floor of the redesigned comparator has not been measured. The row
+  ``detector_fall_vout`` takes 0.62 V at every corner until it is.
+- The slow power ramp from -13 to -5 dBm and back, ``reverse_step`` and the PCE
+  benches have not been rerun with this detector.

@@ -137,7 +137,7 @@ comparator's thresholds by about 7 mV a step.
 |---|---|---|
 | lp_rectifier | xschem/lp_rectifier.sch | cross-coupled rectifier, nfet_01v8_lvt 2 um and pfet_01v8 4 um, 1 pF MIM couplers |
 | hp_rectifier | xschem/hp_rectifier.sch | the same at twice the width, 2 pF couplers |
-| detector | xschem/detector.sch | pfet_01v8_hvt pull-up against three cascoded sink copies of a three-diode NMOS stack, hvt hold leg behind a regular switch for the hysteresis, Schmitt trigger, DIS gating |
+| detector | xschem/detector.sch | pfet_01v8_hvt pull-up against three cascoded sink copies of a three-diode NMOS stack, a switched sink of twenty units for the hysteresis while off, Schmitt trigger, DIS gating |
 | comparator | xschem/comparator.sch | two PMOS common-gate halves with one trimmed input offset, hysteresis leg, start-up hold, and a replica-biased lvt clamp that holds the falling half's output just below its detector's trip |
 | driver | xschem/driver.sch | three tapered inverters on VOUT, the last on an EN-gated foot, and an lvt pull-up that holds VSW at VOUT while EN is low |
 | path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector and a well tie to VRECT2 while closed |
@@ -185,7 +185,8 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | network_only | the board network into that fitted load |
 | hp_reverse | hp_rectifier's reverse current with VRECT2 held at 1.25 V under -13 dBm drive |
 | path_core_delay | path_core's turn-off and turn-on thresholds at code 0 on the trim_span ramp, then VRECT2 from 10 mV above the turn-on threshold stepped to 10 mV below the turn-off threshold; the turn-off delay and the supply current |
-| detector_trip | the detector's trips on a slow VOUT ramp, its current and DIS |
+| detector_trip | the detector's trips on a slow VOUT ramp, the sense currents there, its current and DIS |
+| detector_fall | the detector's lower trip on the slow ramp, then VOUT behind 15 kohm falling from 1.35 V towards 0.50 V with a 2 us time constant; VOUT at the EN edge and the lag, and the supply at 1.5 V |
 | off_start | the harvester from 0 V at -8 dBm with DIS low for 10 us; EN edges, and the time and VOUT of the EN rise |
 | model_pce | trim search, the block benches and the fit of the Verilog-A model, then the model harvester and the transistor harvester at -8 dBm with the code found; PCE of both and `error_pts`, their difference (doc/notes/model.rst) |
 
