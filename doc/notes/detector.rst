@@ -202,6 +202,11 @@ ff_hot_rchigh  0.797 V     0.664 V     133 mV      41.1 nA    0.771 V
 ff_hot_low     0.797 V     0.665 V     132 mV      41.1 nA    0.771 V
 =============  ==========  ==========  ==========  =========  ===============
 
+With this detector, ``quiescent`` gave 378 nA at tt (code -7, the worst of the three
+codes) and ``cold_start`` crossed 0.2 V at 1.52 us at ss_cold, both from ``signoff
+sim`` runs at commit a613254 and both as before. They were not run at the other
+corners.
+
 Starting in the off state
 -------------------------
 
