@@ -89,7 +89,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RP1 W=0.35 L=165 model=res_hig
 C {lab_pin.sym} 0 1010 0 0 {name=l53 lab=vrect2}
 C {lab_pin.sym} 0 1070 0 0 {name=l54 lab=rp1}
 C {lab_pin.sym} -20 1040 0 0 {name=l55 lab=vss}
-T {VRECT2 side, 4 x 165 um at W 0.35, about 660 kohm, so a 10 nA unit moves the threshold near 7 mV at tt and under 8 mV at ss_cold} 40 965 0 0 0.2 0.2 {}
+T {VRECT2 side, 8 x 165 um at W 0.35, about 1.3 Mohm, in series with the diode MPA only. Its current is the diode bias and the legs, all set by sinks, so the drop carries no signal and needs no bypass capacitor. A 10 nA unit moves gate_r by 13 mV and the threshold by half of that, near 6.6 mV at tt} 40 965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 280 1040 0 0 {name=RP2 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 280 1010 0 0 {name=l56 lab=rp1}
 C {lab_pin.sym} 280 1070 0 0 {name=l57 lab=rp2}
@@ -100,13 +100,13 @@ C {lab_pin.sym} 560 1070 0 0 {name=l60 lab=rp3}
 C {lab_pin.sym} 540 1040 0 0 {name=l61 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=RP4 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 1010 0 0 {name=l62 lab=rp3}
-C {lab_pin.sym} 840 1070 0 0 {name=l63 lab=vrs}
+C {lab_pin.sym} 840 1070 0 0 {name=l63 lab=rp4}
 C {lab_pin.sym} 820 1040 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=RN1 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1270 0 0 {name=l65 lab=vout}
 C {lab_pin.sym} 0 1330 0 0 {name=l66 lab=rn1}
 C {lab_pin.sym} -20 1300 0 0 {name=l67 lab=vss}
-T {VOUT side, same as the VRECT2 side} 40 1225 0 0 0.2 0.2 {}
+T {VOUT side, same as the VRECT2 side, in series with the diode MPB} 40 1225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 280 1300 0 0 {name=RN2 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 280 1270 0 0 {name=l68 lab=rn1}
 C {lab_pin.sym} 280 1330 0 0 {name=l69 lab=rn2}
@@ -117,26 +117,19 @@ C {lab_pin.sym} 560 1330 0 0 {name=l72 lab=rn3}
 C {lab_pin.sym} 540 1300 0 0 {name=l73 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 840 1300 0 0 {name=RN4 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 1270 0 0 {name=l74 lab=rn3}
-C {lab_pin.sym} 840 1330 0 0 {name=l75 lab=vos}
+C {lab_pin.sym} 840 1330 0 0 {name=l75 lab=rn4}
 C {lab_pin.sym} 820 1300 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=CP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1530 0 0 {name=l77 lab=vrect2}
-C {lab_pin.sym} 0 1590 0 0 {name=l78 lab=vrs}
-T {2 pF MIM across each resistor holds its drop through a turn-off (1.4 us time constant). Without it the CG currents degenerate the overdrive} 40 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1560 0 0 {name=CN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 280 1530 0 0 {name=l79 lab=vout}
-C {lab_pin.sym} 280 1590 0 0 {name=l80 lab=vos}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MPA L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 0 {name=l81 lab=gate_r}
 C {lab_pin.sym} -20 1820 0 0 {name=l82 lab=gate_r}
 C {lab_pin.sym} 20 1790 0 0 {name=l83 lab=vrs}
 C {lab_pin.sym} 20 1820 0 0 {name=l84 lab=vrs}
-T {VRECT2-side half: diode MPA on vrs sets gate_r, MPF on vos compares. Three units a branch. lvt W 5 L 1 deep in weak inversion keeps the source-gate drop low for the floor. L 1 holds the DIBL offset between halves to a few mV} 40 1745 0 0 0.2 0.2 {}
+T {VRECT2-side half: diode MPA on vrs, two units, sets gate_r, and MPF, straight on vout, compares. Only the diodes sit behind the trim resistors. With the signal devices there too, their current, which grows tenfold for 80 mV of overdrive, ran through the resistors, the 2 pF bypass stored that drop, and the VRECT2 drop of a closing switch read as VRECT2 below VOUT and reopened it (-5 dBm, ss_cold). lvt W 5 L 1 deep in weak inversion keeps the source-gate drop low for the floor} 40 1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 1820 0 0 {name=MPF L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 1850 0 0 {name=l85 lab=fall}
 C {lab_pin.sym} 260 1820 0 0 {name=l86 lab=gate_r}
-C {lab_pin.sym} 300 1790 0 0 {name=l87 lab=vos}
-C {lab_pin.sym} 300 1820 0 0 {name=l88 lab=vos}
+C {lab_pin.sym} 300 1790 0 0 {name=l87 lab=vout}
+C {lab_pin.sym} 300 1820 0 0 {name=l88 lab=vout}
 C {sky130_fd_pr/nfet_01v8.sym} 560 1820 0 0 {name=MNA0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1790 0 0 {name=l89 lab=gate_r}
 C {lab_pin.sym} 540 1820 0 0 {name=l90 lab=vbn}
@@ -147,22 +140,17 @@ C {lab_pin.sym} 860 1790 0 0 {name=l93 lab=gate_r}
 C {lab_pin.sym} 820 1820 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 860 1850 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 860 1820 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1820 0 0 {name=MNA2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 1790 0 0 {name=l97 lab=gate_r}
-C {lab_pin.sym} 1100 1820 0 0 {name=l98 lab=vbn}
-C {lab_pin.sym} 1140 1850 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 1140 1820 0 0 {name=l100 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2340 0 0 {name=MPB L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l129 lab=gate_o}
 C {lab_pin.sym} -20 2340 0 0 {name=l130 lab=gate_o}
 C {lab_pin.sym} 20 2310 0 0 {name=l131 lab=vos}
 C {lab_pin.sym} 20 2340 0 0 {name=l132 lab=vos}
-T {VOUT-side half, the mirror image: diode MPB on vos sets gate_o, MPR on vrs feeds the mirror diode mir. Three units as the other half, so the two halves balance at equal currents} 40 2265 0 0 0.2 0.2 {}
+T {VOUT-side half, the mirror image: diode MPB on vos sets gate_o, and MPR, straight on vrect2, feeds the mirror diode mir. Two units as the other half, so the two halves balance at equal currents} 40 2265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2340 0 0 {name=MPR L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 2370 0 0 {name=l133 lab=mir}
 C {lab_pin.sym} 260 2340 0 0 {name=l134 lab=gate_o}
-C {lab_pin.sym} 300 2310 0 0 {name=l135 lab=vrs}
-C {lab_pin.sym} 300 2340 0 0 {name=l136 lab=vrs}
+C {lab_pin.sym} 300 2310 0 0 {name=l135 lab=vrect2}
+C {lab_pin.sym} 300 2340 0 0 {name=l136 lab=vrect2}
 C {sky130_fd_pr/nfet_01v8.sym} 560 2340 0 0 {name=MNB0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 2310 0 0 {name=l137 lab=gate_o}
 C {lab_pin.sym} 540 2340 0 0 {name=l138 lab=vbn}
@@ -184,7 +172,7 @@ C {lab_pin.sym} 20 2830 0 0 {name=l157 lab=vrs}
 C {lab_pin.sym} -20 2860 0 0 {name=l158 lab=close_b}
 C {lab_pin.sym} 20 2890 0 0 {name=l159 lab=leg_h}
 C {lab_pin.sym} 20 2860 0 0 {name=l160 lab=vss}
-T {three units on the VRECT2 side while the switch is open, about 20 mV of hysteresis, well above the 8 mV load step of a 100 ohm source at code +7. Its switch MNHS is lvt as the trim switches, so the hysteresis holds at the floor} 40 2785 0 0 0.2 0.2 {}
+T {three units on the VRECT2 side while the switch is open, about 20 mV of hysteresis, well above the 8 mV load step of a 100 ohm source at code +7. It acts through the resistor and the diode within about 100 ns, so no kick is needed. Its switch MNHS is lvt as the trim switches, so the hysteresis holds at the floor} 40 2785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 2860 0 0 {name=MNHUA L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 2830 0 0 {name=l161 lab=leg_h}
 C {lab_pin.sym} 260 2860 0 0 {name=l162 lab=vbn}
@@ -200,10 +188,6 @@ C {lab_pin.sym} 860 2830 0 0 {name=l169 lab=leg_h}
 C {lab_pin.sym} 820 2860 0 0 {name=l170 lab=vbn}
 C {lab_pin.sym} 860 2890 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 860 2860 0 0 {name=l172 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3120 0 0 {name=CHK model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 3090 0 0 {name=l173 lab=kick}
-C {lab_pin.sym} 0 3150 0 0 {name=l174 lab=vrs}
-T {3.6 x 3.6 MIM (27 fF) from kick steps vrs by the hysteresis at once (13 mV at VOUT 1.0 V, 20 mV at 1.5 V). The leg alone takes 1.4 us, and the load step reopened the switch meanwhile. A larger kick overshoots the leg at high VOUT and slows a turn-on that follows soon after a turn-off} 40 3045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3380 0 0 {name=MNTP0 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 3350 0 0 {name=l175 lab=vrs}
 C {lab_pin.sym} -20 3380 0 0 {name=l176 lab=trimp0}
@@ -405,22 +389,6 @@ C {lab_pin.sym} 300 6730 0 0 {name=l345 lab=close_b}
 C {lab_pin.sym} 260 6760 0 0 {name=l346 lab=close}
 C {lab_pin.sym} 300 6790 0 0 {name=l347 lab=vss}
 C {lab_pin.sym} 300 6760 0 0 {name=l348 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 7020 0 0 {name=MPI4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 7050 0 0 {name=l349 lab=kick}
-C {lab_pin.sym} -20 7020 0 0 {name=l350 lab=close_b}
-C {lab_pin.sym} 20 6990 0 0 {name=l351 lab=vout}
-C {lab_pin.sym} 20 7020 0 0 {name=l352 lab=vout}
-T {kick follows close through close_b, so the 43 fF does not load close and slow the turn-off} 40 6945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 7020 0 0 {name=MNI4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 300 6990 0 0 {name=l353 lab=kick}
-C {lab_pin.sym} 260 7020 0 0 {name=l354 lab=close_b}
-C {lab_pin.sym} 300 7050 0 0 {name=l355 lab=vss}
-C {lab_pin.sym} 300 7020 0 0 {name=l356 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 2340 0 0 {name=MNB2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 2310 0 0 {name=ln1 lab=gate_o}
-C {lab_pin.sym} 1100 2340 0 0 {name=ln2 lab=vbn}
-C {lab_pin.sym} 1140 2370 0 0 {name=ln3 lab=vss}
-C {lab_pin.sym} 1140 2340 0 0 {name=ln4 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 7460 0 0 {name=MNM1 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 7430 0 0 {name=ln5 lab=mir}
 C {lab_pin.sym} -20 7460 0 0 {name=ln6 lab=mir}
@@ -448,3 +416,35 @@ C {lab_pin.sym} 300 2570 0 0 {name=ln21 lab=vrs}
 C {lab_pin.sym} 260 2600 0 0 {name=ln22 lab=vbn}
 C {lab_pin.sym} 300 2630 0 0 {name=ln23 lab=vss}
 C {lab_pin.sym} 300 2600 0 0 {name=ln24 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1120 1040 0 0 {name=RP5 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 1010 0 0 {name=lr701 lab=rp4}
+C {lab_pin.sym} 1120 1070 0 0 {name=lr702 lab=rp5}
+C {lab_pin.sym} 1100 1040 0 0 {name=lr703 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1120 1300 0 0 {name=RN5 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 1270 0 0 {name=lr704 lab=rn4}
+C {lab_pin.sym} 1120 1330 0 0 {name=lr705 lab=rn5}
+C {lab_pin.sym} 1100 1300 0 0 {name=lr706 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 1040 0 0 {name=RP6 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1010 0 0 {name=lr707 lab=rp5}
+C {lab_pin.sym} 1400 1070 0 0 {name=lr708 lab=rp6}
+C {lab_pin.sym} 1380 1040 0 0 {name=lr709 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 1300 0 0 {name=RN6 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1270 0 0 {name=lr710 lab=rn5}
+C {lab_pin.sym} 1400 1330 0 0 {name=lr711 lab=rn6}
+C {lab_pin.sym} 1380 1300 0 0 {name=lr712 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 1040 0 0 {name=RP7 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1010 0 0 {name=lr713 lab=rp6}
+C {lab_pin.sym} 1680 1070 0 0 {name=lr714 lab=rp7}
+C {lab_pin.sym} 1660 1040 0 0 {name=lr715 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 1300 0 0 {name=RN7 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1270 0 0 {name=lr716 lab=rn6}
+C {lab_pin.sym} 1680 1330 0 0 {name=lr717 lab=rn7}
+C {lab_pin.sym} 1660 1300 0 0 {name=lr718 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1960 1040 0 0 {name=RP8 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1960 1010 0 0 {name=lr719 lab=rp7}
+C {lab_pin.sym} 1960 1070 0 0 {name=lr720 lab=vrs}
+C {lab_pin.sym} 1940 1040 0 0 {name=lr721 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1960 1300 0 0 {name=RN8 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1960 1270 0 0 {name=lr722 lab=rn7}
+C {lab_pin.sym} 1960 1330 0 0 {name=lr723 lab=vos}
+C {lab_pin.sym} 1940 1300 0 0 {name=lr724 lab=vss}
