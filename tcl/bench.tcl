@@ -357,7 +357,9 @@ proc bench::harvester_deck {code args} {
     append text "rload vout 0 15k\n"
     append text "cload vout 0 100p\n"
     append text ".ic v(vout)=$vout0 v(vrect2)=$vrect20\n"
-    append text ".tran 10p $stop $start 25p\n"
+    # A 40 ps step against 25 ps moved the -5 dBm PCE at ss_cold by 0.11 points and left
+    # the reverse charge of reverse_step at tt unchanged, for a quarter to a third less CPU
+    append text ".tran 10p $stop $start 40p\n"
     append text ".save v(vout) v(vrect2) v(xdut.xcore.vsw) v(xdut.en) v(xdut.xcore.well) v(rfp) v(rfn) i(vrfp) i(vrfn) i(vpath)\n"
     if {$vpair} {
         set pairs [macro_pairs]

@@ -15,55 +15,47 @@ independent of temperature.
 Comparator
 ~~~~~~~~~~
 
-Both inputs sit at the top rail, so both halves use lvt PMOS common-gate devices
-with their sources on the inputs and their currents set by NMOS unit sinks copied
-from IREF. The halves differ in which input carries the diode:
+Both inputs sit at the top rail, so the comparator is built from four lvt PMOS
+common-gate devices (W 5, L 1), two on each input, with NMOS unit sinks copied from
+IREF (W 1, L 4, 10 nA each). Each input carries one diode and one signal device:
 
-- The falling half has its diode on the VRECT2 side and its signal device on the
-  VOUT side. Its output ``fall`` rises quickly when VRECT2 drops, so it sets the
-  turn-off. It runs at five units (about 60 nA a branch).
-- The rising half has its diode on the VOUT side and its signal device on the
-  VRECT2 side. Its output ``rise`` rises quickly when VRECT2 climbs. It runs at two
-  units, because only the turn-off is timed.
+- MPA is the diode on the VRECT2 side and sets ``gate_r``. MPF, with its source on
+  VOUT, shares that gate.
+- MPB is the diode on the VOUT side and sets ``gate_o``. MPR, with its source on
+  VRECT2, shares that gate.
 
-The VRECT2-side sources of both halves share the node ``vrs`` behind a 660 kohm
-res_high_po resistor, and the VOUT-side sources share ``vos`` behind a matching one.
-Current sunk from ``vrs`` raises both thresholds together and current sunk from
-``vos`` lowers them, so the halves keep one shared input offset.
+Each diode runs on two units. When VRECT2 rises above VOUT, MPR carries more than its
+diode and MPF less. MPR's current goes into the lvt mirror diode MNM1 (``mir``) and
+MNM2 copies it onto ``fall``, against MPF. The decision is a comparison of the two
+halves' currents at one node, so the level of ``fall`` at balance does not follow
+VOUT, and the threshold holds from the floor to 1.5 V. The mirror is an lvt pair at
+W 0.5, L 4, so that ``mir`` sits above the common-gate source-gate drop at every
+corner. At low VOUT MPR then runs out of headroom before the diode sinks do, and the
+threshold moves up, which opens the switch early rather than late.
 
-- TRIMP[2:0] switches 1, 2 and 4 unit sinks (10 nA each) onto ``vrs``, TRIMN[2:0]
-  the same onto ``vos``. Every unit is its own instance. A positive signed code
-  (TRIMP set) raises the threshold by about 7 mV a step.
-- A fixed leg (W 1, L 16, about a third of a unit) on ``vrs`` puts the untrimmed
-  turn-off threshold near 10 mV at tt.
-- A hysteresis leg of three units on ``vrs`` is switched on by ``close_b`` while
-  the switch is open. It lifts the turn-on threshold about 20 mV above the
-  turn-off threshold.
-- A 2 pF MIM capacitor across each resistor holds the resistor drops through a
-  turn-off. Without it the changing CG currents move ``vrs`` and ``vos`` and eat
-  most of a 10 mV overdrive.
-- A 43 fF MIM capacitor from ``kick`` into ``vrs`` applies the hysteresis at once.
-  ``kick`` follows ``close`` through ``close_b`` and one more minimum inverter. At
-  VOUT 1.0 V its charge matches the charge that the leg moves through the 2 pF,
-  so ``vrs`` steps by the full hysteresis as the decision is made and the leg then
-  holds it. The step scales with VOUT (about 14 mV at 0.7 V and 28 mV at 1.35 V),
-  while the settled hysteresis does not.
+The trim resistors sit in series with the diodes only: eight 165 um res_high_po strips
+(W 0.35, about 1.3 Mohm) from VRECT2 to ``vrs``, the source of MPA, and eight from
+VOUT to ``vos``, the source of MPB. Their current is the diode bias and the legs, all
+set by sinks, so the drops carry no signal current and need no bypass capacitor. Current
+sunk from ``vrs`` lowers ``gate_r`` and raises both thresholds, and current sunk from
+``vos`` lowers them. Because only one device of each pair is shifted, a unit moves the
+threshold by half of its drop, near 6.6 mV at tt.
 
-The output logic closes the switch only when both halves agree. ``fall`` drives an
-lvt detector (MNDET) against a one-unit PMOS source, which trips well below VOUT/2,
-and a NOR4 takes the detector output, ``rise_b``, ``en_b`` and ``hold``. ``close``
-drops as soon as either half sees VRECT2 below the threshold.
+- TRIMP[2:0] switches 1, 2 and 4 unit sinks onto ``vrs``, TRIMN[2:0] the same onto
+  ``vos``. Every unit is its own instance, and the switches are lvt at L 0.5, so a leg
+  still passes its unit at the floor.
+- A fixed leg of one unit and a third (W 1 L 4 and W 1 L 16) on ``vrs`` puts the
+  untrimmed turn-off threshold near 10 mV.
+- A hysteresis leg of three units on ``vrs`` is switched on by ``close_b`` while the
+  switch is open, for about 20 mV of hysteresis. It acts through the resistor and the
+  diode within about 100 ns.
 
-While the switch is closed the falling half's sink takes more than its common-gate
-device delivers, and ``fall`` would sit near VSS. A turn-off then has to charge it by
-about 0.3 V with the 12 nA or so that 10 mV of overdrive frees, which on the drawn
-core took 640 ns. An lvt follower (MNCL, W 0.42, L 4) from VOUT holds ``fall`` just
-below the detector's trip instead. Its gate ``vcl`` comes from a one-unit PMOS
-source into two diodes in series, a copy of the follower at L 1 (MNCR1) over a copy
-of MNDET (MNCR2), so ``vcl`` sits one follower drop above the level at which MNDET
-trips, at every corner. At that level the follower, four times longer than its
-replica, carries about a quarter of a unit, which raises the untrimmed threshold by
-a few millivolts, and a turn-off now moves ``fall`` by tens of millivolts.
+``fall`` drives an lvt detector (MNDET, W 0.42, L 0.5) against a four-unit PMOS source,
+and a three-input NOR of the inverted detector output, ``en_b`` and ``hold`` gives
+``close``. An lvt diode (MNCM) with an ``en`` switch feeds ``fall`` into ``mir`` once
+it rises one drop above it, so an open comparator holds ``fall`` near 0.8 V instead of
+at VOUT, and a turn-on swings it less. The logic is lvt, PMOS at L 1 and NMOS at
+L 0.5, so that it switches in tens of nanoseconds at 0.6 V and ss_cold.
 
 Bias, enable and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -71,8 +63,9 @@ Bias, enable and start-up
 IREF is sunk by ten unit diodes at the ``iref`` pin and keeps flowing while the
 block is disabled. An lvt transmission gate joins the bias line ``vbn`` to ``iref``
 when ``en`` is high, and an NMOS grounds ``vbn`` otherwise, so every branch is off
-when disabled. ``rise`` and ``fall`` are pulled to VOUT while disabled, so the leaky
-lvt CG devices see no drain bias.
+when disabled. ``fall`` is pulled to VOUT while disabled, so the leaky lvt signal
+device MPF sees no drain bias, and the switch in series with MNCM keeps that pull-up
+from running into the mirror.
 
 The ``hold`` node is precharged to VOUT while disabled and is discharged by one unit
 sink into 20 fF once the bias is up. ``close`` stays low until ``hold`` falls, which
@@ -83,11 +76,13 @@ so the switch stays open.
 Driver and switch
 ~~~~~~~~~~~~~~~~~
 
-The driver is three tapered inverters (PMOS 1.5, 8 and 40 um at L 0.35), so VSW is
-the complement of ``close``. The last stage's NMOS sits on a foot of W 20 gated by
-``en``, and an lvt PMOS of W 2, L 1 pulls VSW to VOUT whenever ``en`` is low. The
-regular-threshold inverters barely conduct near the detector's lower trip, so this
-pair, and not the chain, opens the switch when the detector disables the path. Its
+The driver is three tapered inverters, so VSW is the complement of ``close``. The first
+two stages are lvt (PMOS 1.5/1 and 4/1, NMOS 1/0.5 and 2/0.5), so the chain still
+switches in tens of nanoseconds at the floor, where pfet_01v8 barely conducts. The
+last stage pairs a pfet_01v8 of 24/0.35 with an lvt PMOS of 8/1 (MP3B), which carries
+the turn-off at the floor for about 20 nA of leakage at ff_hot and 1.5 V while the
+switch is closed, and pulls down through an lvt NMOS of 10/0.5 on a foot of 20/0.5
+gated by ``en``. An lvt PMOS of W 2, L 1 pulls VSW to VOUT whenever ``en`` is low. Its
 L of 1 keeps its leakage near 2.5 nA at ff_hot, where an lvt PMOS at L 0.35 leaks
 160 nA per um.
 
@@ -122,154 +117,46 @@ on the extracted layout alike. The estimated wire loads that the first cut carri
 Results
 -------
 
-The figures of the drawn and extracted core are in the README and in the layout
-note. The tables below are the first cut's. All of them come from the schematic netlist with the kit's models in ngspice, VOUT
-1.0 V and IREF 100 nA. Thresholds come from the ``trim_span`` bench. A tester
-source behind 100 ohm holds VRECT2 for 5 us and then ramps it at 1 mV/us between
-VOUT - 80 mV and VOUT + 100 mV, both ways at all 15 codes. The threshold is
-VRECT2 - VOUT where VSW crosses VOUT/2. Each of the 90 ramps at the three corners
-made exactly one VSW edge.
+The figures of the drawn and extracted core are in the README and the datasheet,
+from the sign-off run named there. The table below comes from the schematic netlist of
+commit 30a2d94 with the kit's models (``signoff sim`` of ``comparator_supply`` on a copy
+of the configuration without path_core's layout). The code is the one that the
+production trim search finds at VOUT 1.0 V, and the floor is the lowest VOUT on a
+10 mV grid at which codes -7, 0 and +7 each keep one VSW edge, a threshold within 5 mV
+of their own at 1.0 V, and a turn-off delay of at most 400 ns.
 
-The closed switch loads the tester's 100 ohm, so VRECT2 steps by about 11% of
-VRECT2 - VOUT when VSW moves. The bench reads VRECT2 between the samples on either
-side of the edge, so its figures include part of that step. At positive codes the
-hysteresis it reports is smaller than the comparator's own, and at negative codes
-larger.
-
-.. list-table:: Thresholds at tt, ``trim_span``
-   :header-rows: 1
-
-   * - Code
-     - Turn-off (mV)
-     - Turn-on (mV)
-     - Hysteresis (mV)
-   * - -7
-     - -39.6
-     - -15.7
-     - 23.9
-   * - -1
-     - 2.8
-     - 22.5
-     - 19.7
-   * - 0
-     - 10.0
-     - 28.9
-     - 18.9
-   * - +1
-     - 16.9
-     - 35.1
-     - 18.2
-   * - +7
-     - 58.3
-     - 71.9
-     - 13.7
-
-.. list-table:: Corners
+.. list-table:: ``comparator_supply`` on the schematic, commit 30a2d94
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Turn-off threshold at codes -7 / 0 / +7 (mV), ``trim_span``
-     - -39.6 / 10.0 / 58.3
-     - -49.4 / 3.1 / 54.3
-     - -25.3 / 20.4 / 65.1
-   * - Smallest / largest step (mV), ``trim_span``
-     - 6.83 / 7.13
-     - 7.22 / 7.55
-     - 6.28 / 6.59
-   * - ``range_up_mv`` / ``range_down_mv``
-     - 48.3 / 49.6
-     - 51.1 / 52.6
-     - 44.7 / 45.7
-   * - ``hysteresis_min_mv`` (at code +7)
-     - 13.7
-     - 17.3
-     - 11.0
-   * - ``threshold.trimmed_mv`` (code found)
-     - 9.97 (0)
-     - 10.42 (+1)
-     - 7.30 (-2)
-   * - ``path_core_delay.turnoff_delay_ns`` (tt threshold in the deck)
-     - 260
-     - 365
-     - 176
-   * - Turn-off delay, 10 mV below that corner's own threshold (ns)
-     - 260
-     - 265
-     - 286
-   * - ``path_core_delay.supply_na``, switch closed, code 0
-     - 244
-     - 239
-     - 252
-   * - Supply with VRECT2 at 0.95 V, codes -7 / 0 / +7 (nA, IREF included)
-     - 364 / 287 / 351
-     - 358 / 283 / 345
-     - 373 / 294 / 359
-   * - Disabled, beyond the IREF that keeps flowing (nA)
-     - 0.04
-     - 0.04
-     - 0.53
-   * - Switch closes after ``en`` rises (us)
-     - 4.2
-     - 5.7
-     - 3.7
-   * - VSW fall / rise at VOUT 1.0 V (ns, 10 to 90%)
-     - 1.9 / 2.1
-     - 5.2 / 6.2
-     - 0.7 / 0.8
-   * - VSW fall / rise at VOUT 0.9 V (ns)
-     - 8.0 / 8.7
-     - 28 / 32
-     - 2.0 / 2.0
-   * - Driver static current (nA)
-     - 0.05
-     - 0.01
-     - 0.22
-   * - Switch drop at 25 / 60 uA, VOUT 0.9 V (mV)
-     - 28.4 / 64.5
-     - 35.6 / 77.9
-     - 25.0 / 57.8
-   * - Switch drop at 25 / 60 uA, VOUT 1.0 V (mV)
-     - 22.6 / 52.2
-     - 26.5 / 60.0
-     - 20.9 / 48.7
+   * - Floor
+     - 0.63 V
+     - 0.69 V
+     - 0.59 V
+   * - Turn-off threshold at the floor, 0.8, 1.0, 1.2 and 1.5 V, least / greatest
+     - 9.77 / 10.51 mV
+     - 10.24 / 11.31 mV
+     - 9.26 / 9.69 mV
+   * - VSW edges on each ramp
+     - 1
+     - 1
+     - 1
+   * - Turn-off delay at the floor / 1.5 V
+     - 313 / 232 ns
+     - 352 / 240 ns
+     - 275 / 210 ns
+   * - Turn-on delay at the floor / 1.5 V
+     - 231 / 245 ns
+     - 261 / 248 ns
+     - 210 / 238 ns
 
-The delay, supply, disabled and start-up rows come from the ``path_core_delay``
-deck and from transients with VRECT2 held by a source behind 10 ohm. The driver and
-switch rows come from the first cut's runs, since neither cell has changed.
-
-With the ``iref`` pin open and VRECT2 at VOUT + 40 mV, the switch stayed open for
-30 us after ``en`` rose at all three corners, drawing under 1 nA.
-
-These tables come from the first cut, before the clamp on ``fall`` and before the
-layout. The first cut's ``path_core_delay`` deck carried the tt turn-off threshold,
-so at ss_cold it stepped only 3 mV past the threshold and at ff_hot 20 mV. The bench
-now reads the corner's own turn-off and turn-on thresholds at code 0 on the
-``trim_span`` ramp, starts VRECT2 10 mV above the turn-on threshold so that the
-switch is closed, and steps it to 10 mV below the turn-off threshold.
-
-.. list-table:: Turn-off threshold over 30 mismatch samples at tt, ``threshold``
-   :header-rows: 1
-
-   * - Figure
-     - Mean (mV)
-     - Sigma (mV)
-     - Least (mV)
-     - Greatest (mV)
-   * - Untrimmed, code 0
-     - 15.0
-     - 9.7
-     - -1.2
-     - 36.7
-   * - Trimmed
-     - 9.8
-     - 2.3
-     - 6.7
-     - 13.7
-
-The search chose codes from -4 to +2, well inside the range of -7 to +7.
+The threshold moves by less than 1.1 mV from the floor to 1.5 V at every corner,
+against 60 to 70 mV per volt on the comparator it replaced. ``trim_span`` on the same
+schematic gave steps of 6.33 to 6.66 mV at tt and 6.80 to 7.17 mV at ss_cold, and a
+smallest hysteresis of 20.4 mV at tt.
 
 Release at low VOUT and missing IREF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,38 +211,14 @@ subthreshold current of the open lvt switch with VRECT2 100 mV above VOUT.
 Known limits
 ------------
 
-- The untrimmed threshold moves with VOUT, from -2.0 mV at 0.7 V to 21.2 mV at
-  1.35 V (tt, code 0, ``trim_span`` ramps at those levels), because the falling
-  half's output rises with VOUT at balance while MNDET trips at a fixed gate
-  voltage, and the half's finite gain turns the difference into offset. The trim is
-  found at VOUT 1.0 V. At ss_cold and -5 dBm, with VOUT near 1.35 V, the threshold
-  reaches the drop of the closed switch and the path chatters. The note *Corner
-  crossings* describes the trace and a PMOS detector on VOUT that was tried and
-  not kept, because it missed the turn-off delay on the drawn core. The same ramps
-  at 0.7 and 1.35 V (tt at codes -7, 0 and +7, ff_hot at 0 and +7) each made one
-  VSW edge.
-- The untrimmed turn-off threshold has a sigma of 9.7 mV over 30 samples, and its
-  mean sits 5 mV above the nominal value.
-- At ss_cold with VOUT 0.9 V the driver's edges reach 28.5 ns against the 10 ns
-  budget (5.3 ns at 1.0 V), in a driver-only transient with the switch as its load.
-  pfet_01v8 is near its threshold there. An lvt chain would be fast enough but leaks
-  160 nA per um at ff_hot at L 0.35, which the 20 nA driver budget cannot carry.
-- At ff_hot, code -7, the enabled comparator draws 373 nA, which leaves 27 nA of
-  the 400 nA budget.
-- At VOUT equal to the detector's lower trip the comparator no longer holds its
-  threshold. At ss, 0 C and low passives (0.639 V) the trimmed turn-off threshold is
-  -25.2 mV and the trim step 2.0 to 3.8 mV, so the switch opens only after the
-  current has reversed. At ff and 70 C (0.678 V) the threshold is -2.0 to -4.9 mV,
-  and the turn-off delay 540 ns. These come from the crossings run on the extracted
-  core at commit 7b01344, in the note *Corner crossings*.
-- In the same run, with VOUT held at 1.45 V, the falling ramp opened, closed and
-  opened the switch again within 0.1 to 0.23 us at every crossing, ff_hot among
-  them. The layout of commit 8061f89 made one edge there.
-- At ff, 70 C and high passives the trim step is 8.8 mV at VOUT 1.0 V against the
-  specification's 8 mV, because the step scales with the res_high_po corner (same
-  run).
-- The two 660 kohm resistors (1320 um of W 0.35 poly in all) and the two 2 pF
-  capacitors dominate the layout area.
+- The floor is set at every corner by code -7, whose legs add their drop to the VOUT
+  diode's resistor, so its sink runs short of headroom first. The threshold then
+  moves up, which opens the switch early.
+- The trim step is still a unit current copied from IREF times a res_high_po resistor,
+  so it follows the resistor corner (note *Corner crossings*, and the note *Trim bias*
+  for the PTAT cell that is meant to replace the unit).
+- The resistors are now 2640 um of W 0.35 poly in all, but the two 2 pF capacitors
+  are gone.
 
 Design failures met
 -------------------
@@ -417,3 +280,31 @@ Design failures met
   ``fall`` described above. With the layout of commit 556474a the extracted delay is
   250, 268 and 270 ns at tt, ss_cold and ff_hot (110, 125 and 110 ns on the
   schematic), with 8.6 fF left on ``fall``.
+- **Threshold that followed VOUT.** The falling half of the first comparator drove a
+  fixed-threshold detector from a node whose level at balance rose with VOUT, so the
+  trimmed turn-off threshold followed VOUT by 60 to 70 mV per volt, and at -5 dBm and
+  ss_cold (VOUT near 1.35 V) it reached the 30 mV drop of the closed switch. We
+  replaced both halves' sinks on the outputs with a current mirror, so the decision
+  compares the two halves' currents.
+- **Stored resistor drop.** With the signal devices behind the trim resistors as well,
+  a wide-open comparator ran MPR at microamps, and the 2 pF bypass across the VRECT2
+  resistor stored about 160 mV of that drop. When the closing switch pulled VRECT2
+  down by 190 mV in 60 ns, the comparator read VRECT2 as 89 mV below VOUT and reopened
+  the switch, and the start at -5 dBm and ss_cold locked into a cycle of about
+  0.4 us (probed copies of the start on the schematic). Limiting MPR's current with a
+  series lvt PMOS behaved as a 1 Mohm resistor at ff_hot and slowed the turn-off to
+  930 ns, and limiting it under the mirror stored the excess on ``mir`` instead
+  (670 ns). We moved the resistors to the diodes only. The trim then moves the
+  threshold by half the drop, so each chain doubled to 1.3 Mohm, and the floor rose by
+  about 0.1 V against the bypassed design.
+- **Trim and hysteresis switches at the floor.** Regular nfet_01v8 switches at L 0.15
+  barely conducted at 0.6 V and ss_cold, so the legs lost most of their unit and the
+  code +7 threshold shrank by 35 mV. They are lvt at L 0.5 now.
+- **Driver at the floor.** The regular-threshold driver took 700 ns to move VSW at
+  0.7 V and tt. The first two stages are lvt, MP3B carries the turn-off, MP2 is 4/1
+  (at 2/1 it set half of a 470 ns turn-on at 0.59 V and ss_cold), and MP3 is 24/0.35,
+  which lightens ``d2``.
+- **Kick overshoot.** The 43 fF kick of the bypassed design stepped ``vrs`` by VOUT
+  times its share, 31 mV at 1.5 V against the leg's 20 mV, so a turn-on 100 ns after a
+  turn-off needed 10 mV more overdrive and took 558 ns at tt. Without the bypass the
+  leg acts within about 100 ns and the kick went.
