@@ -80,7 +80,7 @@ bench: netlists osdi
 RECORDS := build/records
 CROSSINGS := records/crossings.toml
 JOBS ?= 2
-CROSSING_BENCHES := rect_fit hp_reverse detector_trip detector_fall path_core_delay core_levels trim_bias_start
+CROSSING_BENCHES := rect_fit hp_reverse detector_trip detector_fall path_core_delay core_levels comparator_supply trim_bias_start
 
 # ff_hot_low runs a second time with VOUT held at the lower trip that detector_trip
 # measured there at 1.0 V

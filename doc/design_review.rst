@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, each
 working concrete cases through it by hand. A second reading of the plan added three
-more cases (R8 to R10), and the review of the first cut on transistors added R11 to
-R16. Each row gives the failing case, its severity, the fix that
+more cases (R8 to R10), the review of the first cut on transistors added R11 to
+R16, and the review of the plan's second revision added R17 to R21. R22 and R23 were
+found while that revision was built. Each row gives the failing case, its severity, the fix that
 the design carries, and the bench or figure that covers it. Figures quoted in the
 README name the run that made them.
 
@@ -181,4 +182,63 @@ README name the run that made them.
        in tens to hundreds of microseconds (pending).
      - ``detector_trip`` rows and ``off_start`` at every corner; the disable at a
        fast VOUT fall is pending.
+   * - R17
+     - A unit current set by a resistor of the same kind cancels the resistor corner but
+       follows the voltage across the setting resistor, and every device drop spreads
+       past the 1.40 to 1 that the step allows over the corners and crossings.
+     - high
+     - A subthreshold PTAT cell over res_high_po (``trim_bias``) with a start-up
+       circuit. On the schematic it holds the step at 5.89 to 7.69 mV over the six
+       corners and crossings (1.31 to 1), but its own floor is 0.70 V at ss_cold, it
+       takes up to 44 us to start, and the step spreads by 9% over mismatch, so it is
+       not wired into the comparator yet (pending).
+     - ``trim_bias_start`` at every corner and crossing; ``trim_span`` and the
+       crossings for the step that the comparator uses.
+   * - R18
+     - The comparator's floor left out the string and trim drops, and a lower trip just
+       above it is crossed before a lagging EN falls.
+     - medium
+     - The floor is measured at every corner at codes -7, 0 and +7, and below it the
+       switch stays open.
+     - ``comparator_supply`` prints ``floor_v``; ``below_floor`` holds the reverse charge
+       100 mV below it; ``detector_fall`` prints VOUT at the EN edge.
+   * - R19
+     - A detector test at 10 mV/us accepts a lag that leaves VOUT under the floor for
+       microseconds after a power drop.
+     - medium
+     - The detector's hold leg became a switched sink, so the pull-up has nothing to
+       fight on a fall, and the fall bench uses the 2 us time constant of the real
+       decay.
+     - ``detector_fall`` at every corner and crossing.
+   * - R20
+     - The DC-boosted gate can pass 1.95 V at -5 dBm and ss_cold.
+     - medium
+     - Belongs to the boosted low-power rectifier, which is not built yet.
+     - ``vpair_m5`` and ``vpair_step`` once it is.
+   * - R21
+     - The slow power ramp takes about three core-hours a corner and cannot run in CI.
+     - medium
+     - The ramp stays a recorded make target; CI covers the same hazards with the
+       detector's fall, the core's threshold at both ends of VOUT and the fixed-power
+       edge counts.
+     - ``make power-ramp``, recorded in records/power_ramp.toml; CI prints each bench's
+       run time.
+   * - R22
+     - After a turn-off, the decision node of the first comparator took about 0.4 us to
+       recover, so at -5 dBm and ss_cold a late turn-off and a slow turn-on formed a
+       limit cycle of about 0.67 us.
+     - high
+     - The mirror comparator swings ``fall`` from the current balance, a clamp into
+       ``mir`` limits its upper swing, and the detector stage has a four-unit source.
+     - ``comparator_supply`` rows on the turn-on delay, VRECT2 returning 100 ns after a
+       turn-off, at the floor and at 1.5 V.
+   * - R23
+     - With the signal devices behind the trim resistors, their current, which grows
+       tenfold for 80 mV of overdrive, was stored on the 2 pF bypass across the
+       resistor. The VRECT2 drop of a closing switch then read as VRECT2 below VOUT and
+       reopened the switch, and the start at -5 dBm and ss_cold cycled every 0.4 us.
+     - high
+     - The trim resistors carry only the diodes' bias and the legs, and the signal
+       devices sit on VRECT2 and VOUT, with no bypass. The floor rose by about 0.1 V.
+     - ``pce_m5`` from both starts at every corner (``vsw_edges_m5_off``).
 

@@ -138,8 +138,8 @@ comparator's thresholds by about 7 mV a step.
 | lp_rectifier | xschem/lp_rectifier.sch | cross-coupled rectifier, nfet_01v8_lvt 2 um and pfet_01v8 4 um, 1 pF MIM couplers |
 | hp_rectifier | xschem/hp_rectifier.sch | the same at twice the width, 2 pF couplers |
 | detector | xschem/detector.sch | pfet_01v8_hvt pull-up against three cascoded sink copies of a three-diode NMOS stack, a switched sink of twenty units for the hysteresis while off, Schmitt trigger, DIS gating |
-| comparator | xschem/comparator.sch | two PMOS common-gate halves with one trimmed input offset, hysteresis leg, start-up hold, and a replica-biased lvt clamp that holds the falling half's output just below its detector's trip |
-| driver | xschem/driver.sch | three tapered inverters on VOUT, the last on an EN-gated foot, and an lvt pull-up that holds VSW at VOUT while EN is low |
+| comparator | xschem/comparator.sch | four lvt PMOS common-gate devices, a diode and a signal device on each input, with the two halves' currents compared through an lvt mirror; trim and hysteresis legs on 1.3 Mohm res_high_po chains in series with the diodes only; start-up hold |
+| driver | xschem/driver.sch | three tapered inverters on VOUT, lvt in the first two stages and beside the last PMOS, the last on an EN-gated foot, and an lvt pull-up that holds VSW at VOUT while EN is low |
 | path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector and a well tie to VRECT2 while closed |
 | trim_bias | xschem/trim_bias.sch | PTAT unit current for the comparator's trim legs: a subthreshold beta multiplier over a res_high_po resistor with a self-cascoded lvt mirror and a start-up kick; not yet wired into the comparator |
 | path_core | spice/path_core.spice | comparator, driver and switch; drawn by layout/path_core.tcl |
