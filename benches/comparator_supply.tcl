@@ -1,13 +1,7 @@
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 # THE COMPARATOR OVER ITS SUPPLY
-# path_core alone, through its ports and VSW. The production trim search at VOUT
-# 1.0 V gives the code. With it, the turn-off threshold and the VSW edges on a
-# falling ramp at the corner's floor and at 0.8, 1.0, 1.2 and 1.5 V, then the
-# turn-off delay and the turn-on delay after it at the floor and at 1.5 V. The floor
-# is searched first (bench::comparator_floor). A level that gives no reading or no
-# switching leaves its figure out, so its row fails with no figure; a failed
-# simulation stops the bench.
+# A level that gives no reading leaves its figure out, so its row fails with no figure.
 
 set folder $env(SIGNOFF_DIR)
 set figures [dict create]

@@ -187,7 +187,7 @@ library in tcl/, and the rest are plain ngspice decks in benches/.
 | hp_reverse | hp_rectifier's reverse current with VRECT2 held at 1.25 V under -13 dBm drive |
 | path_core_delay | path_core's turn-off and turn-on thresholds at code 0 on the trim_span ramp, then VRECT2 from 10 mV above the turn-on threshold stepped to 10 mV below the turn-off threshold; the turn-off delay and the supply current |
 | comparator_supply | path_core alone: trim search at VOUT 1.0 V, the comparator's floor (bisection on a 10 mV grid from 0.3 to 1.0 V, codes -7, 0 and +7: one VSW edge on a turn-off ramp, threshold within 5 mV of the code's own at 1.0 V, turn-off delay at most 400 ns), then with the code found the turn-off threshold and VSW edges at the floor, 0.8, 1.0, 1.2 and 1.5 V, and at the floor and 1.5 V the turn-off delay and the turn-on delay after VRECT2 returns 100 ns later to 20 mV above the turn-on threshold |
-| below_floor | path_core alone, the same trim search and floor search, then VOUT 100 mV below the floor with EN high and VRECT2 ramped through 100 ohm at 1 mV/us from 80 mV above to 80 mV below VOUT; reverse and forward charge over the ramp and VSW's range |
+| below_floor | path_core alone, the same trim search and floor search, then VOUT 100 mV below the floor with EN high and VRECT2 ramped through 100 ohm at 10 mV/us from 80 mV above to 80 mV below VOUT; reverse and forward charge over the ramp and VSW's range |
 | detector_trip | the detector's trips on a slow VOUT ramp, the sense currents there, its current and DIS |
 | detector_fall | the detector's lower trip on the slow ramp, then VOUT behind 15 kohm falling from 1.35 V towards 0.50 V with a 2 us time constant; VOUT at the EN edge and the lag, and the supply at 1.5 V |
 | trim_bias_start | trim_bias with 15 unit sinks, each through a 4 x 165 um string, enabled twice from zero current at the cell's floor, at vdd and at 1.5 V; the step, the unit current, the time to within 5%, and the supply current enabled and disabled (doc/notes/trim_bias.rst) |
