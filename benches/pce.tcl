@@ -27,8 +27,8 @@ set runs [list [list bench::settled [file join $folder on] $code dbm $dbm \
 # DIS holds the path open while VOUT rises from below its low-power-path value, then
 # lets go, so the detector must trip from there on its own. The comparator's start-up
 # hold keeps the switch open for about 4 us after EN rises, so this run lasts 10 us;
-# at -8 and -5 dBm and every corner its last windows settled within 0.005% on the
-# schematic.
+# at -8 dBm (ss_cold, ff_hot) and -5 dBm (ss_cold) its last windows settled within
+# 0.005% on the schematic.
 # Both starts run at once.
 if {$dbm in {-8 -5}} {
     lassign [dict get $starts $dbm off] vout0 vrect20
