@@ -714,8 +714,7 @@ proc bench::bisect_floor {check low high step} {
 }
 
 # One level of the floor search: at each code, a turn-off ramp from 60 mV above to
-# 20 mV below the code's threshold at 1.0 V, then, if it holds, the turn-off delay
-# from the ramp's hold level, which the tester found closes the switch. Stops at the
+# 20 mV below the code's threshold at 1.0 V, then, if it holds, the turn-off delay. Stops at the
 # first code that fails, and says why on stderr.
 proc bench::floor_holds {folder references level} {
     variable supply_rows
@@ -727,7 +726,10 @@ proc bench::floor_holds {folder references level} {
         set why [floor_verdict $ramp $reference]
         if {$why eq ""} {
             set mv [dict get $ramp mv]
-            set deck [delay_deck $code $mv [expr {$hi - 10.0}] level $level high_mv $hi]
+            # The step starts 30 mV above this level's turn-off threshold, about 10 mV
+            # above a turn-on threshold 20 mV higher, as the delay rows' step does
+            set start [expr {$mv + 30.0}]
+            set deck [delay_deck $code $mv [expr {$start - 10.0}] level $level high_mv $start]
             try {
                 set delay [dict get [spice::run [file join $sub [format "delay_%+d" $code]] $deck \
                     turnoff_delay_ns] turnoff_delay_ns]

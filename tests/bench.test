@@ -464,13 +464,17 @@ test floor-holds {a level holds when every code reads near its reference and tur
         dict create mv [expr {[dict get {-7 -30.0 0 14.0 7 60.0} $code] - 2.0}] edges 1 vsw_edges 1
     } {
         stub spice::run {folder deck names} {
+            lappend ::decks $deck
             return {turnoff_delay_ns 300.0}
         } {
+            set ::decks {}
             set ok [with_header {bench::floor_holds /tmp/none {-7 -30.0 0 14.0 7 60.0} 0.85}]
         }
     }
-    list $ok [lindex $::ramps 0] [lindex $::ramps 1]
-} -result {1 -7 {level 0.85 hi 0.03 lo -0.05}}
+    list $ok [lindex $::ramps 0] [lindex $::ramps 1] \
+        [regexp {v_high = \{0\.85 \+ -2\.0\*1e-3\}} [lindex $::decks 0]] \
+        [regexp {v_low = \{0\.85 \+ -32\.0\*1e-3 - 0\.010\}} [lindex $::decks 0]]
+} -result {1 -7 {level 0.85 hi 0.03 lo -0.05} 1 1}
 
 test floor-slow {a turn-off delay over 400 ns fails the level at the first code} -body {
     set ::ramps {}

@@ -124,7 +124,7 @@ C {lab_pin.sym} 20 1850 0 0 {name=l81 lab=gate_r}
 C {lab_pin.sym} -20 1820 0 0 {name=l82 lab=gate_r}
 C {lab_pin.sym} 20 1790 0 0 {name=l83 lab=vrs}
 C {lab_pin.sym} 20 1820 0 0 {name=l84 lab=vrs}
-T {VRECT2-side half: diode MPA on vrs, two units, sets gate_r, and MPF, straight on vout, compares. Only the diodes sit behind the trim resistors. With the signal devices there too, their current, which grows tenfold for 80 mV of overdrive, ran through the resistors, the 2 pF bypass stored that drop, and the VRECT2 drop of a closing switch read as VRECT2 below VOUT and reopened it (-5 dBm, ss_cold). lvt W 5 L 1 deep in weak inversion keeps the source-gate drop low for the floor} 40 1745 0 0 0.2 0.2 {}
+T {VRECT2-side half: diode MPA on vrs, three units, sets gate_r, and MPF, straight on vout, compares at the same 30 nA. Only the diodes sit behind the trim resistors. With the signal devices there too, their current, which grows tenfold for 80 mV of overdrive, ran through the resistors, the 2 pF bypass stored that drop, and the VRECT2 drop of a closing switch read as VRECT2 below VOUT and reopened it (-5 dBm, ss_cold). lvt W 5 L 1 deep in weak inversion keeps the source-gate drop low for the floor} 40 1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 1820 0 0 {name=MPF L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 1850 0 0 {name=l85 lab=fall}
 C {lab_pin.sym} 260 1820 0 0 {name=l86 lab=gate_r}
@@ -145,8 +145,8 @@ C {lab_pin.sym} 20 2370 0 0 {name=l129 lab=gate_o}
 C {lab_pin.sym} -20 2340 0 0 {name=l130 lab=gate_o}
 C {lab_pin.sym} 20 2310 0 0 {name=l131 lab=vos}
 C {lab_pin.sym} 20 2340 0 0 {name=l132 lab=vos}
-T {VOUT-side half, the mirror image: diode MPB on vos sets gate_o, and MPR, straight on vrect2, feeds the mirror diode mir. Two units as the other half, so the two halves balance at equal currents} 40 2265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2340 0 0 {name=MPR L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {VOUT-side half, the mirror image: diode MPB on vos sets gate_o on two units, and MPR (W 7.5, half again as wide) runs at 30 nA like MPF and feeds the mirror diode mir. The VOUT diode carries the code -7 legs as well, so its two units leave it headroom at the floor, while three on the VRECT2 side keep gate_r quick} 40 2265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2340 0 0 {name=MPR L=1 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 2370 0 0 {name=l133 lab=mir}
 C {lab_pin.sym} 260 2340 0 0 {name=l134 lab=gate_o}
 C {lab_pin.sym} 300 2310 0 0 {name=l135 lab=vrect2}
@@ -400,7 +400,7 @@ C {lab_pin.sym} 260 7460 0 0 {name=ln10 lab=mir}
 C {lab_pin.sym} 300 7490 0 0 {name=ln11 lab=vss}
 C {lab_pin.sym} 300 7460 0 0 {name=ln12 lab=vss}
 T {mirror load: MPR current, copied by MNM2, pulls fall down against MPF. The decision is a comparison of the halves' currents, so its level at balance does not follow VOUT. lvt W 0.5 L 4 keeps mir above the CG source-gate drop, so at low VOUT MPR runs out of headroom before the sinks do and the switch stays open} 40 7385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 7720 0 0 {name=MNCM L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 7720 0 0 {name=MNCM L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 7690 0 0 {name=ln13 lab=fall}
 C {lab_pin.sym} -20 7720 0 0 {name=ln14 lab=fall}
 C {lab_pin.sym} 20 7750 0 0 {name=ln15 lab=cmx}
@@ -448,3 +448,19 @@ C {sky130_fd_pr/res_high_po.sym} 1960 1300 0 0 {name=RN8 W=0.35 L=165 model=res_
 C {lab_pin.sym} 1960 1270 0 0 {name=lr722 lab=rn7}
 C {lab_pin.sym} 1960 1330 0 0 {name=lr723 lab=vos}
 C {lab_pin.sym} 1940 1300 0 0 {name=lr724 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 8500 0 0 {name=CFR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 8470 0 0 {name=lc801 lab=vrect2}
+C {lab_pin.sym} 0 8530 0 0 {name=lc802 lab=gate_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 8500 0 0 {name=CFO model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 280 8470 0 0 {name=lc803 lab=vout}
+C {lab_pin.sym} 280 8530 0 0 {name=lc804 lab=gate_o}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 8500 0 0 {name=CKR model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 8470 0 0 {name=lc805 lab=close}
+C {lab_pin.sym} 560 8530 0 0 {name=lc806 lab=gate_r}
+T {feed-forward: 10 x 10 MIM (about 0.2 pF) from each input to the gate that its diode sets, so gate_r and gate_o follow a step of VRECT2 or VOUT at once instead of through the resistor and the diode at nanoamps. The diode current is fixed, so the charge they hold does not depend on the signal. The wiring of the drawn core had added 150 to 200 ns to the turn-off through these nodes} 40 8425 0 0 0.2 0.2 {}
+T {2 x 2 MIM from close into gate_r applies the hysteresis with the decision, since the leg on vrs now reaches gate_r only through the feed-forward capacitor. It moves gate_r by about 4% of VOUT, near the leg at VOUT 1.0 V} 560 8425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1820 0 0 {name=MNA2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1790 0 0 {name=la901 lab=gate_r}
+C {lab_pin.sym} 1100 1820 0 0 {name=la902 lab=vbn}
+C {lab_pin.sym} 1140 1850 0 0 {name=la903 lab=vss}
+C {lab_pin.sym} 1140 1820 0 0 {name=la904 lab=vss}
