@@ -239,6 +239,9 @@ README name the run that made them.
        reopened the switch, and the start at -5 dBm and ss_cold cycled every 0.4 us.
      - high
      - The trim resistors carry only the diodes' bias and the legs, and the signal
-       devices sit on VRECT2 and VOUT, with no bypass. The floor rose by about 0.1 V.
+       devices sit on VRECT2 and VOUT. Feed-forward capacitors from each input to its
+       diode's gate, which hold a charge that does not depend on the signal, keep the
+       comparator fast, and a kick from ``close`` into ``gate_r`` applies the hysteresis.
+       The floor rose by about 0.07 V.
      - ``pce_m5`` from both starts at every corner (``vsw_edges_m5_off``).
 

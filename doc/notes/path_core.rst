@@ -24,8 +24,10 @@ IREF (W 1, L 4, 10 nA each). Each input carries one diode and one signal device:
 - MPB is the diode on the VOUT side and sets ``gate_o``. MPR, with its source on
   VRECT2, shares that gate.
 
-Each diode runs on two units. When VRECT2 rises above VOUT, MPR carries more than its
-diode and MPF less. MPR's current goes into the lvt mirror diode MNM1 (``mir``) and
+MPA runs on three units and MPB on two, and MPR is half again as wide as MPB, so both
+signal devices carry 30 nA at balance. The VOUT diode also carries the legs of the
+negative codes, and two units leave it headroom at the floor. When VRECT2 rises above
+VOUT, MPR carries more than at balance and MPF less. MPR's current goes into the lvt mirror diode MNM1 (``mir``) and
 MNM2 copies it onto ``fall``, against MPF. The decision is a comparison of the two
 halves' currents at one node, so the level of ``fall`` at balance does not follow
 VOUT, and the threshold holds from the floor to 1.5 V. The mirror is an lvt pair at
@@ -36,7 +38,11 @@ threshold moves up, which opens the switch early rather than late.
 The trim resistors sit in series with the diodes only: eight 165 um res_high_po strips
 (W 0.35, about 1.3 Mohm) from VRECT2 to ``vrs``, the source of MPA, and eight from
 VOUT to ``vos``, the source of MPB. Their current is the diode bias and the legs, all
-set by sinks, so the drops carry no signal current and need no bypass capacitor. Current
+set by sinks, so the drops carry no signal current and need no bypass capacitor. A
+10 x 10 um MIM (about 0.2 pF) from each input to the gate that its diode sets lets
+``gate_r`` and ``gate_o`` follow a step of VRECT2 or VOUT at once, instead of through
+the resistor and a diode at nanoamps. The diode currents are fixed, so the charge on
+these capacitors does not depend on the signal. Current
 sunk from ``vrs`` lowers ``gate_r`` and raises both thresholds, and current sunk from
 ``vos`` lowers them. Because only one device of each pair is shifted, a unit moves the
 threshold by half of its drop, near 6.6 mV at tt.
@@ -47,14 +53,16 @@ threshold by half of its drop, near 6.6 mV at tt.
 - A fixed leg of one unit and a third (W 1 L 4 and W 1 L 16) on ``vrs`` puts the
   untrimmed turn-off threshold near 10 mV.
 - A hysteresis leg of three units on ``vrs`` is switched on by ``close_b`` while the
-  switch is open, for about 20 mV of hysteresis. It acts through the resistor and the
-  diode within about 100 ns.
+  switch is open, for about 20 mV of hysteresis. Because ``gate_r`` is held by the
+  feed-forward capacitor, the leg reaches it slowly, so a 2 x 2 um MIM from ``close``
+  into ``gate_r`` applies the hysteresis with the decision. It moves ``gate_r`` by about
+  4% of VOUT, near the leg's effect at 1.0 V.
 
 ``fall`` drives an lvt detector (MNDET, W 0.42, L 0.5) against a four-unit PMOS source,
 and a three-input NOR of the inverted detector output, ``en_b`` and ``hold`` gives
 ``close``. An lvt diode (MNCM) with an ``en`` switch feeds ``fall`` into ``mir`` once
-it rises one drop above it, so an open comparator holds ``fall`` near 0.8 V instead of
-at VOUT, and a turn-on swings it less. The logic is lvt, PMOS at L 1 and NMOS at
+it rises one drop above it, so an open comparator holds ``fall`` below VOUT, and a
+turn-on swings it less. The logic is lvt, PMOS at L 1 and NMOS at
 L 0.5, so that it switches in tens of nanoseconds at 0.6 V and ss_cold.
 
 Bias, enable and start-up
@@ -297,6 +305,16 @@ Design failures met
   (670 ns). We moved the resistors to the diodes only. The trim then moves the
   threshold by half the drop, so each chain doubled to 1.3 Mohm, and the floor rose by
   about 0.1 V against the bypassed design.
+- **Wiring on nanoampere nodes.** The first drawing of the diode-branch comparator
+  turned off in 450 ns at tt against 260 ns on its schematic, and the floor search
+  found no floor at any corner. Copies of the extracted decks put 90 ns on ``fall``,
+  50 ns on ``gate_r``, 40 ns on ``vrs`` and 20 ns each on ``vos`` and ``det``. A feed-forward
+  capacitor alone made the rising ramps chatter, because the hysteresis leg then
+  reached ``gate_r`` only slowly (three edges at code -7 at every corner); the kick from
+  ``close`` mends that. A third unit on the VRECT2 diode and a wider MPR brought the
+  turn-off at ss_cold and 1.0 V from 410 to about 250 ns on the schematic with the
+  extracted wiring added, while two units on the VOUT diode kept the floor near
+  0.67 V at ss_cold.
 - **Trim and hysteresis switches at the floor.** Regular nfet_01v8 switches at L 0.15
   barely conducted at 0.6 V and ss_cold, so the legs lost most of their unit and the
   code +7 threshold shrank by 35 mV. They are lvt at L 0.5 now.
