@@ -161,12 +161,7 @@ C {lab_pin.sym} 860 2310 0 0 {name=l141 lab=gate_o}
 C {lab_pin.sym} 820 2340 0 0 {name=l142 lab=vbn}
 C {lab_pin.sym} 860 2370 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 860 2340 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MNOFS L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 0 {name=l153 lab=vrs}
-C {lab_pin.sym} -20 2600 0 0 {name=l154 lab=vbn}
-C {lab_pin.sym} 20 2630 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 20 2600 0 0 {name=l156 lab=vss}
-T {one unit (W 1 L 4) and a third (W 1 L 16) on vrs put the untrimmed turn-off threshold near 10 mV} 40 2525 0 0 0.2 0.2 {}
+T {no fixed offset leg: the VRECT2 diode runs on three units and the VOUT diode on two, and the extra 10 nA through the VRECT2 chain puts the untrimmed turn-off threshold near 13 mV} 40 2525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2860 0 0 {name=MNHS L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 0 {name=l157 lab=vrs}
 C {lab_pin.sym} -20 2860 0 0 {name=l158 lab=close_b}
@@ -411,11 +406,6 @@ C {lab_pin.sym} 260 7720 0 0 {name=ln18 lab=en}
 C {lab_pin.sym} 300 7750 0 0 {name=ln19 lab=mir}
 C {lab_pin.sym} 300 7720 0 0 {name=ln20 lab=vss}
 T {upper clamp: fall above mir by one lvt drop feeds the mirror, so an open comparator holds fall near 0.75 V instead of vos and a turn-on swings it less. The en switch cuts the path from the disabled pull-up on fall} 40 7645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 2600 0 0 {name=MNOFS2 L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 300 2570 0 0 {name=ln21 lab=vrs}
-C {lab_pin.sym} 260 2600 0 0 {name=ln22 lab=vbn}
-C {lab_pin.sym} 300 2630 0 0 {name=ln23 lab=vss}
-C {lab_pin.sym} 300 2600 0 0 {name=ln24 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1120 1040 0 0 {name=RP5 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 1010 0 0 {name=lr701 lab=rp4}
 C {lab_pin.sym} 1120 1070 0 0 {name=lr702 lab=rp5}
