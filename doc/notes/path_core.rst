@@ -127,44 +127,59 @@ Results
 
 The figures of the drawn and extracted core are in the README and the datasheet,
 from the sign-off run named there. The table below comes from the schematic netlist of
-commit 30a2d94 with the kit's models (``signoff sim`` of ``comparator_supply`` on a copy
-of the configuration without path_core's layout). The code is the one that the
-production trim search finds at VOUT 1.0 V, and the floor is the lowest VOUT on a
-10 mV grid at which codes -7, 0 and +7 each keep one VSW edge, a threshold within 5 mV
-of their own at 1.0 V, and a turn-off delay of at most 400 ns.
+commit 34ae662 with the kit's models (``signoff sim`` of ``comparator_supply``,
+``trim_span`` and ``path_core_delay`` on a copy of the configuration without
+path_core's layout). The code is the one that the production trim search finds at
+VOUT 1.0 V (0 at every corner here), and the floor is the lowest VOUT on a 10 mV grid
+at which codes -7, 0 and +7 each keep one VSW edge, a threshold within 5 mV of their
+own at 1.0 V, and a turn-off delay of at most 400 ns from 30 mV above the threshold.
 
-.. list-table:: ``comparator_supply`` on the schematic, commit 30a2d94
+.. list-table:: Schematic, commit 34ae662
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Floor
+   * - Floor (``comparator_supply``)
      - 0.63 V
-     - 0.69 V
-     - 0.59 V
+     - 0.67 V
+     - 0.58 V
    * - Turn-off threshold at the floor, 0.8, 1.0, 1.2 and 1.5 V, least / greatest
-     - 9.77 / 10.51 mV
-     - 10.24 / 11.31 mV
-     - 9.26 / 9.69 mV
-   * - VSW edges on each ramp
+     - 11.88 / 13.12 mV
+     - 11.01 / 12.88 mV
+     - 12.73 / 13.53 mV
+   * - VSW edges on each of those ramps
      - 1
      - 1
      - 1
    * - Turn-off delay at the floor / 1.5 V
-     - 313 / 232 ns
-     - 352 / 240 ns
-     - 275 / 210 ns
-   * - Turn-on delay at the floor / 1.5 V
-     - 231 / 245 ns
-     - 261 / 248 ns
-     - 210 / 238 ns
+     - 214 / 130 ns
+     - 246 / 130 ns
+     - 191 / 120 ns
+   * - Turn-on delay at the floor / 1.5 V, 100 ns after a turn-off
+     - 161 / 178 ns
+     - 224 / 167 ns
+     - 140 / 178 ns
+   * - Largest trim step, range up / down (``trim_span``)
+     - 6.61 mV, 46.2 / 45.2 mV
+     - 7.18 mV, 49.8 / 48.2 mV
+     - 6.06 mV, 42.2 / 41.6 mV
+   * - Smallest hysteresis over the 15 codes
+     - 20.3 mV
+     - 21.8 mV
+     - 18.6 mV
+   * - Untrimmed turn-off threshold at 1.0 V
+     - 12.4 mV
+     - 12.0 mV
+     - 13.0 mV
+   * - Turn-off delay and supply current at 1.0 V (``path_core_delay``)
+     - 160 ns, 311 nA
+     - 160 ns, 294 nA
+     - 140 ns, 333 nA
 
-The threshold moves by less than 1.1 mV from the floor to 1.5 V at every corner,
-against 60 to 70 mV per volt on the comparator it replaced. ``trim_span`` on the same
-schematic gave steps of 6.33 to 6.66 mV at tt and 6.80 to 7.17 mV at ss_cold, and a
-smallest hysteresis of 20.4 mV at tt.
+The threshold moves by at most 1.9 mV from the floor to 1.5 V at every corner, against
+60 to 70 mV per volt on the comparator it replaced.
 
 Release at low VOUT and missing IREF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
