@@ -53,7 +53,7 @@ bmax stepmax vss v = v(top) - min(min(min(min(v(d1),v(d2)),min(v(d3),v(d4))),min
 * floor, mid the corner's vdd and hi the top of the detector's range. Both floors
 * follow the corner by its temperature: 0 C is ss, 27 C tt and 70 C ff in every
 * configuration that runs this deck.
-bref_cmp ref_cmp 0 v = temper < 13.5 ? 0.69 : (temper < 48.5 ? 0.63 : 0.59)
+bref_cmp ref_cmp 0 v = temper < 13.5 ? 0.67 : (temper < 48.5 ? 0.63 : 0.58)
 bref_lo ref_lo 0 v = temper < 13.5 ? 0.70 : (temper < 48.5 ? 0.60 : 0.55)
 vref_mid ref_mid 0 {vdd}
 vref_hi ref_hi 0 1.5
