@@ -454,3 +454,24 @@ C {lab_pin.sym} 1140 1790 0 0 {name=la901 lab=gate_r}
 C {lab_pin.sym} 1100 1820 0 0 {name=la902 lab=vbn}
 C {lab_pin.sym} 1140 1850 0 0 {name=la903 lab=vss}
 C {lab_pin.sym} 1140 1820 0 0 {name=la904 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 8760 0 0 {name=MNSRS L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 8730 0 0 {name=ls951 lab=gate_r}
+C {lab_pin.sym} -20 8760 0 0 {name=ls952 lab=hold}
+C {lab_pin.sym} 20 8790 0 0 {name=ls953 lab=sr}
+C {lab_pin.sym} 20 8760 0 0 {name=ls954 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 8760 0 0 {name=MNSR L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 8730 0 0 {name=ls955 lab=sr}
+C {lab_pin.sym} 260 8760 0 0 {name=ls956 lab=vbn}
+C {lab_pin.sym} 300 8790 0 0 {name=ls957 lab=vss}
+C {lab_pin.sym} 300 8760 0 0 {name=ls958 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 8760 0 0 {name=MNSOS L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 8730 0 0 {name=ls959 lab=gate_o}
+C {lab_pin.sym} 540 8760 0 0 {name=ls960 lab=hold}
+C {lab_pin.sym} 580 8790 0 0 {name=ls961 lab=so}
+C {lab_pin.sym} 580 8760 0 0 {name=ls962 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 8760 0 0 {name=MNSO L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 8730 0 0 {name=ls963 lab=so}
+C {lab_pin.sym} 820 8760 0 0 {name=ls964 lab=vbn}
+C {lab_pin.sym} 860 8790 0 0 {name=ls965 lab=vss}
+C {lab_pin.sym} 860 8760 0 0 {name=ls966 lab=vss}
+T {start-up sinks: about four units more on gate_r and on gate_o while hold is high, so the feed-forward capacitors reach their operating charge within the hold. On the diodes alone the drawn core at ss_cold took over 10 us to settle after an enable} 40 8685 0 0 0.2 0.2 {}
