@@ -195,104 +195,87 @@ proc gatevia {name {top 2}} {
 
 
 # RESISTORS
-# Eight straight 165 um res_high_po, interleaved P N P N ..., all with the same
-# orientation. P1 to P4 run from vrect2 to vrs and N1 to N4 from vout to vos.
+# Sixteen straight 165 um res_high_po lie across the top of the block, interleaved
+# P N P N from the top down. XRP1 to XRP8 run from vrect2 to vrs and XRN1 to XRN8 from
+# vout to vos. Each chain has an even count, so it starts and ends at the right end,
+# next to the supply columns.
 
-set resistors {XRP1 XRN1 XRP2 XRN2 XRP3 XRN3 XRP4 XRN4}
-set res_y 90.0
-for {set i 0} {$i < 8} {incr i} {
+set res_centre 60.4
+set res_top 121.2
+set res_right [expr {$res_centre + 84.55}]
+set res_left [expr {$res_centre - 84.55}]
+set resistors {}
+for {set k 1} {$k <= 8} {incr k} {
+    lappend resistors XRP$k XRN$k
+}
+for {set i 0} {$i < 16} {incr i} {
     set name [lindex $resistors $i]
     set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
     set params [dict merge $params {l 165 guard 0}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$params
     select cell $name
+    rotate 90
     lassign [box values] x1 y1 x2 y2
-    set rx($name) [expr {2.0 + 1.2 * $i}]
-    place $name [expr {$rx($name) - ($x2 - $x1) / 2.0}] [expr {$res_y - ($y2 - $y1) / 2.0}]
+    set ry($name) [expr {$res_top - 1.2 * $i}]
+    place $name [expr {$res_centre - ($x2 - $x1) / 2.0}] [expr {$ry($name) - ($y2 - $y1) / 2.0}]
 }
-set res_top [expr {$res_y + 84.55}]
-set res_bottom [expr {$res_y - 84.55}]
 
 # Series joints, metal1 stubs with a metal2 bridge over the resistor between
-proc joint {a b y end} {
-    global rx res_top res_bottom
-    set from [expr {$end eq "top" ? $res_top : $res_bottom}]
+proc joint {a b x end} {
+    global ry res_left res_right
+    set from [expr {$end eq "right" ? $res_right : $res_left}]
     foreach name [list $a $b] {
-        vline metal1 $rx($name) $from $y 0.25
-        via1 $rx($name) $y
+        hline metal1 $ry($name) $from $x 0.25
+        via1 $x $ry($name)
     }
-    hline metal2 $y $rx($a) $rx($b) 0.23
+    vline metal2 $x $ry($a) $ry($b) 0.23
 }
-joint XRP1 XRP2 [expr {$res_bottom - 1.05}] bottom
-joint XRN1 XRN2 [expr {$res_bottom - 1.85}] bottom
-joint XRP3 XRP4 [expr {$res_bottom - 1.05}] bottom
-joint XRN3 XRN4 [expr {$res_bottom - 1.85}] bottom
-joint XRP2 XRP3 [expr {$res_top + 0.85}] top
-joint XRN2 XRN3 [expr {$res_top + 1.65}] top
-
-# Chain ends, each lifted to its own height
-foreach {name y} [list XRP4 [expr {$res_top + 2.45}] XRN4 [expr {$res_top + 3.25}] \
-                      XRP1 [expr {$res_top + 4.05}] XRN1 [expr {$res_top + 5.45}]] {
-    vline metal1 $rx($name) $res_top $y 0.25
-    set end($name) [list $rx($name) $y]
+foreach chain {P N} left {1.05 1.85} right {0.85 1.65} {
+    for {set k 1} {$k < 8} {incr k} {
+        set next [expr {$k + 1}]
+        if {$k % 2} {
+            joint XR$chain$k XR$chain$next [expr {$res_left - $left}] left
+        } else {
+            joint XR$chain$k XR$chain$next [expr {$res_right + $right}] right
+        }
+    }
 }
 
-# MIM CAPACITORS
-# XCP and XCN side by side, mirrored about x = 81 so that the bottom-plate straps that
-# the generator puts beside each capacitor both face the middle.
+# COMMON-GATE ROWS
+# Every common-gate device has its body on its own source, so each stands in a well
+# of that net. Each matched pair shares a row and a centroid: XMPF (vout) sits in the
+# middle of the lower row between the halves of XMPA (vrs), and XMPR (vrect2) in the
+# middle of the upper row between the halves of XMPB (vos). XMPF and XMPR are two
+# fingers around one drain, so fall and mir each leave on a single column, and the
+# diode halves mirror each other about the centre. Every well ends in a dummy at
+# either side. Gate bars face up to the row's gate track and the taps lie below.
+# XMPR is wider than XMPF, so the middle well of the upper row holds taller devices,
+# which share the bottom edge of the row and reach higher.
 
-proc mim {name w x y {mirror 0}} {
-    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    # The generator clips w and l at 30 um unless these limits are cleared
-    set params [dict merge $params [dict create w $w l $w wmax 0 lmax 0]]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
-    select cell $name
-    if {$mirror} {sideways}
-    lassign [box values] x1 y1 x2 y2
-    # the bottom plate reaches w/2 + 0.93 either side of the cell origin
-    move to [expr {$x - $w / 2.0 - 0.93}] [expr {$y - ($y2 - $y1) / 2.0}]
+# name offset fingers role drain-column, with the offset from the row's centre
+set cg_slots {
+    D0 -10.245 1 dummy 0
+    H1 -8.245 1 diode 1
+    D1 -6.245 1 dummy 0
+    D2 -2.645 1 dummy 0
+    C 0 2 signal 1
+    D3 2.645 1 dummy 0
+    D4 6.245 1 dummy 0
+    H2 8.245 1 diode 0
+    D5 10.245 1 dummy 0
 }
+set cg_wells {-11.345 -5.145 -3.745 3.745 5.145 11.345}
 
-set cap_y 117.0
-set xcp 62.57
-set xcn 99.43
-mim XCP 32 $xcp $cap_y
-mim XCN 32 $xcn $cap_y 1
-
-# COMMON-GATE QUAD
-# Each device of the two pairs is split in two halves, placed point-symmetric in four
-# n-wells: the wells on the diagonal TL-BR carry vrs and the other two vos, since every
-# common-gate device has its body on its source. Both halves of a device share one
-# centroid with every other device. Each well holds a dummy at either end.
-
-set quad_bottom_tap 88.0
-set quad_top_tap 95.8
-set quad_low_edge 90.0
-set quad_high_edge 93.8
-# fall has no track here: its two halves are joined on metal4 over the bottom row
-set quad_tracks {gate_o 91.6 rise 92.15 gate_r 92.7}
-
-# name x row net-of-gate net-of-drain width
-set quad {
-    XMPDTL0 69.4 top   dummy  dummy  1.25
-    XMPA_1  72.0 top   gate_r gate_r 1.25
-    XMPR_1  74.6 top   gate_o rise   0.5
-    XMPDTL1 77.2 top   dummy  dummy  1.25
-    XMPDTR0 84.8 top   dummy  dummy  1.25
-    XMPF_1  87.4 top   gate_r fall   1.25
-    XMPB_1  90.0 top   gate_o gate_o 0.5
-    XMPDTR1 92.6 top   dummy  dummy  1.25
-    XMPDBL0 70.7 bottom dummy dummy  1.25
-    XMPB_2  73.3 bottom gate_o gate_o 0.5
-    XMPF_2  75.9 bottom gate_r fall   1.25
-    XMPDBL1 78.5 bottom dummy dummy  1.25
-    XMPDBR0 86.1 bottom dummy dummy  1.25
-    XMPR_2  88.7 bottom gate_o rise   0.5
-    XMPA_2  91.3 bottom gate_r gate_r 1.25
-    XMPDBR1 93.9 bottom dummy dummy  1.25
-}
+# The lower row's centre carries the fall column. The upper row stands 5 um to the
+# right, so that the mir column comes down through the gap between two lower wells
+# and lands on the mirror diode's drain.
+set cg_centre 84.645
+set cg_tap_y 88.42
+set cg_track 93.02
+set cr_centre [expr {$cg_centre + 5.0}]
+set cr_tap_y 94.6
+set cr_track 100.45
 
 # Tie a dummy's gate to its left column through metal2
 proc tie_gate {name} {
@@ -305,77 +288,108 @@ proc tie_gate {name} {
     via1 $left [mid $name]
 }
 
-foreach {name x row gnet dnet w} $quad {
-    if {$row eq "top"} {
-        mos $name sky130_fd_pr__pfet_01v8_lvt $w 1 $x $quad_high_edge down
-        set tap_y $quad_top_tap
-    } else {
-        mos $name sky130_fd_pr__pfet_01v8_lvt $w 1 $x $quad_low_edge up
-        set tap_y $quad_bottom_tap
+proc cg_row {prefix names centre tap track {signal_w 2.5}} {
+    global cg_slots cg_wells
+    set edge [expr {$tap + 3.25}]
+    set raise [expr {$signal_w - 2.5}]
+    set right 0
+    foreach {slot offset nf role drain} $cg_slots {
+        set name [dict get $names $slot]
+        set x [expr {$centre + $offset}]
+        set w 2.5
+        set top $edge
+        if {$slot in {D2 C D3}} {
+            set w $signal_w
+            set top [expr {$edge + $raise}]
+        }
+        mos $name sky130_fd_pr__pfet_01v8_lvt $w 1 $x $top up $nf
+        if {$role eq "dummy"} {
+            extend $name 0 $tap
+            extend $name 1 $tap
+            tie_gate $name
+            continue
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {$k != $drain} {extend $name $k $tap}
+        }
+        joinbars $name
+        drop [gatevia $name] $track
+        set right [expr {max($right, $x)}]
+        if {$role eq "diode"} {
+            set xd [col $name $drain]
+            via1 $xd [expr {$edge - 0.3}]
+            drop [list $xd [expr {$edge - 0.3}]] $track
+        }
     }
-    extend $name 0 $tap_y
-    if {$gnet eq "dummy"} {
-        extend $name 1 $tap_y
-        tie_gate $name
-        continue
+    foreach {x1 x2} $cg_wells {
+        set high [expr {$x1 < 0 && $x2 > 0 ? $edge + $raise : $edge}]
+        rect nwell [expr {$centre + $x1}] [expr {$tap - 0.65}] [expr {$centre + $x2}] [expr {$high + 0.95}]
+        tap n [expr {$centre + $x1 + 0.4}] [expr {$centre + $x2 - 0.4}] $tap
     }
-    drop [gatevia $name] [dict get $quad_tracks $gnet]
-    if {$dnet ne "fall"} {
-        drop [colvia $name 1] [dict get $quad_tracks $dnet]
-    }
+    return $right
 }
 
-# Wells and their ties
-foreach {x1 x2 y1 y2 tap_y} [list \
-        68.1 78.5 93.2 96.45 $quad_top_tap \
-        83.5 93.9 93.2 96.45 $quad_top_tap \
-        69.4 79.8 87.35 90.6 $quad_bottom_tap \
-        84.8 95.2 87.35 90.6 $quad_bottom_tap] {
-    rect nwell $x1 $y1 $x2 $y2
-    tap n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $tap_y
-}
+set gate_r_end [cg_row lower {D0 XMPDA0 H1 XMPA_1 D1 XMPDA1 D2 XMPDF0 C XMPF D3 XMPDF1
+                              D4 XMPDA2 H2 XMPA_2 D5 XMPDA3} $cg_centre $cg_tap_y $cg_track]
+set gate_o_end [cg_row upper {D0 XMPDB0 H1 XMPB_1 D1 XMPDB1 D2 XMPDR0 C XMPR D3 XMPDR1
+                              D4 XMPDB2 H2 XMPB_2 D5 XMPDB3} $cr_centre $cr_tap_y $cr_track 3.75]
 
-# Channel tracks and their exits to the array below, all at the left edge of the
-# quad, so that the space under its right half is left to fall
-set row_a_tracks {bias 79.2 leg_h 79.8 gate_r 80.4 gate_o 81.0 rise 81.6}
-foreach {net x1 x2} [list gate_r 66.5 [col XMPA_2 1] gate_o 67.1 [col XMPB_1 1] \
-                         rise 67.7 [col XMPR_2 1]] {
-    hline metal1 [dict get $quad_tracks $net] $x1 $x2
-}
-# fall joins the XMPF halves on metal4, away from the channel tracks, and leaves
-# XMPF_1 on a metal2 trunk that runs straight down to its sinks
-set trunk_x [col XMPF_1 1]
-colvia XMPF_1 1
-stack [col XMPF_2 1] [mid XMPF_2] 4
-via2 $trunk_x [mid XMPF_2]
-via3 $trunk_x [mid XMPF_2]
-square metal3 $trunk_x [mid XMPF_2] 0.25
-hline metal4 [mid XMPF_2] [col XMPF_2 1] $trunk_x 0.3
-foreach {net x} {gate_r 66.5 gate_o 67.1 rise 67.7} {
-    set y [dict get $quad_tracks $net]
+# Gate tracks, each leaving at the left end for the sinks in row A
+# gate_r and gate_o stay 1.2 um or more apart along their whole run, because the
+# coupling between them slows the turn-off
+set row_a_tracks {bias 79.2 leg_h 79.8 gate_r 79.5 gate_o 81.0}
+set exits [list gate_r 71.8 $cg_track gate_o 69.8 $cr_track]
+hline metal1 $cg_track 67.4 $gate_r_end
+hline metal1 $cr_track 69.8 $gate_o_end
+foreach {net x y} $exits {
     via1 $x $y
     drop [list $x $y] [dict get $row_a_tracks $net]
 }
 
-# vrs and vos come down from the bottom plates of XCP and XCN as metal3 and reach the
-# four wells by mirrored paths
-set vrs_x 79.24
-set vos_x 82.76
-hline metal1 $quad_top_tap 78.0 79.4 0.5
-hline metal1 $quad_top_tap 82.6 84.0 0.5
-stack $vrs_x $quad_top_tap 3
-stack $vos_x $quad_top_tap 3
-via2 $vrs_x 87.0
-hline metal2 87.0 $vrs_x 85.6 0.3
-vline metal2 85.6 87.0 $quad_bottom_tap 0.3
-via1 85.6 $quad_bottom_tap
-via2 $vos_x $quad_bottom_tap
-hline metal2 $quad_bottom_tap 79.0 $vos_x 0.3
-via1 79.0 $quad_bottom_tap
+# fall leaves XMPF's drain on a trunk that runs straight down to the mirror and the
+# detector. mir leaves XMPR's drain straight down to the mirror's gate line.
+set trunk_x $cg_centre
+set drain_low [expr {$cg_tap_y + 1.05}]
+via1 $trunk_x $drain_low
+set mir_x $cr_centre
+set mir_y [expr {$cr_tap_y + 1.05}]
+via1 $mir_x $mir_y
+
+# Wells: vrs joins the two XMPA wells on metal4 at the lower taps, vos the two XMPB
+# wells at the upper taps. The vrs column lands on the left lower tap. The vos column
+# stands right of the upper row, on the side of its trim switches, to keep vos short.
+set vrs_x [expr {$cg_centre - 6.245}]
+set vos_x [expr {$cr_centre + 11.955}]
+set vrs_right [expr {$cg_centre + 7.89}]
+set vos_left [expr {$cr_centre - 6.245}]
+set vos_right [expr {$cr_centre + 7.89}]
+stack $vrs_x $cg_tap_y 3
+via3 $vrs_x $cg_tap_y
+stack $vrs_right $cg_tap_y 4
+hline metal4 $cg_tap_y $vrs_x $vrs_right 0.3
+stack $vos_left $cr_tap_y 4
+stack $vos_right $cr_tap_y 4
+via3 $vos_x $cr_tap_y
+hline metal4 $cr_tap_y $vos_left $vos_x 0.3
+
+# vout reaches the XMPF well from its metal4 column below, on metal3 under the tap.
+# vrect2 leaves the XMPR well up to its metal4 run over the rows.
+set vout_x 94.0
+set vout_tap [expr {$cg_centre + 0.655}]
+set vout_join [expr {$cg_tap_y - 1.2}]
+stack $vout_tap $cg_tap_y 3
+vline metal3 $vout_tap $vout_join $cg_tap_y 0.3
+hline metal3 $vout_join [expr {$vout_tap - 0.15}] $vout_x 0.3
+via3 $vout_x $vout_join
+set vrect2_tap [expr {$cr_centre + 0.645}]
+set vrect2_row 101.35
+stack $vrect2_tap $cr_tap_y 3
+vline metal3 $vrect2_tap $cr_tap_y $vrect2_row 0.3
+via3 $vrect2_tap $vrect2_row
 
 # UNIT ARRAY
 # Every nfet_01v8 W 1 L 4 unit of the comparator in two rows that share a substrate
-# rail. Row A drains go up to the quad's tracks and row B drains down to the trim
+# rail. Row A drains go up to the gate tracks and row B drains down to the trim
 # switches. A dummy closes each end of each row.
 
 set rail_y 76.1
@@ -385,17 +399,17 @@ set t1_y 71.6
 set t2_y 72.4
 set ref_y 73.6
 
-# The five fall sinks stand together under the quad, so that fall stays short: its
-# wiring is the slowest load of the turn-off.
-set row_a {XMNDA0 XMNHUA XMNHUB XMNB0 XMNR0 XMNA0 XMNA1 XMNA2 XMNF0 XMNF1 XMNF2 XMNF3 XMNF4
-           XMNA3 XMNA4 XMNR1 XMNB1 XMNHUC XMNH XMNBIAS XMNDA1}
+# The gate_r and gate_o sinks alternate left of the common-gate rows. XMNOFS stands
+# next to them, under the vrs column, and XMNBIAS right under its diode XMPBIAS.
+set row_a {XMNDA0 XMNA0 XMNB0 XMNA1 XMNB1 XMNA2 XMNOFS XMNHUA XMNHUB XMNHUC
+           XMNBIAS XMNH XMNDA1}
 set row_b {XMNDB0 XMNUP2A XMNUP2B XMNUP2C XMNUP2D XMNUP1A XMNUP1B XMNUP0A
            XMNREF0 XMNREF1 XMNREF2 XMNREF3 XMNREF4 XMNREF5 XMNREF6 XMNREF7 XMNREF8 XMNREF9
            XMNUN0A XMNUN1A XMNUN1B XMNUN2A XMNUN2B XMNUN2C XMNUN2D XMNDB1}
 
 set p 0
 foreach name $row_a {
-    mos $name sky130_fd_pr__nfet_01v8 1 4 [expr {31.0 + 5 * $p}] $row_a_edge up
+    mos $name sky130_fd_pr__nfet_01v8 1 4 [expr {46.0 + 5 * $p}] $row_a_edge up
     incr p
 }
 set p 0
@@ -415,7 +429,8 @@ foreach name [concat $row_a $row_b] {
 
 # Gate lines: vbn along row A, and along row B vbn, iref under the reference
 # units, vbn again
-hline metal1 [bary XMNHUA] [expr {[dv XMNHUA x] - 1.98}] [expr {[dv XMNBIAS x] + 1.98}]
+set vbn_x [expr {[dv XMNH x] + 2.75}]
+hline metal1 [bary XMNA0] [expr {[dv XMNA0 x] - 1.98}] [expr {$vbn_x + 0.115}]
 foreach {first last} {XMNUP2A XMNUP0A XMNREF0 XMNREF9 XMNUN0A XMNUN2D} {
     hline metal1 [bary $first] [expr {[dv $first x] - 1.98}] [expr {[dv $last x] + 1.98}]
 }
@@ -428,28 +443,22 @@ proc tab {name y} {
     list $x $y
 }
 
-# Row A drains, each to its own track. The fall sinks are joined on metal2 across
-# their own drains, where the trunk from XMPF_1 lands. Both fall wires are drawn at
-# the minimum metal2 width to trim the area part of their load.
-foreach name {XMNF0 XMNF1 XMNF2 XMNF3 XMNF4} {
-    colvia $name 1
-}
-hline metal2 [mid XMNF0] [col XMNF0 1] [col XMNF4 1] 0.14
-vline metal2 $trunk_x [mid XMNF0] [mid XMPF_1] 0.14
+# Row A drains, each to its own track
 foreach {names track} {
-    {XMNH XMNBIAS} bias
+    {XMNH} bias
     {XMNHUA XMNHUB XMNHUC} leg_h
-    {XMNA0 XMNA1 XMNA2 XMNA3 XMNA4} gate_r
-    {XMNB0 XMNB1} gate_o
-    {XMNR0 XMNR1} rise} {
+    {XMNA0 XMNA1 XMNA2} gate_r
+    {XMNB0 XMNB1} gate_o} {
     foreach name $names {
         drop [colvia $name 1] [dict get $row_a_tracks $track]
     }
 }
-foreach {first last track} {XMNHUA XMNHUC leg_h XMNA0 XMNA4 gate_r
-                            XMNB0 XMNB1 gate_o XMNR0 XMNR1 rise} {
-    hline metal1 [dict get $row_a_tracks $track] [col $first 1] [col $last 1]
-}
+hline metal1 [dict get $row_a_tracks gate_r] [col XMNA0 1] [col XMNA2 1]
+hline metal1 [dict get $row_a_tracks gate_o] [col XMNB0 1] [lindex $exits 4]
+# the leg_h track reaches over to the drain of the hysteresis switch
+lassign [colvia XMNOFS 1] x y
+hline metal2 $y $x $vrs_x 0.2
+via2 $vrs_x $y
 
 # Row B drains: the reference diodes onto their own gate line, the legs onto T1
 foreach name {XMNREF0 XMNREF1 XMNREF2 XMNREF3 XMNREF4 XMNREF5 XMNREF6 XMNREF7 XMNREF8 XMNREF9} {
@@ -471,21 +480,19 @@ foreach name {XMNUP2A XMNUP2B XMNUP2C XMNUP2D XMNUP1A XMNUP1B XMNUP0A
 # vbn: both row B leg groups down to T2, row A through metal3 at its right end
 drop [tab XMNUP2C $ref_y] $t2_y
 drop [tab XMNUN2A $ref_y] $t2_y
-set vbn_x [expr {[dv XMNH x] + 2.75}]
-vline metal1 $vbn_x [bary XMNH] 78.75 0.3
+# vbn_x sits close to the dummy's gate bar, so its metal1 stays narrow
+vline metal1 $vbn_x [bary XMNH] 78.75 0.23
 stack $vbn_x 78.6 3
 vline metal3 $vbn_x $t2_y 78.6 0.3
 stack $vbn_x $t2_y 3
 hline metal1 $t2_y [expr {[dv XMNUP2C x] + 2.75}] [expr {[dv XMNUN2A x] + 2.75}]
 
-# vrs and vos down from the plates' straps to the switch row
+# vrs and vos down from their runs under the resistors to the switch row
 set switch_track 68.6
-set plate_via 98.8
-foreach x [list $vrs_x $vos_x] {
-    vline metal4 $x $plate_via [expr {$cap_y - 15.5}] 0.48
-    via3 $x $plate_via
-    vline metal3 $x $switch_track $plate_via 0.3
-}
+set vrs_run [expr {$ry(XRN8) - 1.1}]
+set vos_run [expr {$ry(XRN8) - 2.5}]
+vline metal3 $vrs_x $switch_track $vrs_run 0.3
+vline metal3 $vos_x $switch_track $vos_run 0.3
 
 # SWITCH ROW
 # Trim switches under their legs, the offset leg and the bias switches under the
@@ -495,9 +502,9 @@ set switch_edge 69.8
 set strip_y 67.3
 set pin_y 66.0
 
-foreach {name x gate} {XMNTP2 33.0 trimp2 XMNTP1 48.0 trimp1 XMNTP0 55.865 trimp0
-                        XMNTN0 110.865 trimn0 XMNTN1 118.0 trimn1 XMNTN2 133.0 trimn2} {
-    mos $name sky130_fd_pr__nfet_01v8 0.42 0.15 $x $switch_edge down
+foreach {name x gate} {XMNTP2 33.0 trimp2 XMNTP1 48.0 trimp1 XMNTP0 56.04 trimp0
+                        XMNTN0 111.04 trimn0 XMNTN1 118.0 trimn1 XMNTN2 133.0 trimn2} {
+    mos $name sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 $x $switch_edge down
     extend $name 0 $t1_y
     lassign [colvia $name 1 0.55] xd yd
     vline metal2 $xd $yd $switch_track 0.2
@@ -510,11 +517,11 @@ hline metal2 $switch_track $vos_x [expr {[col XMNTN2 1] + 0.65}] 0.3
 via2 $vrs_x $switch_track
 via2 $vos_x $switch_track
 
-mos XMNOFS sky130_fd_pr__nfet_01v8 1 16 69.0 70.6 up
-extend XMNOFS 0 $strip_y
-lassign [colvia XMNOFS 1] xd yd
+mos XMNOFS2 sky130_fd_pr__nfet_01v8 1 16 69.0 70.6 up
+extend XMNOFS2 0 $strip_y
+lassign [colvia XMNOFS2 1] xd yd
 vline metal2 $xd $yd $switch_track 0.2
-drop [gatevia XMNOFS] $t2_y
+drop [gatevia XMNOFS2] $t2_y
 
 mos XMNPASS sky130_fd_pr__nfet_01v8_lvt 1 0.15 88.0 $switch_edge down
 extend XMNPASS 1 $t2_y
@@ -557,125 +564,148 @@ foreach x {20.0 144.0} {
     stack $x $rail_y 3
 }
 
-# HYSTERESIS SWITCH AND KICK CAPACITOR
-# XMNHS sits between the vrs and vos columns, its left column on vrs.
-mos XMNHS sky130_fd_pr__nfet_01v8 0.42 0.15 80.8 82.6 down
+# HYSTERESIS SWITCH
+# XMNHS sits right of the vrs column, its left column on vrs.
+mos XMNHS sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 80.8 82.6 down
 lassign [colvia XMNHS 0 -0.6] xv yv
 hline metal2 $yv $vrs_x $xv 0.2
 via2 $vrs_x $yv
-drop [colvia XMNHS 1 0.55] [dict get $row_a_tracks leg_h]
+set leg_h_x [lindex [colvia XMNHS 1 0.55] 0]
+drop [list $leg_h_x [mid XMNHS]] [dict get $row_a_tracks leg_h]
+hline metal1 [dict get $row_a_tracks leg_h] $leg_h_x [col XMNHUC 1]
 lassign [gatevia XMNHS 3] xg yg
 set close_b_top [list $xg $yg]
 
-mim XCHK 4.5 62.5 91.0
-# bottom plate strap over to the vrs column
-hline metal4 91.0 65.42 $vrs_x 0.4
-via3 $vrs_x 91.0
-
-# DETECTOR INPUT AND CLAMP
-# Every device on fall stands on the trunk from XMPF_1, so that fall stays short: the
-# detector and its replica below, the clamp and its replica above, the pull-up beside.
-# The vbp sources and the det inverter sit next to them, so det is short as well and
-# fall_x, which an inverter drives, makes the trip down to the logic.
+# MIRROR, CLAMP AND DETECTOR
+# Every device on fall stands on the trunk from XMPF, so that fall stays short. The
+# mirror pair sits right under the common-gate rows with XMNM2's drain on the trunk. Below it one
+# row of NMOS with gates down holds the detector, the clamp and its switch and the det
+# inverter's NMOS, on a substrate rail shared with the mirror. A row of PMOS in a vout
+# well faces it with gates up: the pull-up on fall, the det source, the det inverter's
+# PMOS and the vbp diode. det and mir stay within a few um.
+set mirror_edge 87.12
+set n_rail_y 86.02
+set n_row 84.5
+set p_row 83.18
+set p_rail_y 80.6
 set bias_y [dict get $row_a_tracks bias]
-mos XMNDET sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 $trunk_x 83.32 up
-mos XMNCR2 sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 90.2 83.32 up
-mos XMNI3 sky130_fd_pr__nfet_01v8 0.42 0.15 95.0 83.32 up
-mos XMNCL sky130_fd_pr__nfet_01v8_lvt 0.42 4 [expr {$trunk_x - 2.145}] 85.2 down
-mos XMNCR1 sky130_fd_pr__nfet_01v8_lvt 0.42 1 89.3 85.2 down
-mos XMPFU sky130_fd_pr__pfet_01v8 0.42 0.35 86.4 84.02 up
-foreach {name x} {XMPDET 92.6 XMPBIAS 97.6 XMPCL 100.6} {
-    mos $name sky130_fd_pr__pfet_01v8_lvt 1 2 $x 85.45 up
-}
-mos XMPI3 sky130_fd_pr__pfet_01v8 0.84 0.35 95.0 84.61 down
 
-# fall: detector gate, clamp source and pull-up drain
+# Matched pair between two dummies, all four in the same orientation with the drain on
+# the left column
+set mirror_x [expr {$trunk_x + 2.145}]
+foreach {name offset} {XMNMD0 -5 XMNM2 0 XMNM1 5 XMNMD1 10} {
+    mos $name sky130_fd_pr__nfet_01v8_lvt 0.5 4 [expr {$mirror_x + $offset}] $mirror_edge up
+    extend $name 1 $n_rail_y
+}
+foreach name {XMNMD0 XMNMD1} {
+    extend $name 0 $n_rail_y
+    tie_gate $name
+}
+tap p [expr {$mirror_x - 7.4}] [expr {$mirror_x + 13.1}] $n_rail_y
+set vss_column [expr {$mirror_x + 12.7}]
+stack $vss_column $n_rail_y 3
+vline metal3 $vss_column $rail_y $n_rail_y 0.3
+stack $vss_column $rail_y 3
+
+# mir: one metal1 line over both gate bars, the diode's drain onto it, and XMPR from
+# above
+hline metal1 [bary XMNM2] [expr {[dv XMNM2 x] - 1.98}] [expr {[dv XMNM1 x] + 1.98}]
+vline metal1 [col XMNM1 0] [dv XMNM1 high] [bary XMNM1]
+vline metal2 $mir_x [bary XMNM2] $mir_y 0.14
+via1 $mir_x [bary XMNM2]
+
+foreach {name model w l x} [list \
+        XMNDET sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 $trunk_x \
+        XMNCM sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 [expr {$trunk_x + 1.555}] \
+        XMNCMS sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 [expr {$trunk_x + 2.855}] \
+        XMNI3 sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 [expr {$trunk_x + 6.355}]] {
+    mos $name $model $w $l $x $n_row down
+}
+foreach {name model w l offset nf} {
+    XMPFU sky130_fd_pr__pfet_01v8 0.42 0.35 -0.39 1
+    XMPDET sky130_fd_pr__pfet_01v8_lvt 2 2 2.8 2
+    XMPI3 sky130_fd_pr__pfet_01v8_lvt 0.42 1 6.355 1
+    XMPBIAS sky130_fd_pr__pfet_01v8_lvt 1 2 8.955 1
+} {
+    mos $name $model $w $l [expr {$trunk_x + $offset}] $p_row up $nf
+}
+extend XMNDET 0 $n_rail_y
+extend XMNI3 0 $n_rail_y
+foreach {name k} {XMPFU 0 XMPDET 0 XMPDET 2 XMPI3 0 XMPBIAS 0} {
+    extend $name $k $p_rail_y
+}
+rect nwell [expr {$trunk_x - 1.645}] 80.2 [expr {$trunk_x + 10.755}] [expr {$p_row + 0.72}]
+tap n [expr {$trunk_x - 1.245}] [expr {$trunk_x + 10.355}] $p_rail_y
+stack $vout_x $p_rail_y 4
+
+# fall: the trunk lands on XMNM2's drain and ends on the detector's gate bar, which
+# carries the clamp's gate and drain. The pull-up's drain comes straight up into the
+# trunk's via on a narrow metal1 strip, kept 0.14 um clear of the pull-up's own gate
+# bar and via.
+vline metal2 $trunk_x [bary XMNDET] $drain_low 0.14
+colvia XMNM2 0
 via1 $trunk_x [bary XMNDET]
-colvia XMNCL 1
-hline metal1 [mid XMPFU] [col XMPFU 1] $trunk_x
+hline metal1 [bary XMNDET] $trunk_x [dv XMNCM x]
+vline metal1 [col XMNCM 0] [bary XMNCM] [dv XMNCM low]
+vline metal1 [expr {[dv XMPFU x] + 0.39}] [mid XMPFU] [bary XMNDET] 0.17
 
-# vss from a substrate strip under the detectors, down to the array rail
-tap p 87.3 95.7 82.25
-foreach name {XMNDET XMNCR2 XMNI3} {
-    extend $name 0 82.25
-}
-stack 91.0 82.25 3
-vline metal3 91.0 $rail_y 82.25 0.3
-stack 91.0 $rail_y 3
+# cmx, and the clamp switch over to mir
+hline metal1 [mid XMNCMS] [col XMNCM 1] [col XMNCMS 0]
+lassign [colvia XMNCMS 1] x y
+vline metal2 $x $y [bary XMNM2] 0.14
+via1 $x [bary XMNM2]
 
-# det: detector and source drains onto the inverter's gates, all within a few um,
-# because det slows the turn-off as much per femtofarad as fall does
-set det_y 83.95
-lassign [colvia XMNDET 1 0.5] x y
-vline metal2 $x $y $det_y 0.2
-lassign [colvia XMPDET 0] xd yd
-vline metal2 $xd $det_y $yd 0.2
-vline metal1 [dv XMNI3 x] [bary XMNI3] [bary XMPI3] 0.32
-via1 [dv XMNI3 x] $det_y
-hline metal2 $det_y $x [dv XMNI3 x] 0.2
+# en: the pull-up and the clamp switch on one metal3 stub
+lassign [gatevia XMPFU 3] en_x en_top
+lassign [gatevia XMNCMS 3] x y
+rect metal3 [expr {$en_x - 0.19}] [expr {$en_top - 0.19}] [expr {$en_x + 0.19}] [expr {$y + 0.15}]
+hline metal3 $y $en_x $x 0.3
+
+# det: detector drain down to the det source's drain and across to the inverter, whose
+# gate bars face each other
+set det_y [mid XMPDET]
+lassign [colvia XMNDET 1] x y
+vline metal2 $x $det_y $y 0.14
+via1 [col XMPDET 1] $det_y
+hline metal2 $det_y [expr {$x - 0.07}] [expr {[dv XMPI3 x] + 0.07}] 0.14
+vline metal2 [dv XMPI3 x] $det_y [bary XMPI3] 0.14
+via1 [dv XMPI3 x] [bary XMPI3]
+vline metal1 [dv XMPI3 x] [bary XMPI3] [bary XMNI3]
 
 # fall_x: the inverter's drains, then down to the bus band
-set fall_x_x 95.8
-set fall_x_top 82.0
+set fall_x_x [col XMPI3 1]
+set fall_x_top 80.3
 colvia XMNI3 1 [expr {$fall_x_x - [col XMNI3 1]}]
-lassign [colvia XMPI3 1 [expr {$fall_x_x - [col XMPI3 1]}]] x y
-vline metal2 $fall_x_x $fall_x_top $y 0.2
+colvia XMPI3 1
+vline metal2 $fall_x_x $fall_x_top [mid XMNI3] 0.2
 via2 $fall_x_x $fall_x_top
 
-# vmid: the replica diode onto the clamp replica's source, on metal3 over det
-hline metal1 [bary XMNCR2] [dv XMNCR2 x] [col XMNCR2 1]
-vline metal1 [col XMNCR2 1] [dv XMNCR2 high] [expr {[bary XMNCR2] + 0.115}]
-lassign [colvia XMNCR1 1] x1 y1
-lassign [colvia XMNCR2 1] x2 y2
-via2 $x1 $y1
-via2 $x2 $y2
-vline metal3 $x1 84.15 $y1 0.3
-hline metal3 84.3 $x1 $x2 0.3
-vline metal3 $x2 $y2 84.45 0.3
-
-# vcl: both clamp gates and the replica's drain, over to XMPCL on metal3
-hline metal1 [bary XMNCL] [dv XMNCL x] [dv XMNCR1 x]
-vline metal1 [col XMNCR1 0] [bary XMNCL] [dv XMNCR1 low]
-set vcl_x 87.3
-set vcl_y 86.5
-stack $vcl_x [bary XMNCL] 3
-lassign [colvia XMPCL 1] x y
-via2 $x $y
-vline metal3 $vcl_x [bary XMNCL] [expr {$vcl_y + 0.15}] 0.3
-hline metal3 $vcl_y $vcl_x $x 0.3
-vline metal3 $x $y [expr {$vcl_y + 0.15}] 0.3
-
-# vbp: one gate line over the three sources, the diode XMPBIAS on it, and the sink
-# XMNBIAS from the end of row A
-hline metal1 [bary XMPDET] [dv XMPDET x] [dv XMPCL x]
+# vbp: the diode XMPBIAS and the det source's bars joined over the inverter on
+# metal3, and the sink XMNBIAS straight up from row A
+joinbars XMPDET
+hline metal1 [bary XMPBIAS] [dv XMPBIAS x] [col XMPBIAS 1]
 vline metal1 [col XMPBIAS 1] [dv XMPBIAS high] [bary XMPBIAS]
-set vbp_y 86.6
-via1 [dv XMPCL x] [bary XMPCL]
-vline metal2 [dv XMPCL x] [bary XMPCL] $vbp_y 0.2
-hline metal2 $vbp_y [dv XMPCL x] 128.9 0.2
-via2 128.9 $vbp_y
+set vbp_left [expr {[finger XMPDET 1] + 0.6}]
+set vbp_right [expr {[dv XMPBIAS x] - 0.6}]
+stack $vbp_left [bary XMPDET] 3
+stack $vbp_right [bary XMPBIAS] 3
+hline metal3 [bary XMPDET] $vbp_left $vbp_right 0.3
+lassign [colvia XMNBIAS 1] x y
+vline metal2 $x $y [mid XMPBIAS] 0.2
+hline metal2 [mid XMPBIAS] [col XMPBIAS 1] $x 0.2
+via1 [col XMPBIAS 1] [mid XMPBIAS]
 
-# vout: both wells, the sources and the clamp's drain, on metal4
-rect nwell 83.6 83.16 87.1 84.6
-tap n 84.0 85.2 [mid XMPFU]
-hline metal1 [mid XMPFU] 85.2 [col XMPFU 0]
-stack 84.6 [mid XMPFU] 4
-stack [col XMNCL 0] [mid XMNCL] 4
-vline metal4 84.6 [mid XMPFU] [mid XMNCL] 0.4
-rect nwell 91.1 84.1 104.0 86.05
-tap n 102.6 103.6 [mid XMPCL]
-set y [expr {([mid XMPDET] + [mid XMPI3]) / 2.0}]
-hline metal1 $y [col XMPDET 1] [col XMPI3 0] 0.5
-set vout_points [list [list 94.2 $y] [list [col XMPBIAS 0] [mid XMPBIAS]] \
-                     [list [col XMPCL 0] [mid XMPCL]] [list 103.1 [mid XMPCL]]]
-foreach point $vout_points {
-    lassign $point x y
-    stack $x $y 4
-    vline metal4 $x $y [mid XMNCL] 0.4
+proc mim {name w x y {flip 0}} {
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    set params [dict merge $params [dict create w $w l $w]]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    # the bottom plate reaches w/2 + 0.93 either side of the cell origin
+    move to [expr {$x - $w / 2.0 - 0.93}] [expr {$y - ($y2 - $y1) / 2.0}]
+    if {$flip} {sideways}
 }
-hline metal4 [mid XMNCL] [col XMNCL 0] 103.3 0.4
-
-lassign [gatevia XMPFU 3] en_x en_top
 
 mim XCH 3.2 116.0 84.0
 # top plate to the hold column, bottom plate to the array rail
@@ -711,32 +741,20 @@ rect nwell 92.6 48.95 128.0 52.4
 
 # PMOS: name model w l x
 foreach {name model w l x} {
-    XMPRU sky130_fd_pr__pfet_01v8 0.42 0.35 107.0
-    XMPI1 sky130_fd_pr__pfet_01v8 0.42 0.35 109.0
     XMPH sky130_fd_pr__pfet_01v8 0.42 0.35 111.0
     XMPK sky130_fd_pr__pfet_01v8_lvt 1 1 113.5
-    XMPN1 sky130_fd_pr__pfet_01v8 0.84 0.35 116.0
-    XMPN2 sky130_fd_pr__pfet_01v8 0.84 0.35 118.0
-    XMPN3 sky130_fd_pr__pfet_01v8 0.84 0.35 120.0
-    XMPN4 sky130_fd_pr__pfet_01v8 0.84 0.35 122.0
-    XMPI2 sky130_fd_pr__pfet_01v8 0.42 0.35 124.0
-    XMPI4 sky130_fd_pr__pfet_01v8 0.42 0.35 126.0
+    XMPN1 sky130_fd_pr__pfet_01v8_lvt 1.26 1 116.0
+    XMPN2 sky130_fd_pr__pfet_01v8_lvt 1.26 1 118.0
+    XMPN4 sky130_fd_pr__pfet_01v8_lvt 1.26 1 120.0
+    XMPI2 sky130_fd_pr__pfet_01v8_lvt 0.42 1 122.0
 } {
     mos $name $model $w $l $x $p_edge up
 }
-foreach {name model w l x} {
-    XMNI1 sky130_fd_pr__nfet_01v8 0.42 0.15 109.0
-    XMNN1 sky130_fd_pr__nfet_01v8 0.42 0.15 116.0
-    XMNN2 sky130_fd_pr__nfet_01v8 0.42 0.15 118.0
-    XMNN3 sky130_fd_pr__nfet_01v8 0.42 0.15 120.0
-    XMNN4 sky130_fd_pr__nfet_01v8 0.42 0.15 122.0
-    XMNI2 sky130_fd_pr__nfet_01v8 0.42 0.15 124.0
-    XMNI4 sky130_fd_pr__nfet_01v8 0.42 0.15 126.0
-} {
-    mos $name $model $w $l $x $n_edge down
+foreach {name x} {XMNN1 116.0 XMNN2 118.0 XMNN4 120.0 XMNI2 122.0} {
+    mos $name sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 $x $n_edge down
     extend $name 0 $vss_rail
 }
-foreach name {XMPRU XMPI1 XMPH XMPK XMPN1 XMPI2 XMPI4} {
+foreach name {XMPH XMPK XMPN1 XMPI2} {
     extend $name 0 $vout_rail
 }
 tie_gate XMPK
@@ -756,10 +774,8 @@ proc column {p n {drains 1}} {
         return $xd
     }
 }
-set xd_i1 [column XMPI1 XMNI1]
 set xd_i2 [column XMPI2 XMNI2]
-set xd_i4 [column XMPI4 XMNI4]
-foreach k {1 2 3 4} {
+foreach k {1 2 4} {
     column XMPN$k XMNN$k 0
     set xn [expr {[dv XMNN$k x] + 0.8}]
     colvia XMNN$k 1 [expr {$xn - [col XMNN$k 1]}]
@@ -767,50 +783,42 @@ foreach k {1 2 3 4} {
     via1 $xn [lv 4]
 }
 # series PMOS stack of the NOR gate
-foreach {a b} {XMPN1 XMPN2 XMPN2 XMPN3 XMPN3 XMPN4} {
+foreach {a b} {XMPN1 XMPN2 XMPN2 XMPN4} {
     hline metal1 [mid $a] [col $a 1] [col $b 0] 0.23
 }
 set xd_n4 [expr {[dv XMPN4 x] + 0.8}]
 drop [colvia XMPN4 1 [expr {$xd_n4 - [col XMPN4 1]}]] [lv 4]
 
-# Pull-ups and the hold precharge
-foreach {name net} {XMPRU rise XMPH hold} {
-    set xd [expr {[dv $name x] + 0.8}]
-    drop [colvia $name 1 [expr {$xd - [col $name 1]}]] [lv 2]
-    drop [gatevia $name] [lv 4]
-}
+# Hold precharge and keeper
+set xd [expr {[dv XMPH x] + 0.8}]
+drop [colvia XMPH 1 [expr {$xd - [col XMPH 1]}]] [lv 2]
+drop [gatevia XMPH] [lv 4]
 drop [colvia XMPK 1] [lv 2]
 
 # Taps of the tracks onto the gate lines
-via1 [dv XMPI1 x] [lv 2]
 via1 [dv XMPN2 x] [lv 2]
-via1 [dv XMPN3 x] [lv 3]
 via1 [dv XMPN4 x] [lv 1]
 via1 [dv XMPI2 x] [lv 4]
-via1 [dv XMPI4 x] [lv 2]
-via1 $xd_i1 [lv 3]
 via1 $xd_i2 [lv 2]
 
-# Tracks
+# Tracks. close leaves the NOR gate between XMPK and XMPN1, straight down to the driver.
+set close_x 115.0
 foreach {k x1 x2} [list \
         1 103.8 [dv XMPN4 x] \
         4 106.4 [dv XMPH x] \
-        2 [expr {[dv XMPRU x] + 0.8}] [dv XMPI1 x] \
-        3 $xd_i1 [dv XMPN3 x] \
         2 [expr {[dv XMPH x] + 0.8}] [dv XMPN2 x] \
-        4 [expr {[dv XMNN1 x] + 0.8}] 127.6 \
-        2 $xd_i2 [dv XMPI4 x]] {
+        4 $close_x [dv XMPI2 x] \
+        2 $xd_i2 [expr {$xd_i2 + 0.6}]] {
     hline metal1 [lv $k] $x1 $x2
 }
 
 # BUS BAND
 # Nets from the comparator come down on metal3, cross over on metal2 and drop onto
-# the logic tracks. kick runs on metal4 all the way.
+# the logic tracks.
 
 foreach {net from_x to_x bus_y k} [list \
         close_b [lindex $close_b_top 0] [expr {$xd_i2 + 0.6}] 65.3 2 \
         fall_x $fall_x_x 103.8 64.6 1 \
-        rise 100.5 108.4 63.9 2 \
         hold $hold_x 115.0 63.2 2 \
         en [lindex $pin(en) 0] 106.4 61.8 4 \
         en_b [lindex $pin(en_b) 0] [dv XMPN1 x] 61.1 0] {
@@ -833,44 +841,29 @@ vline metal3 [lindex $close_b_top 0] 65.3 [lindex $close_b_top 1] 0.3
 vline metal3 [lindex $pin(en) 0] 61.8 $pin_y 0.3
 vline metal3 [lindex $pin(en_b) 0] 61.1 $pin_y 0.3
 vline metal3 $hold_x 63.2 $bias_y 0.3
-stack 100.5 [dict get $row_a_tracks rise] 3
-vline metal3 100.5 63.9 [dict get $row_a_tracks rise] 0.3
 vline metal3 $fall_x_x 64.6 $fall_x_top 0.3
 # en over to the pull-up beside the fall trunk, clear of it on metal3
 lassign $en_pass x y
-hline metal3 $y [expr {$en_x - 0.15}] $x 0.3
+rect metal3 [expr {$en_x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
 vline metal3 $en_x [expr {$y - 0.15}] $en_top 0.3
-hline metal1 $bias_y [col XMNBIAS 1] 128.9
-stack 128.9 $bias_y 3
-vline metal3 128.9 $bias_y $vbp_y 0.3
-# landing strips on the logic tracks
-hline metal1 [lv 2] [expr {$xd_i2 + 0.6}] [dv XMPI4 x]
-
-# kick from the XCHK top plate to the drains of XMPI4 and XMNI4, passing under the
-# end of the vout strap
-set kick_y 48.3
-vline metal4 61.0 $kick_y 89.5 1.0
-hline metal4 $kick_y 61.0 $xd_i4 0.6
-vline metal4 $xd_i4 $kick_y 54.0 0.4
-via2 $xd_i4 54.0
-via3 $xd_i4 54.0
-square metal3 $xd_i4 54.0 0.25
 
 # DRIVER
 # Tapered inverters with the enabled foot XMN4 under the output NMOS and the lvt
-# pull-up XMP4 on vsw. XMN3 has vsw on its left column and tail on its right.
+# pull-up XMP4 on vsw. XMN3 has vsw on its left column and tail on its right. The lvt
+# XMP3B stands beside XMP3 in parallel with it.
 set dn_edge 35.7
 set dp_edge 39.0
 set dvss_rail 14.9
 set d_tracks {d1 36.7 d2 37.3 vsw 37.9}
 
-mos XMP1 sky130_fd_pr__pfet_01v8 1.5 0.35 104.0 $dp_edge down
-mos XMN1 sky130_fd_pr__nfet_01v8 0.42 0.15 104.0 $dn_edge up
-mos XMP2 sky130_fd_pr__pfet_01v8 4 0.35 108.0 $dp_edge down 2
-mos XMN2 sky130_fd_pr__nfet_01v8 2 0.15 107.5 $dn_edge up
-mos XMP3 sky130_fd_pr__pfet_01v8 10 0.35 114.0 $dp_edge down 4
-mos XMN3 sky130_fd_pr__nfet_01v8 10 0.15 114.0 $dn_edge up
-mos XMN4 sky130_fd_pr__nfet_01v8 20 0.15 116.0 $dn_edge up
+mos XMP1 sky130_fd_pr__pfet_01v8_lvt 1.5 1 104.0 $dp_edge down
+mos XMN1 sky130_fd_pr__nfet_01v8_lvt 1 0.5 104.0 $dn_edge up
+mos XMP2 sky130_fd_pr__pfet_01v8_lvt 4 1 107.5 $dp_edge down
+mos XMN2 sky130_fd_pr__nfet_01v8_lvt 2 0.5 107.5 $dn_edge up
+mos XMP3B sky130_fd_pr__pfet_01v8_lvt 4 1 110.68 $dp_edge down 2
+mos XMP3 sky130_fd_pr__pfet_01v8 6 0.35 114.0 $dp_edge down 4
+mos XMN3 sky130_fd_pr__nfet_01v8_lvt 10 0.5 114.0 $dn_edge up
+mos XMN4 sky130_fd_pr__nfet_01v8_lvt 20 0.5 116.0 $dn_edge up
 mos XMP4 sky130_fd_pr__pfet_01v8_lvt 2 1 118.5 $dp_edge down
 tap p 100.0 119.0 $dvss_rail
 rect nwell 100.0 38.3 120.0 49.0
@@ -883,13 +876,13 @@ foreach x {102.05 117.25} {
     rect mcon [expr {$x - 0.085}] [expr {$dvss_rail + 0.4}] [expr {$x + 0.085}] 35.2
 }
 
-foreach name {XMP1 XMN1 XMN2 XMP4} {
+foreach name {XMP1 XMN1 XMP2 XMN2 XMP4} {
     extend $name 0 [expr {[dv $name pch] ? $vout_rail : $dvss_rail}]
 }
 extend XMN4 1 $dvss_rail
-foreach k {0 2} {extend XMP2 $k $vout_rail}
+foreach k {0 2} {extend XMP3B $k $vout_rail}
 foreach k {0 2 4} {extend XMP3 $k $vout_rail}
-joinbars XMP2
+joinbars XMP3B
 joinbars XMP3
 
 # first stage: close in, d1 out
@@ -918,7 +911,11 @@ drop [list $xv $yv] [dict get $d_tracks vsw]
 hline metal1 [mid XMN3] [col XMN3 1] [col XMN4 0] 0.23
 lassign [colvia XMP4 1] xp yp
 drop [list $xp $yp] [dict get $d_tracks vsw]
-hline metal1 [dict get $d_tracks vsw] $xv $xp
+hline metal1 [dict get $d_tracks vsw] [col XMP3B 1] $xp
+# XMP3B: gate from the d2 track at its first finger, drain onto the vsw track
+drop [list [finger XMP3B 0] [bary XMP3B]] [dict get $d_tracks d2]
+via1 [finger XMP3B 0] [bary XMP3B]
+drop [colvia XMP3B 1] [dict get $d_tracks vsw]
 
 # en down from its bus line to the pull-up and the foot
 set en_x [dv XMP4 x]
@@ -929,10 +926,10 @@ hline metal3 $yg $xg $en_x 0.3
 
 # close from the logic down to the first stage, on metal2 over the PMOS drains
 set close_y 45.6
-stack 127.6 [lv 4] 3
-vline metal3 127.6 $close_y [lv 4] 0.3
-via2 127.6 $close_y
-hline metal2 $close_y [dv XMP1 x] 127.6 0.3
+stack $close_x [lv 4] 3
+vline metal3 $close_x $close_y [lv 4] 0.3
+via2 $close_x $close_y
+hline metal2 $close_y [dv XMP1 x] $close_x 0.2
 vline metal2 [dv XMP1 x] $close_y [bary XMP1] 0.2
 
 # PATH SWITCH
@@ -998,47 +995,40 @@ foreach {a b c d} [list [expr {$x1 + 0.7}] [expr {$y1 + 0.165}] [expr {$x2 - 0.7
 }
 
 # SUPPLIES AND CHAIN ENDS
-# vrect2 and vout run on metal4 over the top of the block and down its right edge.
-# The vrs and vos chain ends reach the bottom-plate straps of XCP and XCN on metal2.
+# vrect2 and vout leave the top strips and run down the right edge on metal4. vrs and
+# vos leave the bottom strips and run on metal2 under the band to their columns.
 
-set vrect2_y [expr {$res_top + 4.05}]
-set vout_y [expr {$res_top + 5.45}]
 set vrect2_x 149.0
 set vout_edge 150.5
 set vss_x 147.0
 
-lassign $end(XRP1) x y
-stack $x $y 4
-hline metal4 $y $x $vrect2_x 0.5
-lassign $end(XRN1) x y
-stack $x $y 4
-hline metal4 $y $x $vout_edge 0.5
-
-foreach {name strap} [list XRP4 $vrs_x XRN4 $vos_x] {
-    lassign $end($name) x y
-    via1 $x $y
-    hline metal2 $y $x $strap 0.3
-    via2 $strap $y
-    via3 $strap $y
-    square metal3 $strap $y 0.25
-    vline metal4 $strap [expr {$cap_y + 15.5}] $y 0.48
+foreach {name x} [list XRP1 $vrect2_x XRN1 $vout_edge] {
+    hline metal1 $ry($name) $res_right $x 0.25
+    stack $x $ry($name) 4
+}
+foreach {name x y column} [list XRP8 [expr {$res_right + 2.45}] $vrs_run $vrs_x \
+                               XRN8 [expr {$res_right + 3.25}] $vos_run $vos_x] {
+    hline metal1 $ry($name) $res_right $x 0.25
+    via1 $x $ry($name)
+    vline metal2 $x $ry($name) $y 0.3
+    hline metal2 $y $column $x 0.3
+    via2 $column $y
 }
 
-# XCP top plate up to vrect2, XCN top plate down to the vout rails
-vline metal4 61.8 [expr {$cap_y + 15.0}] $vrect2_y 2.0
-vline metal4 $vout_x $vout_rail [expr {$cap_y - 15.0}] 1.0
-stack $vout_x 70.3 4
-stack $vout_x $vout_rail 4
-
-# vrect2 down to the switch
-vline metal4 $vrect2_x 46.4 $vrect2_y 0.6
+# vrect2 down to the switch, with a branch over the rows to the XMPR well
+vline metal4 $vrect2_x 46.4 $ry(XRP1) 0.6
 hline metal4 46.4 134.6 $vrect2_x 0.6
 via3 134.6 46.4
+hline metal4 $vrect2_row $vrect2_tap $vrect2_x 0.5
 
-# vout down to the logic rail
-vline metal4 $vout_edge $vout_rail $vout_y 0.6
+# vout down the right edge to the logic rail, and up the middle from the rail to the
+# XMPF well
+vline metal4 $vout_edge $vout_rail $ry(XRN1) 0.6
 hline metal1 $vout_rail 147.4 [expr {$vout_edge + 0.3}] 0.5
 stack $vout_edge $vout_rail 4
+vline metal4 $vout_x $vout_rail $vout_join 1.0
+stack $vout_x 70.3 4
+stack $vout_x $vout_rail 4
 
 # vss: every substrate rail and the guard ring onto one metal3 column
 hline metal1 $rail_y 146.0 147.4 0.5
@@ -1049,15 +1039,52 @@ foreach y [list $rail_y $vss_rail 37.65 $dvss_rail] {
     stack $vss_x $y 3
 }
 
+# FEED-FORWARD CAPACITORS
+# XCFR stands left of the common-gate rows over the gate_r sinks, XCFO right of the
+# upper row beside the vos column. Each bottom plate is the gate net and each top
+# plate the input, fed on metal4. XCKR sits on the close column in the driver, so
+# close gains only a short stub and gate_r comes down to it on metal4.
+mim XCFR 10 61.73 87.3
+stack 67.4 $cg_track 3
+rect metal3 67.21 92.4 67.59 [expr {$cg_track + 0.19}]
+hline metal4 $vrect2_row 60.0 $vrect2_tap 0.5
+vline metal4 60.0 91.0 $vrect2_row 0.5
+
+mim XCFO 10 109.27 93.6 1
+hline metal1 $cr_track $gate_o_end 101.05
+via1 101.05 $cr_track
+vline metal2 101.05 97.3 $cr_track 0.2
+hline metal2 97.3 100.95 104.4 0.2
+via2 104.4 97.3
+hline metal4 93.6 114.5 147.9 0.4
+via3 147.9 93.6
+hline metal3 93.6 147.9 $vout_edge 0.3
+via3 $vout_edge 93.6
+
+mim XCKR 2 111.57 47.3 1
+hline metal4 47.3 112.3 $close_x 0.4
+via3 $close_x 47.3
+
+# gate_r from the XCFR tab down past the array, under the vout column on metal3 and
+# over to the XCKR tab
+set kick_y 59.0
+vline metal4 67.4 [expr {$kick_y - 0.15}] 82.4 0.3
+hline metal4 $kick_y 67.25 92.9 0.3
+via3 92.9 $kick_y
+hline metal3 $kick_y 92.9 95.1 0.3
+via3 95.1 $kick_y
+hline metal4 $kick_y 95.1 110.05 0.3
+vline metal4 109.9 48.3 [expr {$kick_y + 0.15}] 0.3
+
 # PORTS
 # Labels in the schematic's port order, then the inner nets that the benches probe.
 proc pin_label {text layer x y {half 0.1}} {
     box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     label $text c $layer
 }
-pin_label vrect2 metal4 140.0 $vrect2_y
+pin_label vrect2 metal4 140.0 $vrect2_row
 pin_label vhp metal2 131.0 $vhp_y
-pin_label vout metal4 140.0 $vout_y
+pin_label vout metal4 $vout_edge 90.0
 pin_label iref metal2 $xi 72.0
 pin_label en metal3 {*}$pin(en)
 pin_label en_b metal3 {*}$pin(en_b)

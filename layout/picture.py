@@ -8,8 +8,8 @@ import klayout.lay as lay
 GDS = "build/layout/path_core.gds"
 # The committed PNG is generated here by make picture and is never edited by hand
 PNG = "doc/path_core_layout.png"
-WIDTH = 1000
-HEIGHT = 1200
+WIDTH = 1200
+HEIGHT = 760
 # Fill and contact layers that make the picture unreadable at this scale
 HIDDEN = {(235, 4), (236, 0), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (71, 44), (95, 20), (81, 4)}
 

@@ -5,9 +5,11 @@ Floorplan
 ---------
 
 The layout of ``path_core`` is drawn by one Magic Tcl script through the kit's device
-generators, and ``make layout`` writes its GDS. The outline is 149.4 um by 176.8 um
-(26,422 um², the ``path_core.area_um2`` figure). Its height is set by the resistor
-column, so the space above the capacitors and left of the logic stays empty. The
+generators, and ``make layout`` writes its GDS. The outline is 177.0 um by 107.3 um
+(18,990 um², the ``path_core.area_um2`` figure), against 26,422 um² for the layout of
+the earlier comparator. Its width is set by the resistor band. A 165 um strip cannot
+fold, so the band reaches 42 um past the left end of the unit array, and the area
+under it left of the array and below the array left of the logic stays empty. The
 picture ``path_core_layout.png`` in doc/ is generated from the GDS by ``make
 picture`` and is never edited by hand.
 
@@ -16,67 +18,116 @@ picture`` and is never edited by hand.
 
    * - Region
      - Content
-   * - Left edge
-     - The eight 165 um res_high_po resistors, vertical at a 1.2 um pitch, with their
-       series joints alternating between the top and bottom ends
-   * - Top centre
-     - XCP and XCN (32 by 32 um) side by side, mirrored about one axis
-   * - Below the capacitors
-     - The common-gate quad, with XCHK to its left
-   * - Below the quad's right half
-     - The fall trunk with the detector XMNDET, its replica XMNCR2, the clamp XMNCL,
-       its replica XMNCR1 and the pull-up XMPFU on it, and beside them the vbp
-       sources XMPDET, XMPBIAS and XMPCL and the det inverter XMPI3 and XMNI3
+   * - Top
+     - The sixteen 165 um res_high_po resistors, horizontal at a 1.2 um pitch,
+       XRP1 XRN1 XRP2 XRN2 and so on down to XRN8, with their series joints
+       alternating between the left and right ends
+   * - Under the band, middle
+     - The two common-gate rows: XMPB and XMPR above, XMPA and XMPF below
+   * - Below the rows
+     - The mirror pair XMNM1 and XMNM2 between two dummies, then one NMOS row
+       (XMNDET, XMNCM, XMNCMS, XMNI3) and one PMOS row in a vout well (XMPFU,
+       XMPDET, XMPI3, XMPBIAS), with the hysteresis switch XMNHS to their left and
+       the hold capacitor XCH to their right
+   * - Left of the rows
+     - The feed-forward capacitor XCFR (10 x 10 um MIM), over the gate_r and gate_o
+       sinks of row A
+   * - Right of the upper row
+     - The feed-forward capacitor XCFO (10 x 10 um MIM), beside the vos column
    * - Middle
-     - The unit array of 47 nfet_01v8 W 1 L 4 devices in two rows, then the trim
-       switches, the offset leg and the bias switches in one row
+     - The unit array of 39 nfet_01v8 W 1 L 4 devices in two rows, then the trim
+       switches, XMNOFS2 and the bias switches in one row
    * - Lower right
-     - The logic, the driver, and the path switch in its guard ring
+     - The logic, the driver with the kick capacitor XCKR (2 x 2 um MIM) over its
+       PMOS, and the path switch in its guard ring
+
+Both resistor chains have eight strips, so each starts and ends at the right end of
+the band. vrect2 and vout leave the top two strips and run down the right edge on
+metal4. vrs and vos leave the bottom two strips and run left on metal2 under the
+band, 1.4 um apart, to their metal3 columns. The vrs column stands at the left end
+of the lower common-gate row, over the left XMPA well. The vos column stands right of
+the upper row, on the side of the TRIMN switches.
 
 The metals have fixed roles. Metal1 carries device terminals, rails and the tracks
-inside each block, metal2 the stubs between terminals and tracks, metal3 the long
-vertical runs between blocks, and metal4 vrect2, vout and kick, which cross
-everything. vrect2 and vout run over the top of the block and down its right edge.
-One metal3 column at the right joins every substrate rail and the guard ring to
-vss. Metal3 stays at least 1.34 um clear of every capacitor's capm.
+inside each block, metal2 the stubs between terminals and tracks and the vrs and vos
+runs, metal3 the long vertical runs between blocks, and metal4 vrect2, vout and the
+joins between the wells of one net. A metal4 branch of vrect2 crosses over the rows
+at y = 101.35 um to the XMPR well and on to the top plate of XCFR, and a metal4
+column of vout rises in the middle of the block from the logic rail to the XMPF well.
+The MIM capacitors use metal3 and metal4 as their bottom and top plates, so no other
+metal3 comes within 1.34 um of them.
 
-The wiring of fall sets most of the turn-off delay, so fall is kept as short as the
-quad allows:
+The wiring on ``fall``, ``det``, ``gate_r`` and ``vrs`` sets most of the extracted
+turn-off delay (see below), so these nets stand on short paths:
 
-- The two XMPF halves are joined on metal4 over the bottom row of the quad, away
-  from the channel tracks, which leave the quad at its left edge.
-- A metal2 trunk runs from the drain of XMPF_1 straight down to a strap across the
-  drains of the five fall sinks in row A. Trunk and strap are at the minimum
-  metal2 width.
-- XMNDET, XMNCL and XMPFU stand on the trunk, so each joins it through one via.
-- The det inverter sits beside XMNDET and XMPDET, so det stays within a few um
-  and fall_x, which the inverter drives, carries the signal down to the logic.
+- XMPF is two fingers around one drain in the middle of the lower row, so ``fall``
+  leaves it on a single column. A metal2 trunk runs 5.2 um from that column straight
+  down through the well tap to the drain of XMNM2 and ends on the gate bar of XMNDET.
+- The gate bar of XMNDET carries on metal1 to the gate and drain of the clamp XMNCM.
+  The pull-up XMPFU stands right under the trunk and joins it through one via. The
+  NMOS and PMOS rows stand 0.5 um higher than in the earlier layout, and the mirror
+  0.92 um, to make room for XMPDET at W 2 a finger and XMNCM, which was W 0.84
+  then. XMNCM is now W 0.42 on the same gate line and source column.
+- ``det`` leaves XMNDET on metal2 to the drain of XMPDET and the facing gate bars of
+  the det inverter, about 10 um in all.
+- XMPR is also two fingers around one drain. The upper row stands 5 um right of the
+  lower one, so ``mir`` drops from that drain through the gap between two lower wells
+  straight onto the drain of the mirror diode XMNM1.
+- ``gate_r`` and ``gate_o`` run along their own row on metal1 and leave at its left
+  end for the sinks in row A, 1.5 um or more apart along their whole run. They cross
+  once, where the gate_r track reaches XCFR over the gate_o exit.
+
+Feed-forward capacitors
+-----------------------
+
+The kit's MIM device puts its first terminal on the top plate (capm, contacted from
+metal4) and its second on the metal3 bottom plate. The schematic lists the input
+first, so vrect2, vout and close are top plates and gate_r and gate_o bottom plates.
+
+- **XCFR** stands left of the lower row above row A, with its bottom-plate tab on
+  the right. The gate_r track of the lower row carries on 4.4 um past the exit to
+  row A and drops into the tab. The vrect2 branch at y = 101.35 um reaches left to
+  x = 60 um and comes down onto the top plate.
+- **XCFO** stands right of the upper row, mirrored so that its tab faces the row.
+  The gate_o track carries on 3.2 um past the last diode half, drops on metal2 and
+  crosses under the vos column into the bottom plate. vout comes in on metal4 at
+  y = 93.6 um from the right-edge column, with a metal3 hop under the vrect2 column.
+- **XCKR** stands over the driver PMOS, 1.55 um from the close column on metal3, so
+  close gains only a 2.7 um metal4 stub onto its top plate. gate_r reaches it on a
+  0.3 um metal4 line from the XCFR tab, down past the array at x = 67.4 um, across
+  at y = 59 um with a metal3 hop under the vout column, and down at x = 109.9 um,
+  about 77 um in all. The 0.2 pF of XCFR makes this length cheap on gate_r, while
+  close is a logic node whose wiring we keep as drawn.
 
 Matching
 --------
 
-- **Common-gate pairs.** Each common-gate device has its body on its source, so the
-  quad uses four n-wells, two on vrs and two on vos, on the diagonals of a 2 by 2
-  arrangement. Each of XMPA, XMPF, XMPB and XMPR is split into two halves that sit
-  point-symmetric in the two wells of its net, so all four devices share one
-  centroid. Each well ends in a dummy at either side, with gate, source and drain on
-  the well's net.
-- **vrs and vos.** Both leave their capacitor's bottom-plate strap on metal4, drop on
-  metal3 columns placed symmetrically 1.76 um either side of the block's axis, and
-  reach their two wells by mirrored metal2 jogs. Below the array both run on metal2
-  under the switch row to their trim switches.
-- **Unit array.** The 43 units of the schematic each stay an instance of their own.
-  Row A holds the sinks of the common-gate branches, the hysteresis units, XMNH and
-  XMNBIAS, and row B the reference diodes in the middle with the TRIMP legs on one
-  side and the TRIMN legs mirrored on the other. Every row ends in a dummy on vss at
-  each side.
-- **Resistor chains.** XRP1 to XRP4 and XRN1 to XRN4 are interleaved P, N, P, N and
-  all run in the same direction.
-- **Capacitors.** XCP and XCN stand side by side, their bottom-plate straps facing
-  each other across the axis.
-- **Detector and clamp.** XMNCR2 stands beside XMNDET in the same orientation.
-  XMPDET, XMPBIAS and XMPCL stand side by side on one vbp gate line, and XMNBIAS
-  feeds that line from the end of row A.
+- **Common-gate devices.** Every common-gate device has its body on its own source,
+  so each stands in a well of that net: XMPA on vrs, XMPF on vout, XMPB on vos and
+  XMPR on vrect2. Each matched pair shares a row and a centroid. The lower row holds
+  the XMPA halves (W 2.5, L 1) in two vrs wells either side of XMPF (two W 2.5
+  fingers) in a vout well. The upper row holds the XMPB halves in two vos wells
+  either side of XMPR (two W 3.75 fingers) in a vrect2 well. The devices of that
+  middle well, XMPR and its dummies, share the row's bottom edge and reach 1.25 um
+  higher, so the gate_o track stands at y = 100.45 um, above their gate bars. The order in each row is D H D, D C C D,
+  D H D at a 2 um pitch, where H is a diode half and C a finger of the signal device.
+  The diode halves are mirrored, with their drains towards the row's centre, so each
+  row is mirror-symmetric about its centre, as are the two fingers around their
+  shared drain. Every well ends in a dummy at either side with gate, source and
+  drain on the well's net.
+- **Between the rows.** The pair that compares, XMPF against the mirror of XMPR, sits
+  in two rows 6.2 um apart. Their mismatch adds to the offset that the trim removes.
+- **Mirror pair.** XMNM1 and XMNM2 (lvt W 0.5, L 4) stand side by side in the same
+  orientation, drain on the left column, between two dummies of the same size on
+  vss, on one gate line. Each is a single device, too narrow to split.
+- **Unit array.** The 35 units of the schematic each stay an instance of their own.
+  Row A holds the gate_r and gate_o sinks alternating (XMNA0 XMNB0 XMNA1 XMNB1
+  XMNA2), so both groups are centred on XMNA1, then XMNOFS, the hysteresis units,
+  XMNBIAS and XMNH. Row B holds the reference diodes in
+  the middle with the TRIMP legs on one side and the TRIMN legs mirrored on the
+  other. Every row ends in a dummy on vss at each side.
+- **Resistor chains.** XRP1 to XRP8 and XRN1 to XRN8 are interleaved P, N, P, N in
+  one band and all drawn the same way.
 
 The path switch sits in its own n-well on the selector's ``well`` net, apart from the
 vout n-wells of the logic and driver, inside a p+ substrate ring on vss.
@@ -84,8 +135,7 @@ vout n-wells of the logic and driver, inside a p+ substrate ring on vss.
 Ports
 -----
 
-Every port is labelled on metal in the top cell, in the schematic's order, and so
-are the two inner nets that the benches probe.
+Every port is labelled on metal in the top cell, in the schematic's order.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +143,12 @@ are the two inner nets that the benches probe.
    * - Net
      - Layer
      - Where
-   * - vrect2, vout
+   * - vrect2
      - metal4
-     - over the top of the block
+     - the branch over the common-gate rows
+   * - vout
+     - metal4
+     - the column down the right edge
    * - vhp
      - metal2
      - the switch's drain bar
@@ -115,162 +168,150 @@ are the two inner nets that the benches probe.
 Checks and results
 ------------------
 
-``signoff run signoff/path_core.toml`` on commit 5062b58 passed whole: zero DRC
-errors in the kit's KLayout deck and in Magic's full rules, 109 devices and 13 ports
-matched by LVS, 678.9 fF of extracted wiring capacitance, and both planted faults
-caught. The layout fault was caught by LVS and the circuit fault by ``trim_step``,
-which read 12.7 to 14.4 mV at the three corners.
+``signoff run signoff/path_core.toml`` on the layout of commit 86c408c, with the
+planted faults as regenerated for it, passed every check: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, 103 devices and 13 ports matched by
+LVS, 409.9 fF of extracted wiring capacitance, ``trim_step`` met at all three corners
+(6.09 mV at ff_hot, 6.62 mV at tt, 7.06 mV at ss_cold) and the lock check. Both
+planted faults were caught, the layout fault by LVS (XMNUP1B's drain left floating)
+and the circuit fault by ``trim_step``, which read 11.75 to 13.81 mV.
 
-.. list-table:: ``trim_span`` on the extracted core, from that run
+The figures below come from ``signoff sim signoff/aldharvest.toml comparator_supply
+path_core_delay --corner C -j 1`` for each corner on the extracted core of the same
+commit. The schematic column is the schematic of commit 93beec8 with wire loads
+estimated from the extraction of the layout before the feed-forward capacitors.
+Every delay row allows 400 ns, and ``path_core_delay`` has no schematic figure here.
+
+.. list-table:: Extracted core, commit 86c408c (schematic with estimated wire loads)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - ``step_max_mv`` (trim_step, at most 8 mV)
-     - 7.15
-     - 7.71
-     - 6.62
-   * - ``step_max_mv`` on the schematic (``signoff sim ... --schematic``, same commit)
-     - 7.13
-     - 7.58
-     - 6.63
-   * - ``range_up_mv`` / ``range_down_mv``
-     - 48.3 / 49.7
-     - 50.9 / 52.8
-     - 44.7 / 45.8
-   * - ``hysteresis_min_mv``
-     - 14.7
-     - 20.9
-     - 10.7
-   * - ``untrimmed_off_mv`` / ``untrimmed_on_mv``
-     - 15.6 / 36.4
-     - 6.2 / 31.7
-     - 29.1 / 44.9
-   * - ``untrimmed_off_mv`` / ``untrimmed_on_mv`` on the schematic
-     - 14.8 / 32.9
-     - 6.4 / 27.7
-     - 26.6 / 41.5
-
-The turn-off delay comes from ``signoff sim signoff/aldharvest.toml path_core_delay
---corner X`` with the layout and benches of commit 556474a, on the extracted core and
-with ``--schematic``. The deck reads the corner's own thresholds at code 0 on the
-``trim_span`` ramp, starts VRECT2 10 mV above the turn-on threshold and steps it to
-10 mV below the turn-off threshold.
-
-.. list-table:: ``path_core_delay``
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - ``turnoff_delay_ns``, extracted (at most 400 ns)
+   * - ``path_core_delay.turnoff_delay_ns``
      - 250
-     - 268
-     - 270
-   * - ``turnoff_delay_ns``, schematic
-     - 110
-     - 125
-     - 110
-   * - ``threshold_mv`` / ``turn_on_mv``, extracted
-     - 15.6 / 36.4
-     - 6.2 / 31.7
-     - 29.1 / 44.9
-   * - ``supply_na``, extracted
-     - 267
-     - 259
-     - 276
+     - 220
+     - 230
+   * - ``path_core_delay.supply_na`` (at most 400 nA)
+     - 346
+     - 397
+     - 378
+   * - ``comparator_supply.floor_v``
+     - 0.66 (0.63)
+     - none (0.67)
+     - 0.62 (0.58)
+   * - ``turnoff_floor_ns``
+     - 260 (255)
+     - none (253)
+     - 260 (238)
+   * - ``turnon_floor_ns``
+     - 191 (221)
+     - none (309)
+     - 169 (191)
+   * - ``turnoff_1p5_ns``
+     - 180 (160)
+     - 170 (150)
+     - 190 (160)
+   * - ``turnon_1p5_ns``
+     - 190 (238)
+     - 190 (217)
+     - 200 (248)
+   * - ``threshold_min_mv`` / ``threshold_max_mv``
+     - 6.47 / 8.20
+     - 6.21 / 7.00
+     - 12.12 / 13.67
+   * - Trim code found at VOUT 1.0 V
+     - -2
+     - -2
+     - -1
+
+At ss_cold the floor search stops at VOUT 1.0 V, because at code -7 the switch has
+not closed by the end of the 10 us start of the floor's delay test, so there is no
+turn-off to time. A copy of that deck with a 40 us start closed the switch 11.5 us
+after the start and turned off 139.5 ns after the step.
+``signoff sim signoff/aldharvest.toml comparator_supply --corner ss_cold --schematic``
+on the schematic of commit 93beec8, without wire loads, found the floor at 0.67 V
+with turn-off / turn-on delays of 186 / 219 ns there and 90 / 147 ns at 1.5 V.
 
 The node capacitances below are the sums of the C cards on each net in
 build/extracted/path_core.spice, written by ``signoff extract signoff/path_core.toml
-path_core``. The earlier figures are from the layout and schematic of commit 84b8bb1,
-before the clamp.
+path_core``. On gate_r and gate_o they include the parasitic of the MIM bottom plates
+and of the plate tabs, but not the MIM devices themselves.
 
 .. list-table:: Extracted wiring capacitance (fF)
    :header-rows: 1
 
    * - Net
-     - Commit 84b8bb1
-     - Commit 5062b58
+     - Commit 4423ae5
+     - Commit 86c408c
    * - fall
-     - 10.4
-     - 8.6
-   * - gate_r
-     - 19.5
-     - 19.8
+     - 2.91
+     - 2.79
+   * - mir
+     - 6.05
+     - 6.39
    * - det
-     - 6.8
-     - 1.9
-   * - vcl
-     - (no clamp)
-     - 5.1
+     - 2.80
+     - 2.80
+   * - close
+     - 8.35
+     - 9.41
+   * - gate_r
+     - 10.0
+     - 33.6
+   * - gate_o
+     - 10.9
+     - 26.6
+   * - vrs / vos
+     - 29.4 / 25.3
+     - 29.9 / 25.7
 
-At tt the extracted core takes 141 ns longer than the schematic. Copies of the tt
-deck of ``path_core_delay`` (commit 556474a) were run in ngspice with the deck's own
-``.spiceinit`` and the C cards of one group of nets removed from the extracted
-netlist. The turn-off shortened by 80 ns without the wiring of fall, 40 ns without
-det, 39 ns without gate_r and 30 ns without vrs and vos, and came to 109 ns with no
-wiring at all.
+Of gate_r's 33.6 fF, 9.9 fF is to vrect2 and 13.3 fF to vss, mostly the bottom plate
+of XCFR and the metal4 line to XCKR. Of gate_o's 26.6 fF, 9.6 fF is to vout and 9.2 fF
+to vss. gate_r and gate_o couple by 1.28 fF, and close gains 0.79 fF to gate_r on top
+of XCKR. fall lost 0.12 fF with the narrower clamp, and mir gained 0.34 fF with the
+wider XMPR drain.
 
-The harvester benches ``pce_m8`` and ``well_start`` were last run on the layout of
-commit 84b8bb1, before the clamp, and have not been run on this layout.
+The harvester benches (``pce_m8``, ``well_start`` and the rest of the models
+configuration) have not been run on this layout.
 
 Known limits
 ------------
 
-- **Wiring on fall.** fall still carries 8.6 fF, the largest single load of the
-  turn-off. Magic extractions of copies of the layout with parts of fall removed put
-  3.7 fF in the five sink drains and their 20 um strap, 2.8 fF in the XMPF halves
-  with their join and the trunk inside the quad, and 2.2 fF in the rest of the trunk
-  with the three devices on it. The quad stands about 12 um above the sinks because
-  the channel tracks and the detector group lie between them. Much less than 8 fF
-  would need the quad directly over the fall sinks, with the channel tracks taken
-  around it.
-- **Extracted thresholds.** At code 0 the extracted core's turn-on thresholds read
-  3.4 to 4.0 mV above the schematic's, and its turn-off thresholds 0.8 mV above at
-  tt, 0.2 mV below at ss_cold and 2.5 mV above at ff_hot. The cause has not been
-  looked into.
-- **Threshold reading.** The ``trim_span`` reading interpolates VRECT2 - VOUT across
-  the VSW edge, which lasts about 6 ns at ss_cold while the ramp's time step is
-  50 ns, and VRECT2 steps there by 3 to 4 mV. When a time point falls inside the edge
-  the reading moves by up to half that step. An earlier version of this layout read
-  steps of 8.81 and 5.71 mV for neighbouring codes at ss_cold for that reason. A
-  tighter truncation tolerance resolves the edge but then reads the fast VRECT2
-  transient of the edge itself, and the schematic at ff_hot read a 9.24 mV step.
-  The thresholds are now read by the tester procedure from the VHP current, on a
-  50 ns grid and one sample before the edge, so neither effect enters (note
-  Production tester trim).
-- **Area.** The resistor column sets the height, and about a third of the outline is
-  empty.
+- **Start-up at ss_cold.** The extracted core settles more slowly after ``en`` rises
+  than the 10 us start of the floor's delay test allows at ss_cold and code -7, so
+  ``comparator_supply`` finds no floor there. The 0.2 pF capacitors on gate_r and
+  gate_o charge through the diodes at tens of nanoamperes, and the plates and their
+  routes add 16 to 24 fF to these nets. A longer start in the test, or more diode current at start-up,
+  would remove this. The other benches that start the open path in 10 us (``pce_m8``
+  and ``pce_m5``) have not been checked on this layout.
+- **Long gate_r route to XCKR.** gate_r runs about 77 um on metal4 to reach XCKR at
+  the close column, because close stays as drawn. On its way it crosses the fall_x
+  and en columns and the logic's tracks.
+- **Where fall's charge sits.** On commit 4423ae5, Magic extractions of a copy of the
+  layout with the trunk cut put 0.74 fF in the XMPF drain column and its via, 0.26 fF
+  in the upper part of the trunk and 1.91 fF in the mirror, clamp, detector and
+  pull-up below, of which 0.85 fF is to vss and 0.25 fF to det.
+- **Extracted thresholds.** On commit 4423ae5 the extracted core's turn-off
+  thresholds at code 0 read 0.5 to 0.6 mV below the schematic's at all three corners.
+  This has not been rechecked on the present layout.
+- **Area.** The band is 42 um longer than the array is wide, and about a third of the
+  outline is empty.
 
 Design failures met
 -------------------
 
 - **Cell read back.** ``load`` read the last run's ``path_core.mag`` from the build
-  folder, so each run painted over the previous one, and an old route of kick shorted
-  it to the vout strap. The script now empties its build folder first.
-- **MIM size clipped.** The capacitor generator clips w and l at 30 um. The script
-  clears its wmax and lmax for the 32 um capacitors.
-- **Mirrored capacitor misplaced.** XCN was placed as if its bottom plate were
-  asymmetric about the cell origin, so its strap missed the vos column and vos landed
-  on the top plate, shorting vos to vout. The plate is symmetric, and both capacitors
-  are now placed by it.
+  folder, so each run painted over the previous one. The script now empties its
+  build folder first.
 - **close over the drains.** close first crossed the driver on metal2 at the height of
   the output PMOS drain vias and shorted to vsw. It now runs above them.
-- **kick across vout.** The metal4 kick route crossed the vout strap. It now passes
-  under the strap's end.
 - **vbn split.** The T2 track stopped short of the tab of the TRIMN leg units, so their
   gates floated. T2 now reaches both tabs.
 - **Latch-up distance.** The 20 um enable foot moved the driver's substrate rail
   down, and the other driver NMOS stood more than 15 um from a tie (LU.2). Two tie
   columns now stand beside them.
-- **Slow fall.** The first floorplan interleaved the fall and gate_r sinks along row A
-  and put XMNDET and XMPFU in the logic, so ``fall`` ran about 150 um, carried 28 fF
-  and the turn-off took over 1 us. The fall sinks now stand together under the quad
-  with XMNDET and XMPFU beside them, ``fall`` runs on metal2 away from gate_r, and it
-  carried 10.4 fF.
 - **Probe of the switch well.** signoff renames ``xswitch/well`` to ``xswitch_well`` in
   the extracted netlist and rewrites probes only for cell instances written in the
   deck itself, so ``xdut.xcore.xswitch.well`` failed in every harvester bench. The
@@ -279,20 +320,60 @@ Design failures met
 - **DRC style and GDS.** A GDS written in the same Magic session after ``drc style
   drc(full)`` lacked the resistor implant layer (86/20), so the resistors extracted as
   generic poly and LVS failed. The script runs no DRC and writes its GDS directly.
-- **Detector far from its source.** The first placement of the clamp kept XMPDET,
-  XMPBIAS and the new XMPCL in the logic, so det ran from the fall trunk down to the
-  logic and vcl came back up. det carried 7.4 fF, vcl 8.3 fF and fall 8.9 fF, and
-  ``path_core_delay`` of commit c0a7619 gave 300 ns at tt on the extracted core.
-  Deck copies with one net's wiring removed showed that det slows the turn-off about
-  as much per femtofarad as fall. The three vbp sources and the det inverter now
-  stand beside XMNDET.
+- **Slow fall.** The first floorplan for an earlier comparator interleaved the fall
+  and gate_r sinks along row A and put XMNDET and XMPFU in the logic, so ``fall`` ran
+  about 150 um, carried 28 fF and the turn-off took over 1 us. Every device on
+  ``fall`` has stood next to the common-gate devices since.
+- **Detector far from its source.** A placement for an earlier comparator kept the
+  vbp sources in the logic, so det ran from the fall trunk down to the logic and
+  carried 7.4 fF. XMPDET and the det inverter have stood beside XMNDET since.
 - **Well slots.** The pfet generators draw their own n-well, which reached 0.06 um
-  below the drawn vout well of the vbp sources and left slots between neighbouring
-  devices (nwell.2a). The drawn well now covers the generated ones.
+  below a drawn vout well and left slots between neighbouring devices (nwell.2a).
+  Drawn wells now cover the generated ones.
 - **Slots beside via pads.** Metal1 joins of 0.23 um under 0.32 um via pads left gaps
   under 0.14 um beside the pads (met1.2). Such joins are now at least as wide as the
   pad.
 - **Delay deck left open.** ``path_core_delay`` started VRECT2 at VOUT + 40 mV, below
-  the extracted core's turn-on threshold at ff_hot (44.9 mV), so the switch never
-  closed and the delay measure failed. The deck now starts 10 mV above the corner's
-  own turn-on threshold.
+  the extracted core's turn-on threshold at ff_hot, so the switch never closed and
+  the delay measure failed. The deck now starts 10 mV above the corner's own turn-on
+  threshold.
+- **Notch at a minimum-width bend.** ``det`` was drawn as two 0.14 um metal2 lines
+  meeting end to end, which leaves the outer corner of the bend empty and reads as a
+  width error (met2.1). The horizontal run now reaches half a width past each end.
+- **Notches between via pads.** Via pads stick out 0.04 um beside a 0.3 um metal3
+  line, so two pads on one net 0.1 to 0.26 um apart left notches (met3.2). Each is
+  now filled with one rectangle.
+- **gate_r and gate_o side by side.** The two gate nets once ran as neighbouring
+  tracks 0.6 um apart and coupled 4.9 fF to each other, which cost 41 ns of turn-off.
+  They have stayed at least 1.2 um apart since.
+- **mir via beside a vss column.** The first mir drop came down 4.445 um right of the
+  fall trunk and landed between the source column of XMNM2 and the drain of XMNM1, so
+  its via pad stood 0.1 um from the vss column (met1.2). The upper row now stands
+  5 um right of the lower one, and the drop lands on the drain column of XMNM1, which
+  is mir itself.
+- **Bend in the vout join.** The metal3 vout join to the XMPF well bent from a 0.3 um
+  vertical into a 0.3 um horizontal that started at the vertical's centre, so the
+  outer corner was missing (met3.1). The horizontal now starts half a width further
+  out.
+- **vrs and vos long and coupled.** The first layout brought both nets down on
+  columns 4.4 um apart in the middle of the rows, with their runs under the band
+  0.8 um apart. vos carried 30.8 fF and vrs 31.0 fF, 5.5 fF of it to each other. The
+  vos column now stands right of the upper row, next to the TRIMN switches, and the
+  runs are 1.4 um apart: vos carries 25.3 fF, vrs 29.4 fF and the coupling 2.8 fF.
+  The tt turn-off at 1.5 V moved from 419 ns to 410 ns.
+- **Planted circuit fault out of date.** The schematic hunk of the planted
+  ``trimp2_extra_unit`` fault no longer applied to the new comparator schematic.
+  Both planted faults were regenerated against the new files, and both are caught.
+- **Slow turn-off without feed-forward.** The layout of commit 4423ae5 took 450 ns
+  (tt) and 480 ns (ss_cold) in ``path_core_delay`` and gave no floor, because its
+  wiring added 150 to 200 ns on nets driven by nanoamperes (fall, gate_r, det, vrs).
+  Copies of the tt decks of commit a551446, an earlier state of that layout, with
+  the C cards of one net group removed put about 90 ns on fall and 50 ns on gate_r. The schematic of commit 93beec8 answers this with the
+  feed-forward capacitors, the kick into gate_r, a third gate_r sink and a wider
+  XMPR, and the layout follows it.
+- **Metal4 bends at minimum width.** The 0.3 um gate_r line to XCKR first met its
+  bends end to end at the line's centre, which left the outer corners empty (met4.1
+  in Magic, m4.1 in KLayout). Each segment now runs half a width past the bend.
+- **Planted faults out of date.** Row A gained XMNA2, so the context of the
+  ``trimp2_extra_unit`` layout hunk no longer matched and both layout hunks moved.
+  Both planted faults were regenerated against the new files, and both are caught.
