@@ -399,9 +399,10 @@ set t1_y 71.6
 set t2_y 72.4
 set ref_y 73.6
 
-# The gate_r and gate_o sinks alternate left of the common-gate rows. XMNOFS stands
-# next to them, under the vrs column, and XMNBIAS right under its diode XMPBIAS.
-set row_a {XMNDA0 XMNA0 XMNB0 XMNA1 XMNB1 XMNA2 XMNOFS XMNHUA XMNHUB XMNHUC
+# The gate_r and gate_o sinks alternate left of the common-gate rows, and XMNBIAS
+# stands right under its diode XMPBIAS. The slot after XMNA2 stays empty, since a
+# dummy there would sit on the vbn gate line and LVS would count it.
+set row_a {XMNDA0 XMNA0 XMNB0 XMNA1 XMNB1 XMNA2 - XMNHUA XMNHUB XMNHUC
            XMNBIAS XMNH XMNDA1}
 set row_b {XMNDB0 XMNUP2A XMNUP2B XMNUP2C XMNUP2D XMNUP1A XMNUP1B XMNUP0A
            XMNREF0 XMNREF1 XMNREF2 XMNREF3 XMNREF4 XMNREF5 XMNREF6 XMNREF7 XMNREF8 XMNREF9
@@ -409,6 +410,10 @@ set row_b {XMNDB0 XMNUP2A XMNUP2B XMNUP2C XMNUP2D XMNUP1A XMNUP1B XMNUP0A
 
 set p 0
 foreach name $row_a {
+    if {$name eq "-"} {
+        incr p
+        continue
+    }
     mos $name sky130_fd_pr__nfet_01v8 1 4 [expr {46.0 + 5 * $p}] $row_a_edge up
     incr p
 }
@@ -419,7 +424,7 @@ foreach name $row_b {
 }
 tap p 16.0 146.0 $rail_y
 
-foreach name [concat $row_a $row_b] {
+foreach name [concat [lsearch -all -inline -not $row_a -] $row_b] {
     extend $name 0 $rail_y
     if {[string match XMND* $name]} {
         extend $name 1 $rail_y
@@ -455,10 +460,6 @@ foreach {names track} {
 }
 hline metal1 [dict get $row_a_tracks gate_r] [col XMNA0 1] [col XMNA2 1]
 hline metal1 [dict get $row_a_tracks gate_o] [col XMNB0 1] [lindex $exits 4]
-# the leg_h track reaches over to the drain of the hysteresis switch
-lassign [colvia XMNOFS 1] x y
-hline metal2 $y $x $vrs_x 0.2
-via2 $vrs_x $y
 
 # Row B drains: the reference diodes onto their own gate line, the legs onto T1
 foreach name {XMNREF0 XMNREF1 XMNREF2 XMNREF3 XMNREF4 XMNREF5 XMNREF6 XMNREF7 XMNREF8 XMNREF9} {
@@ -517,11 +518,45 @@ hline metal2 $switch_track $vos_x [expr {[col XMNTN2 1] + 0.65}] 0.3
 via2 $vrs_x $switch_track
 via2 $vos_x $switch_track
 
-mos XMNOFS2 sky130_fd_pr__nfet_01v8 1 16 69.0 70.6 up
-extend XMNOFS2 0 $strip_y
-lassign [colvia XMNOFS2 1] xd yd
-vline metal2 $xd $yd $switch_track 0.2
-drop [gatevia XMNOFS2] $t2_y
+# START-UP SINKS
+# The sinks sit on the substrate strip with their gates dropped onto T2. Each switch
+# stands right under the exit of its gate net, which comes down on metal3, so gate_r
+# and gate_o gain only these short columns. hold reaches the switch gates on metal2
+# between the unit rows.
+set sr_y 69.6
+set so_y 69.1
+set hold_y 75.65
+foreach {name x} {XMNSR 63.0 XMNSO 77.0} {
+    mos $name sky130_fd_pr__nfet_01v8 2 4 $x 70.6 up 2
+    extend $name 0 $strip_y
+    extend $name 2 $strip_y
+    joinbars $name
+    # the gate via stands over a finger, clear of the drain column in the middle
+    set x [finger $name 0]
+    via1 $x [bary $name]
+    drop [list $x [bary $name]] $t2_y
+}
+foreach {name net x top} [list XMNSOS gate_o [expr {[lindex $exits 4] - 0.945}] 3 \
+                              XMNSRS gate_r [expr {[lindex $exits 1] - 0.945}] 2] {
+    mos $name sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 $x 70.6 up
+    lassign [colvia $name 1 0.55] xd yd
+    via2 $xd $yd
+    vline metal3 $xd $yd [dict get $row_a_tracks $net] 0.3
+    via2 $xd [dict get $row_a_tracks $net]
+    set hold_gate($name) [gatevia $name $top]
+}
+hline metal2 [bary XMNSOS] [dv XMNSOS x] [dv XMNSRS x] 0.2
+
+# sr and so from the sink drains to the switch sources
+lassign [colvia XMNSR 1] x y
+hline metal2 $sr_y $x [col XMNSRS 0] 0.2
+extend XMNSRS 0 $sr_y
+via1 [col XMNSRS 0] $sr_y
+lassign [colvia XMNSO 1] x y
+vline metal2 $x $y $so_y 0.2
+hline metal2 $so_y [col XMNSOS 0] $x 0.2
+extend XMNSOS 0 $so_y
+via1 [col XMNSOS 0] $so_y
 
 mos XMNPASS sky130_fd_pr__nfet_01v8_lvt 1 0.15 88.0 $switch_edge down
 extend XMNPASS 1 $t2_y
@@ -712,6 +747,11 @@ mim XCH 3.2 116.0 84.0
 set hold_x 122.3
 hline metal1 $bias_y $hold_x [col XMNH 1]
 stack $hold_x $bias_y 3
+lassign $hold_gate(XMNSOS) x y
+vline metal3 $x $y $hold_y 0.3
+via2 $x $hold_y
+hline metal2 $hold_y $x $hold_x 0.2
+via2 $hold_x $hold_y
 vline metal3 $hold_x $bias_y 87.5 0.3
 vline metal4 115.3 85.0 87.5 1.0
 hline metal4 87.5 115.3 $hold_x 0.6
