@@ -35,8 +35,9 @@ picture`` and is never edited by hand.
    * - Right of the upper row
      - The feed-forward capacitor XCFO (10 x 10 um MIM), beside the vos column
    * - Middle
-     - The unit array of 39 nfet_01v8 W 1 L 4 devices in two rows, then the trim
-       switches, XMNOFS2 and the bias switches in one row
+     - The unit array of 38 nfet_01v8 W 1 L 4 devices in two rows, then the trim
+       switches, the start-up sinks XMNSR and XMNSO with their switches XMNSRS and
+       XMNSOS, and the bias switches in one row
    * - Lower right
      - The logic, the driver with the kick capacitor XCKR (2 x 2 um MIM) over its
        PMOS, and the path switch in its guard ring
@@ -120,14 +121,22 @@ Matching
 - **Mirror pair.** XMNM1 and XMNM2 (lvt W 0.5, L 4) stand side by side in the same
   orientation, drain on the left column, between two dummies of the same size on
   vss, on one gate line. Each is a single device, too narrow to split.
-- **Unit array.** The 35 units of the schematic each stay an instance of their own.
+- **Unit array.** The 34 units of the schematic each stay an instance of their own.
   Row A holds the gate_r and gate_o sinks alternating (XMNA0 XMNB0 XMNA1 XMNB1
-  XMNA2), so both groups are centred on XMNA1, then XMNOFS, the hysteresis units,
+  XMNA2), so both groups are centred on XMNA1, then an empty slot where the fixed
+  offset leg stood, the hysteresis units,
   XMNBIAS and XMNH. Row B holds the reference diodes in
   the middle with the TRIMP legs on one side and the TRIMN legs mirrored on the
   other. Every row ends in a dummy on vss at each side.
 - **Resistor chains.** XRP1 to XRP8 and XRN1 to XRN8 are interleaved P, N, P, N in
   one band and all drawn the same way.
+
+- **Start-up sinks.** XMNSR and XMNSO (W 4, L 4, drawn as two W 2 fingers) stand
+  in the switch row, where the L 16 offset unit stood, and do not need to match.
+  Their switches stand right under the exits of gate_r (x = 71.8 um) and gate_o
+  (x = 69.8 um), and each drain rises on metal3 to its own track in row A, so the
+  added length stays off fall, mir, det and close. hold reaches both switch gates
+  on metal2 at y = 75.65 um between the unit rows, from the hold column.
 
 The path switch sits in its own n-well on the selector's ``well`` net, apart from the
 vout n-wells of the logic and driver, inside a p+ substrate ring on vss.
@@ -168,21 +177,19 @@ Every port is labelled on metal in the top cell, in the schematic's order.
 Checks and results
 ------------------
 
-``signoff run signoff/path_core.toml`` on the layout of commit 86c408c, with the
-planted faults as regenerated for it, passed every check: zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, 103 devices and 13 ports matched by
-LVS, 409.9 fF of extracted wiring capacitance, ``trim_step`` met at all three corners
-(6.09 mV at ff_hot, 6.62 mV at tt, 7.06 mV at ss_cold) and the lock check. Both
-planted faults were caught, the layout fault by LVS (XMNUP1B's drain left floating)
-and the circuit fault by ``trim_step``, which read 11.75 to 13.81 mV.
+``signoff run signoff/path_core.toml`` on the layout of commit ddaf3db, with the
+planted faults as regenerated for it, passed every check: zero DRC errors, 105
+devices and 13 ports matched by LVS, 422.7 fF of extracted wiring capacitance,
+``trim_step`` met at all three corners (6.08 to 7.09 mV, the highest at ss_cold)
+and the lock check. Both planted faults were caught, the layout fault by LVS
+(XMNUP1B's drain left floating) and the circuit fault by ``trim_step``, which read
+11.77 to 13.89 mV.
 
 The figures below come from ``signoff sim signoff/aldharvest.toml comparator_supply
-path_core_delay --corner C -j 1`` for each corner on the extracted core of the same
-commit. The schematic column is the schematic of commit 93beec8 with wire loads
-estimated from the extraction of the layout before the feed-forward capacitors.
-Every delay row allows 400 ns, and ``path_core_delay`` has no schematic figure here.
+path_core_delay --corner C -j 1`` for each corner on the extracted core of commit
+ddaf3db. Every delay row allows 400 ns.
 
-.. list-table:: Extracted core, commit 86c408c (schematic with estimated wire loads)
+.. list-table:: Extracted core, commit ddaf3db
    :header-rows: 1
 
    * - Figure
@@ -190,49 +197,45 @@ Every delay row allows 400 ns, and ``path_core_delay`` has no schematic figure h
      - ss_cold
      - ff_hot
    * - ``path_core_delay.turnoff_delay_ns``
-     - 250
-     - 220
-     - 230
+     - 300
+     - 329
+     - 270
    * - ``path_core_delay.supply_na`` (at most 400 nA)
-     - 346
-     - 397
-     - 378
+     - 316
+     - 324
+     - 351
    * - ``comparator_supply.floor_v``
-     - 0.66 (0.63)
-     - none (0.67)
-     - 0.62 (0.58)
+     - 0.66
+     - 0.70
+     - 0.62
    * - ``turnoff_floor_ns``
-     - 260 (255)
-     - none (253)
-     - 260 (238)
+     - 351
+     - 406 (missed)
+     - 304
    * - ``turnon_floor_ns``
-     - 191 (221)
-     - none (309)
-     - 169 (191)
+     - 201
+     - 271
+     - 177
    * - ``turnoff_1p5_ns``
-     - 180 (160)
-     - 170 (150)
-     - 190 (160)
+     - 310
+     - 320
+     - 430 (missed)
    * - ``turnon_1p5_ns``
-     - 190 (238)
-     - 190 (217)
-     - 200 (248)
+     - 200
+     - 190
+     - 180
    * - ``threshold_min_mv`` / ``threshold_max_mv``
-     - 6.47 / 8.20
-     - 6.21 / 7.00
-     - 12.12 / 13.67
+     - 10.80 / 11.58
+     - 10.59 / 10.80
+     - 10.01 / 11.44
    * - Trim code found at VOUT 1.0 V
-     - -2
-     - -2
-     - -1
+     - 0
+     - 0
+     - 0
 
-At ss_cold the floor search stops at VOUT 1.0 V, because at code -7 the switch has
-not closed by the end of the 10 us start of the floor's delay test, so there is no
-turn-off to time. A copy of that deck with a 40 us start closed the switch 11.5 us
-after the start and turned off 139.5 ns after the step.
-``signoff sim signoff/aldharvest.toml comparator_supply --corner ss_cold --schematic``
-on the schematic of commit 93beec8, without wire loads, found the floor at 0.67 V
-with turn-off / turn-on delays of 186 / 219 ns there and 90 / 147 ns at 1.5 V.
+The start-up sinks give a floor at ss_cold now. Two delay rows miss their 400 ns
+limit on the extracted core, the turn-off at the floor at ss_cold and the turn-off
+at 1.5 V at ff_hot. These misses have not been traced yet.
 
 The node capacitances below are the sums of the C cards on each net in
 build/extracted/path_core.spice, written by ``signoff extract signoff/path_core.toml
@@ -245,27 +248,35 @@ and of the plate tabs, but not the MIM devices themselves.
    * - Net
      - Commit 4423ae5
      - Commit 86c408c
+     - Commit ddaf3db
    * - fall
      - 2.91
+     - 2.79
      - 2.79
    * - mir
      - 6.05
      - 6.39
+     - 6.39
    * - det
      - 2.80
      - 2.80
+     - 2.79
    * - close
      - 8.35
+     - 9.41
      - 9.41
    * - gate_r
      - 10.0
      - 33.6
+     - 35.0
    * - gate_o
      - 10.9
      - 26.6
+     - 28.5
    * - vrs / vos
      - 29.4 / 25.3
      - 29.9 / 25.7
+     - 30.1 / 25.7
 
 Of gate_r's 33.6 fF, 9.9 fF is to vrect2 and 13.3 fF to vss, mostly the bottom plate
 of XCFR and the metal4 line to XCKR. Of gate_o's 26.6 fF, 9.6 fF is to vout and 9.2 fF
@@ -273,19 +284,20 @@ to vss. gate_r and gate_o couple by 1.28 fF, and close gains 0.79 fF to gate_r o
 of XCKR. fall lost 0.12 fF with the narrower clamp, and mir gained 0.34 fF with the
 wider XMPR drain.
 
+On commit ddaf3db the sink switches and their metal3 columns add 1.4 fF to gate_r
+and 1.9 fF to gate_o. hold carries 22.4 fF, sr 1.75 fF and so 2.29 fF.
+
 The harvester benches (``pce_m8``, ``well_start`` and the rest of the models
 configuration) have not been run on this layout.
 
 Known limits
 ------------
 
-- **Start-up at ss_cold.** The extracted core settles more slowly after ``en`` rises
-  than the 10 us start of the floor's delay test allows at ss_cold and code -7, so
-  ``comparator_supply`` finds no floor there. The 0.2 pF capacitors on gate_r and
-  gate_o charge through the diodes at tens of nanoamperes, and the plates and their
-  routes add 16 to 24 fF to these nets. A longer start in the test, or more diode current at start-up,
-  would remove this. The other benches that start the open path in 10 us (``pce_m8``
-  and ``pce_m5``) have not been checked on this layout.
+- **Start-up at ss_cold.** Commit 86c408c found no floor at ss_cold, because the
+  0.2 pF capacitors on gate_r and gate_o settled too slowly after ``en`` rose. The
+  start-up sinks of commit ddaf3db pull them down while hold is high, and the floor
+  at ss_cold is now 0.70 V. The other benches that start the open path in 10 us
+  (``pce_m8`` and ``pce_m5``) have not been checked on this layout.
 - **Long gate_r route to XCKR.** gate_r runs about 77 um on metal4 to reach XCKR at
   the close column, because close stays as drawn. On its way it crosses the fall_x
   and en columns and the logic's tracks.
@@ -377,3 +389,9 @@ Design failures met
 - **Planted faults out of date.** Row A gained XMNA2, so the context of the
   ``trimp2_extra_unit`` layout hunk no longer matched and both layout hunks moved.
   Both planted faults were regenerated against the new files, and both are caught.
+- **Dummy on the vbn line.** XMNOFS was first turned into a dummy tied like the row
+  ends, but row A's gate line is vbn, so the dummy's gate tie shorted vbn to vss.
+  With its gate left on vbn, LVS counted the device. The slot is now empty.
+- **Gate via over the drain.** The gate vias of the two-finger sinks first stood at
+  the device centre, over the drain column, and their pads came within 0.14 um of it
+  (met1.2). They now stand over the first finger.
