@@ -400,9 +400,8 @@ set t2_y 72.4
 set ref_y 73.6
 
 # The gate_r and gate_o sinks alternate left of the common-gate rows, and XMNBIAS
-# stands right under its diode XMPBIAS. The slot after XMNA2 stays empty, since a
-# dummy there would sit on the vbn gate line and LVS would count it.
-set row_a {XMNDA0 XMNA0 XMNB0 XMNA1 XMNB1 XMNA2 - XMNHUA XMNHUB XMNHUC
+# stands right under its diode XMPBIAS.
+set row_a {XMNDA0 XMNA0 XMNB0 XMNA1 XMNB1 XMNA2 XMNH2 XMNHUA XMNHUB XMNHUC
            XMNBIAS XMNH XMNDA1}
 set row_b {XMNDB0 XMNUP2A XMNUP2B XMNUP2C XMNUP2D XMNUP1A XMNUP1B XMNUP0A
            XMNREF0 XMNREF1 XMNREF2 XMNREF3 XMNREF4 XMNREF5 XMNREF6 XMNREF7 XMNREF8 XMNREF9
@@ -450,7 +449,7 @@ proc tab {name y} {
 
 # Row A drains, each to its own track
 foreach {names track} {
-    {XMNH} bias
+    {XMNH XMNH2} bias
     {XMNHUA XMNHUB XMNHUC} leg_h
     {XMNA0 XMNA1 XMNA2} gate_r
     {XMNB0 XMNB1} gate_o} {
@@ -745,7 +744,7 @@ proc mim {name w x y {flip 0}} {
 mim XCH 3.2 116.0 84.0
 # top plate to the hold column, bottom plate to the array rail
 set hold_x 122.3
-hline metal1 $bias_y $hold_x [col XMNH 1]
+hline metal1 $bias_y $hold_x [col XMNH2 1]
 stack $hold_x $bias_y 3
 lassign $hold_gate(XMNSOS) x y
 vline metal3 $x $y $hold_y 0.3

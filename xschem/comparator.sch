@@ -290,7 +290,7 @@ C {lab_pin.sym} 20 4970 0 0 {name=l255 lab=hold}
 C {lab_pin.sym} -20 4940 0 0 {name=l256 lab=en}
 C {lab_pin.sym} 20 4910 0 0 {name=l257 lab=vout}
 C {lab_pin.sym} 20 4940 0 0 {name=l258 lab=vout}
-T {hold: 20 fF MIM precharged while disabled, one unit discharges it about 2 us after the bias is up} 40 4865 0 0 0.2 0.2 {}
+T {hold: 20 fF MIM precharged while disabled, two units (MNH, MNH2) discharge it a few us after the bias is up. With one unit, the wiring of the drawn core and the keeper MPK left hold high 10 us after an enable at ff_hot and 1.5 V, with the start-up sinks still on} 40 4865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 4940 0 0 {name=MNH L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 4910 0 0 {name=l259 lab=hold}
 C {lab_pin.sym} 260 4940 0 0 {name=l260 lab=vbn}
@@ -475,3 +475,8 @@ C {lab_pin.sym} 820 8760 0 0 {name=ls964 lab=vbn}
 C {lab_pin.sym} 860 8790 0 0 {name=ls965 lab=vss}
 C {lab_pin.sym} 860 8760 0 0 {name=ls966 lab=vss}
 T {start-up sinks: about four units more on gate_r and on gate_o while hold is high, so the feed-forward capacitors reach their operating charge within the hold. On the diodes alone the drawn core at ss_cold took over 10 us to settle after an enable} 40 8685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 4940 0 0 {name=MNH2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 4910 0 0 {name=lh991 lab=hold}
+C {lab_pin.sym} 1660 4940 0 0 {name=lh992 lab=vbn}
+C {lab_pin.sym} 1700 4970 0 0 {name=lh993 lab=vss}
+C {lab_pin.sym} 1700 4940 0 0 {name=lh994 lab=vss}
