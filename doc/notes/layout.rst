@@ -121,11 +121,11 @@ Matching
 - **Mirror pair.** XMNM1 and XMNM2 (lvt W 0.5, L 4) stand side by side in the same
   orientation, drain on the left column, between two dummies of the same size on
   vss, on one gate line. Each is a single device, too narrow to split.
-- **Unit array.** The 34 units of the schematic each stay an instance of their own.
+- **Unit array.** The 35 units of the schematic each stay an instance of their own.
   Row A holds the gate_r and gate_o sinks alternating (XMNA0 XMNB0 XMNA1 XMNB1
-  XMNA2), so both groups are centred on XMNA1, then an empty slot where the fixed
-  offset leg stood, the hysteresis units,
-  XMNBIAS and XMNH. Row B holds the reference diodes in
+  XMNA2), so both groups are centred on XMNA1, then the second hold sink XMNH2 in the
+  slot where the fixed offset leg stood, the hysteresis units,
+  XMNBIAS and XMNH. XMNH2's drain joins XMNH's on the hold track. Row B holds the reference diodes in
   the middle with the TRIMP legs on one side and the TRIMN legs mirrored on the
   other. Every row ends in a dummy on vss at each side.
 - **Resistor chains.** XRP1 to XRP8 and XRN1 to XRN8 are interleaved P, N, P, N in
@@ -391,7 +391,8 @@ Design failures met
   Both planted faults were regenerated against the new files, and both are caught.
 - **Dummy on the vbn line.** XMNOFS was first turned into a dummy tied like the row
   ends, but row A's gate line is vbn, so the dummy's gate tie shorted vbn to vss.
-  With its gate left on vbn, LVS counted the device. The slot is now empty.
+  With its gate left on vbn, LVS counted the device. The slot was left empty and
+  now holds XMNH2.
 - **Gate via over the drain.** The gate vias of the two-finger sinks first stood at
   the device centre, over the drain column, and their pads came within 0.14 um of it
   (met1.2). They now stand over the first finger.
