@@ -5,8 +5,7 @@ aldharvest is a dual-path 915 MHz RF energy-harvesting rectifier, a hard macro o
 SKY130 that turns the RF from a tag's 50 ohm antenna into the DC supply VOUT of a
 batteryless sensor tag, with no supply of its own. Its specification asks for at
 least 15% power conversion efficiency (PCE) from -13 to -5 dBm of available input
-power at every corner. The figures below meet it everywhere except at -5 dBm and
-ss_cold, where one of the two starts does not settle (What is not covered).
+power at every corner. The figures below meet it at every corner and power.
 
 Two complementary cross-coupled rectifiers share the differential RF input. The
 low-power rectifier drives VOUT directly and does all the work at low input power.
@@ -97,10 +96,13 @@ drives one word at a time:
      - -k
      - lowers both thresholds by -k steps
 
-Each step is a unit current copied from IREF through a res_high_po resistor, about
-7 mV (the measured steps are in the table of electrical characteristics). The
-turn-on threshold sits 20 to 27 mV above the turn-off threshold at every code. The
-production target is a turn-off threshold of 10 mV.
+Each step is a unit current copied from IREF through a 1.3 Mohm res_high_po chain in
+series with one of the comparator's diodes, and moves the threshold by half of that
+drop, about 6.6 mV at tt (the measured steps are in the table of electrical
+characteristics). The turn-on threshold sits 18 to 22 mV above the turn-off threshold
+at every code. The production target is a turn-off threshold of 10 mV, and the
+threshold found at VOUT 1.0 V holds within about 2 mV from the comparator's floor to
+1.5 V.
 
 The code is found by the tester procedure (tcl/tester.tcl), which uses only the
 macro's pins. It holds VOUT at 1.0 V, holds VHP at the VOUT level through a current
@@ -173,9 +175,8 @@ and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one run of ``.ci/run`` on a clean clone of
-commit 71943b1 (``signoff run signoff/aldharvest.toml``), unless a row names
-another run. The benches that run the harvester or path_core simulate the extracted
+Every figure in this section comes from one sign-off run of commit 4335e62
+(``make signoff``), unless a row names another run. The benches that run the harvester or path_core simulate the extracted
 layout of path_core (Magic, with wire capacitance) and the schematic netlists of the
 rectifiers and the detector (xschem, with the kit's models, junction areas and
 estimated wire loads). Such figures are marked *extracted*. Figures of benches that
@@ -195,94 +196,90 @@ the extracted core.
      - Figure
    * - PCE at -8 dBm, 27 C (pce_m8_typical)
      - at least 30%
-     - 48.3%
+     - 48.1%
      -
      -
      - extracted
    * - PCE at -13 dBm (pce_m13)
      - at least 15%
-     - 31.4%
-     - 25.9%
-     - 37.8%
+     - 31.0%
+     - 23.5%
+     - 37.0%
      - extracted
    * - PCE at -8 dBm (pce_m8)
      - at least 15%
-     - 48.3%
-     - 52.0%
-     - 42.2%
+     - 48.1%
+     - 51.7%
+     - 42.0%
      - extracted
    * - PCE at -5 dBm (pce_m5)
      - at least 15%
-     - 34.6%
-     - no figure (pending)
-     - 29.8%
+     - 34.5%
+     - 38.2%
+     - 29.7%
      - extracted
    * - Largest terminal-pair voltage at -5 dBm (vpair_m5)
      - at most 1.95 V
-     - 1.66 V
-     - no figure (pending)
+     - 1.67 V
+     - 1.74 V
      - 1.58 V
      - extracted
    * - Reverse over forward path charge, 1 us after the -5 to -13 dBm step (reverse_charge)
      - at most 5%
      - 0.0%
      - 0.0%
-     - 0.35%
+     - 0.4%
      - extracted
    * - Largest terminal-pair voltage in that step (vpair_step)
      - at most 1.95 V
-     - 1.70 V
-     - 1.77 V
+     - 1.66 V
+     - 1.74 V
      - 1.58 V
      - extracted
    * - Turn-off threshold after trim, 30 mismatch samples (threshold_trimmed)
      - 5 to 15 mV
-     - 6.86 to 13.32 mV
+     - 6.36 to 12.31 mV
      -
      -
      - extracted
    * - Largest trim step (trim_step)
      - at most 8 mV
-     - 6.80 mV
-     - 7.28 mV
-     - 6.20 mV
+     - 6.59 mV
+     - 7.09 mV
+     - 6.09 mV
      - extracted
    * - Trim range upwards from code 0 (trim_range_up)
      - at least 40 mV
-     - 45.7 mV
-     - 48.7 mV
-     - 42.0 mV
+     - 45.5 mV
+     - 48.9 mV
+     - 41.5 mV
      - extracted
    * - Trim range downwards from code 0 (trim_range_down)
      - at least 40 mV
-     - 47.2 mV
-     - 50.5 mV
-     - 43.2 mV
+     - 45.8 mV
+     - 49.0 mV
+     - 42.2 mV
      - extracted
    * - Quiescent current of detector, enabled comparator and driver with IREF, VOUT 1.0 V, no RF, worst of codes -7, 0 and +7 (quiescent)
      - at most 600 nA
-     - 378 nA
+     - 529 nA
      -
      -
      - extracted
    * - Cold start, VOUT from 0 V through 0.2 V at -13 dBm, comparator disabled (cold_start)
      - at most 3 us
      - 1.17 us
-     - 1.52 us
-     - 0.81 us
+     - 1.53 us
+     - 0.80 us
      - extracted
    * - Model against transistors, PCE at -8 dBm (model_pce_m8)
      - at most 3 points
-     - 0.50
-     - 0.58
      - 0.67
+     - 0.79
+     - 0.81
      - model against extracted
 
-pce_m5 at ss_cold and the five rows read
-from the same run have no figure: the start with the path closed settles at 38.3%
-with no VSW edge and 1.74 V across the largest terminal pair, but the start with DIS
-holding the path open does not settle (33.6% in its last window, one VSW edge), as
-described under What is not covered.
+At -5 dBm and ss_cold both starts settle at 38.2% with no VSW edge.
 
 .. list-table:: Stretch rows of the specification, at typical
    :header-rows: 1
@@ -293,11 +290,11 @@ described under What is not covered.
      - Figure
    * - PCE at -16 dBm (pce_m16_typical)
      - at least 20%
-     - 14.9% (missed)
+     - 14.4% (missed)
      - extracted
    * - Peak PCE of pce_sweep (-16, -13, -10, -8, -5 dBm) (pce_peak_typical)
      - at least 40%
-     - 53.7% at -10 dBm
+     - 48.1% at -8 dBm
      - extracted
 
 The project holds the plan's block budgets as rows of its own, at every corner, in
@@ -319,45 +316,50 @@ specification allows 5 to 15 mV after trim.
      - ff_hot
      - Figure
    * - Before trim (code 0), nominal part
-     - 14.89 mV
-     - 6.15 mV
-     - 27.48 mV
+     - 11.15 mV
+     - 10.69 mV
+     - 10.50 mV
      - extracted
    * - Code found by the tester procedure on the macro
-     - -1
-     - +1
-     - -3
+     - 0
+     - 0
+     - 0
      - extracted
    * - After trim, nominal part
-     - 8.13 mV
-     - 13.12 mV
-     - 8.91 mV
+     - 11.15 mV
+     - 10.69 mV
+     - 10.50 mV
      - extracted
    * - Before trim, 30 mismatch samples
-     - -12.99 to 29.41 mV, sigma 9.12 mV
+     - -5.21 to 28.16 mV, sigma 9.16 mV
      -
      -
      - extracted
    * - After trim, the same 30 samples
-     - 6.86 to 13.32 mV
+     - 6.36 to 12.31 mV
      -
      -
      - extracted
    * - Turn-on threshold at code 0, nominal part
-     - 37.19 mV
-     - 32.69 mV
-     - 47.38 mV
+     - 31.83 mV
+     - 32.93 mV
+     - 29.48 mV
      - extracted
    * - Smallest hysteresis over the 15 codes
-     - 22.3 mV
-     - 26.5 mV
-     - 19.9 mV
+     - 20.5 mV
+     - 22.0 mV
+     - 18.8 mV
+     - extracted
+   * - Lowest VOUT at which the comparator holds its threshold (floor)
+     - 0.66 V
+     - 0.70 V
+     - 0.62 V
      - extracted
 
 The nominal figures come from the trim search of pce_m8, which runs the tester
 procedure on the whole macro through its pins. The mismatch figures come from the
 threshold bench at tt, which runs the same procedure on path_core alone with 30
-fixed-seed samples, each with its own search. Codes of -3 to +3 covered every sample.
+fixed-seed samples, each with its own search. Codes of -3 to +2 covered every sample.
 The turn-on thresholds and the hysteresis come from trim_span, which ramps both ways
 at all 15 codes.
 
@@ -373,30 +375,33 @@ Quiescent current and cold start
      - ff_hot
      - Figure
    * - Quiescent current at VOUT 1.0 V, no RF, codes -7 / 0 / +7, IREF included
-     - 378 / 301 / 365 nA
+     - 529 / 304 / 374 nA
      -
      -
      - extracted
    * - path_core supply with IREF, enabled, switch closed, code 0
-     - 267 nA
-     - 259 nA
-     - 276 nA
+     - 311 nA
+     - 303 nA
+     - 340 nA
      - extracted
    * - Detector supply at VOUT 1.0 V
      - 4.2 nA
-     - 0.63 nA
-     - 38.1 nA
+     - 0.65 nA
+     - 41.1 nA
      - schematic
    * - Detector upper / lower trip (0.12 mV/us ramp of VOUT)
-     - 0.809 / 0.665 V
-     - 0.832 / 0.639 V
-     - 0.795 / 0.678 V
+     - 0.819 / 0.697 V
+     - 0.834 / 0.720 V
+     - 0.797 / 0.665 V
      - schematic
    * - Cold start, VOUT through 0.2 V at -13 dBm
      - 1.17 us
-     - 1.52 us
-     - 0.81 us
+     - 1.53 us
+     - 0.80 us
      - extracted
+
+The quiescent current is largest at code -7, where VRECT2 held 50 mV below VOUT sits
+close to the lowered threshold and the comparator's output stages carry current.
 
 Verilog-A model
 ---------------
@@ -570,22 +575,18 @@ What is not covered
 The items below are open in signoff/pending, which CI prints, each with its best
 figure and what has been tried.
 
-- **PCE at -5 dBm, ss_cold** (pce_m5 and the five rows read from the same run). The
-  start with the path closed settles at 38.3% with no VSW edge, but the start with DIS holding
-  the path open settles near VOUT 1.35 V with about 30 mV across the switch, where
-  the comparator's turn-off threshold has risen to that drop, so the switch
-  chatters and the run does not settle. The threshold rises 60 to 70 mV per volt of
-  VOUT. One redrawn fall detector was tried and not kept (note Corner crossings).
 - **Crossings of the specification's ranges** outside the sign-off corners (make
-  crossings): the trim step reaches 8.81 mV at ff, 70 C with high passives, the
-  threshold falls to -25 mV at the detector's lower trip at ss, 0 C with low
-  passives, and at VOUT 1.45 V the first turn-off ramp makes three edges.
-- **Slow power ramp** (make power-ramp): at tt and ss_cold the detector's EN does not
-  fall within the 6 us hold at -13 dBm, so the switch stays closed with the
-  comparator on about 0.5 V. A fast fall of VOUT at ss_cold shows the same.
-- **Driver edges** reach 28.5 ns at ss_cold with VOUT at 0.9 V against the plan's
-  10 ns budget (driver-only transient on the schematic).
-- **Stretch row** pce_m16_typical: 14.9% at -16 dBm against 20%.
+  crossings) and the **slow power ramp** (make power-ramp) are not yet recorded on
+  this comparator and detector; the records in the project are of commit 4ba76cc.
+  The trim step still follows the resistor corner, and the PTAT cell that is meant
+  to cancel it is measured but not wired in.
+- **Detector at ss_cold**: on the 2 us fall EN falls at VOUT 0.694 V, 6 mV under the
+  comparator's floor there, and the sense current at the lower trip is 36 pA. Below
+  the floor the comparator opens the switch early, so no reverse charge follows
+  (below_floor, reverse_step).
+- **Driver edges** reach 10.3 ns at 0.69 V and ss_cold against the plan's 10 ns budget
+  (schematic).
+- **Stretch row** pce_m16_typical: 14.4% at -16 dBm against 20%.
 
 Estimates and limits of the figures:
 
@@ -600,6 +601,6 @@ Estimates and limits of the figures:
 - The model solves the board at the carrier alone and its rectifiers were fitted
   under pure sine drive. At -8 dBm it takes 5 to 10% more power into the pins than the
   transistors, and its rectifier output currents stay within a few percent, so its
-  PCE agrees within a point there. It leaves out the comparator's start-up hold,
-  the rise of the turn-off threshold with VOUT, the open switch's conduction, the
-  detector's slow response near its trips and mismatch.
+  PCE agrees within a point there. It leaves out the comparator's start-up hold, the
+  open switch's conduction, the detector's slow response near its trips and
+  mismatch.

@@ -22,41 +22,40 @@ high enough for the path to matter.
 ## Results
 
 The macro's datasheet is doc/datasheet.rst, with its plots, the tester procedure and
-the Verilog-A model. Every figure below comes from one run of `.ci/run` on a clean
-clone of commit 71943b1 (`signoff run signoff/aldharvest.toml`, 35 minutes on 8
-cores). Every harvester bench simulates the extracted layout of path_core (Magic, with
-wire capacitance) and the schematic netlists of the other blocks (xschem leaves with
-the kit's models and junction areas). Figures of benches that use path_core are
-therefore from the extracted core. Note that the sign-off report labels the figures of
+the Verilog-A model. Every figure below comes from one sign-off run of commit 4335e62
+(`make signoff`, that is `signoff run` on signoff/aldharvest.toml and
+signoff/path_core.toml, 18 minutes for the first on a shared 8-core machine). Every
+harvester and core bench simulates the extracted layout of path_core (Magic, with wire
+capacitance) and the schematic netlists of the other blocks (xschem leaves with the
+kit's models and junction areas). Note that the sign-off report labels the figures of
 the project's command benches "on the schematic" even when they ran on the extracted
-core. The verdict was SIGNOFF OPEN with 31 of 37 spec items met: the failed items are
-pce_m5 at ss_cold and the five rows that come from the same run, which gave no figure
-because the start with the path held open does not settle there (below), all listed
-in signoff/pending. The planted detector fault was caught. In the same CI run `signoff
-run signoff/path_core.toml` gave SIGNOFF PASS (DRC, LVS, trim_span on the extracted
-core, both planted faults caught).
+core; tcl/netlist_source.tcl prints what each of them ran, and CI runs it. Every row
+of the specification is met at every corner. The run's verdict on
+signoff/aldharvest.toml was FAIL only because twelve rows that signoff/pending still
+listed were met; that list was then brought up to date. signoff/path_core.toml passed
+DRC, LVS, trim_span and both planted faults, and the planted detector fault was caught.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pce_m8_typical (PCE at -8 dBm) | at least 30% | 48.3% | | |
-| pce_m13 (PCE at -13 dBm) | at least 15% | 31.4% | 25.9% | 37.8% |
-| pce_m8 | at least 15% | 48.3% | 52.0% | 42.2% |
-| pce_m5 | at least 15% | 34.6% | no figure (pending) | 29.8% |
-| vpair_m5 (largest terminal-pair voltage) | at most 1.95 V | 1.66 V | no figure | 1.58 V |
-| reverse_charge (after -5 to -13 dBm) | at most 5% | 0.0% | 0.0% | 0.35% |
-| vpair_step | at most 1.95 V | 1.70 V | 1.77 V | 1.58 V |
-| threshold_trimmed, 30 samples | 5 to 15 mV | 6.86 to 13.32 mV | | |
-| threshold_untrimmed, 30 samples | printed | -12.99 to 29.41 mV, sigma 9.12 mV | | |
-| trim_step | at most 8 mV | 6.80 mV | 7.28 mV | 6.20 mV |
-| trim_range_up | at least 40 mV | 45.7 mV | 48.7 mV | 42.0 mV |
-| trim_range_down | at least 40 mV | 47.2 mV | 50.5 mV | 43.2 mV |
-| quiescent (worst of codes -7, 0, +7) | at most 600 nA | 378 nA | | |
-| cold_start (VOUT through 0.2 V) | at most 3 us | 1.17 us | 1.52 us | 0.81 us |
-| model_pce_m8 (model against transistors at -8 dBm) | at most 3 points | 0.50 | 0.58 | 0.67 |
-| pce_m16_typical (stretch) | at least 20% | 14.9% (missed) | | |
-| pce_peak_typical (stretch) | at least 40% | 53.7% at -10 dBm | | |
+| pce_m8_typical (PCE at -8 dBm) | at least 30% | 48.1% | | |
+| pce_m13 (PCE at -13 dBm) | at least 15% | 31.0% | 23.5% | 37.0% |
+| pce_m8 | at least 15% | 48.1% | 51.7% | 42.0% |
+| pce_m5 (lower of the two starts) | at least 15% | 34.5% | 38.2% | 29.7% |
+| vpair_m5 (largest terminal-pair voltage) | at most 1.95 V | 1.67 V | 1.74 V | 1.58 V |
+| reverse_charge (after -5 to -13 dBm) | at most 5% | 0.0% | 0.0% | 0.4% |
+| vpair_step | at most 1.95 V | 1.66 V | 1.74 V | 1.58 V |
+| threshold_trimmed, 30 samples | 5 to 15 mV | 6.36 to 12.31 mV | | |
+| threshold_untrimmed, 30 samples | printed | -5.21 to 28.16 mV, sigma 9.16 mV | | |
+| trim_step | at most 8 mV | 6.59 mV | 7.09 mV | 6.09 mV |
+| trim_range_up | at least 40 mV | 45.5 mV | 48.9 mV | 41.5 mV |
+| trim_range_down | at least 40 mV | 45.8 mV | 49.0 mV | 42.2 mV |
+| quiescent (worst of codes -7, 0, +7) | at most 600 nA | 529 nA | | |
+| cold_start (VOUT through 0.2 V) | at most 3 us | 1.17 us | 1.53 us | 0.80 us |
+| model_pce_m8 (model against transistors at -8 dBm) | at most 3 points | 0.67 | 0.79 | 0.81 |
+| pce_m16_typical (stretch) | at least 20% | 14.4% (missed) | | |
+| pce_peak_typical (stretch) | at least 40% | 48.1% at -8 dBm | | |
 
-The same run gave these block figures, which the project holds as its own rows.
+The same run gave these figures of the project's own rows.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -64,56 +63,54 @@ The same run gave these block figures, which the project holds as its own rows.
 | rectifier_efficiency (at the -8 dBm point) | at least 48% | 64.0% | 67.3% | 54.7% |
 | rectifier_input_capacitance | at most 300 fF | 18.7 fF | 17.4 fF | 20.4 fF |
 | hp_reverse_current (VRECT2 at 1.25 V, -13 dBm) | printed | 26.9 uA | 10.6 uA | 64.4 uA |
-| core_turnoff_delay (10 mV below the corner's own threshold) | at most 400 ns | 240 ns | 268 ns | 250 ns |
-| core_supply (enabled, closed, code 0) | at most 400 nA | 267 nA | 259 nA | 276 nA |
-| detector_trip_up (0.12 mV/us ramp) | 0.65 to 0.85 V | 0.809 V | 0.832 V | 0.795 V |
-| detector_trip_down | at least 0.55 V | 0.665 V | 0.639 V | 0.678 V |
-| detector_hysteresis | at least 100 mV | 144 mV | 193 mV | 117 mV |
-| detector_current (VOUT 1.0 V) | at most 50 nA | 4.2 nA | 0.63 nA | 38.1 nA |
-| detector_off_start_edges (-8 dBm from 0 V, DIS low) | exactly 1 | 1 | 1 | 1 |
-| detector_off_start_vout (VOUT as EN rises) | at least 0.65 V | 0.930 V | 0.967 V | 0.868 V |
-| well_forward_cold_start | at most 300 mV | 0.18 mV | 0.08 mV | 3.4 mV |
-| well_forward_m5_start | at most 300 mV | 1.2 mV | 0.67 mV | 5.6 mV |
-| well_forward_m5 (settled at -5 dBm) | at most 300 mV | 0.92 mV | no figure | 1.3 mV |
-| reverse_long (step to 8 us after it) | at most 5% | 0.0% | 0.0% | 0.35% |
-| disable_release (EN to VSW at VOUT/2) | at most 1 us | 21 ns | 82 ns | 12 ns |
-| missing_iref_open (lowest VSW over VOUT) | at least 90% | 99.99% | 99.985% | 100% |
-| vsw_edges at -8 dBm, both starts | zero | 0 | 0 | 0 |
-| vsw_edges at -5 dBm, both starts | zero | 0 | no figure | 0 |
+| core_turnoff_delay (10 mV below the corner's own threshold) | at most 400 ns | 290 ns | 309 ns | 260 ns |
+| core_supply (enabled, closed, code 0) | at most 400 nA | 311 nA | 303 nA | 340 nA |
+| comparator_floor | printed | 0.66 V | 0.70 V | 0.62 V |
+| supply_threshold_low / high (floor, 0.8, 1.0, 1.2, 1.5 V) | 5 to 15 mV | 10.75 / 11.57 mV | 10.63 / 10.80 mV | 10.01 / 11.44 mV |
+| supply_edges (every ramp) | exactly 1 | 1 | 1 | 1 |
+| supply_turnoff_floor / 1v5 | at most 400 ns | 349 / 250 ns | 392 / 260 ns | 304 / 230 ns |
+| supply_turnon_floor / 1v5 (100 ns after a turn-off) | at most 400 ns | 201 / 210 ns | 272 / 210 ns | 178 / 210 ns |
+| below_floor_reverse (VOUT 100 mV under the floor) | at most 1 pC | 0.0035 pC | 0.0002 pC | 0.35 pC |
+| detector_trip_up | 0.65 to 0.85 V | 0.819 V | 0.834 V | 0.797 V |
+| detector_trip_down | at least 0.55 V | 0.697 V | 0.720 V | 0.665 V |
+| detector_hysteresis | at least 100 mV | 121 mV | 114 mV | 132 mV |
+| detector_current (VOUT 1.0 V) | at most 50 nA | 4.2 nA | 0.65 nA | 41.1 nA |
+| detector_fall_vout (VOUT at the EN edge, 2 us fall) | at least 0.70 V | 0.835 V | 0.694 V (pending) | 0.771 V |
+| detector_off_start_edges / vout | 1, at least 0.65 V | 1, 0.908 V | 1, 0.956 V | 1, 0.836 V |
+| well_forward_cold_start / m5_start / m5 | at most 300 mV | 0.26 / 1.7 / 0.90 mV | 0.09 / 6.5 / 0.76 mV | 3.4 / 5.6 / 1.3 mV |
+| reverse_long (step to 8 us after it) | at most 5% | 0.0004% | 0.0% | 0.4% |
+| disable_release | at most 1 us | 21 ns | 66 ns | 14 ns |
+| missing_iref_open | at least 90% | 100% | 100% | 100% |
+| vsw_edges at -8 and -5 dBm, both starts | zero | 0 | 0 | 0 |
+| trim_bias_step_min / max (the cell alone, not wired) | 5.72 to 8 mV | 6.25 / 6.73 mV | 5.89 / 6.15 mV | 7.01 / 7.69 mV |
 
-At ss_cold and -5 dBm the start with DIS holding the path open settles with VOUT near
-1.35 V and about 30 mV across the closed switch. The comparator's turn-off threshold
-rises with VOUT, by 60 to 70 mV per volt, because the fall detector trips at a fixed
-gate voltage while the common-gate output it watches rises with VOUT, and at
-1.35 V it reaches the 30 mV drop. The switch then opens and closes about every
-0.7 us. The cause, and a redrawn detector that was tried, are in the notes on
-path_core and on the corner crossings. The start with the path closed settles at
-38.3% with no edge.
+At -5 dBm and ss_cold both starts now settle at 38.2% with no VSW edge, with VOUT at
+1.35 V and 30 mV across the closed switch. The comparator compares the currents of its
+two halves through a mirror, and only its diodes sit behind the trim resistors, so
+its trimmed threshold stays within 10.0 to 11.6 mV from each corner's floor to 1.5 V
+(note path_core). The floor is the lowest VOUT at which the threshold, the edge count
+and the turn-off delay hold at codes -7, 0 and +7.
 
-In the 8 us after the step to -13 dBm the comparator never opens the switch. At tt
-and ff_hot VOUT falls through the detector's lower trip and EN falls 4.93 and 2.86 us
-after the step, at 0.579 and 0.641 V, and the driver opens the switch
-(`opened_by` 2). At ss_cold VOUT ends at 0.504 V, below the 0.639 V lower trip, but
-EN has not fallen within the 8 us, so the closed switch carries the path current with
-the comparator on 0.5 V (pending as disable_fast_fall).
+After the step to -13 dBm the detector opens the switch at every corner
+(`opened_by` 2). EN falls 1.44, 2.85 and 1.11 us after the step, at VOUT 0.764, 0.618
+and 0.760 V at tt, ss_cold and ff_hot. At ss_cold that is under the comparator's floor,
+where the comparator opens the switch early rather than late (below_floor), and the
+reverse charge stays zero.
 
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
-path carries 43 uA with a mean drop of 34 mV across the switch, and VOUT settles at
-1.07 V. The typical sweep (pce_sweep) gives 14.9%, 31.4%, 53.7%, 48.3% and 34.6% at
--16, -13, -10, -8 and -5 dBm. The Verilog-A model gives 48.8%, 52.5% and 42.8% at
--8 dBm against the transistors' 48.3%, 52.0% and 42.2% (model_pce).
-
-The threshold and trim figures are read by the production tester procedure from the
-VHP current, one sample before the switch opens. The reading at the VSW edge used
-before commit 883ae43 took in about half of VRECT2's jump at the edge, so its steps
-and ranges read about 0.35 mV a step longer.
+path carries 42.5 uA with a mean drop of 34 mV across the switch, and VOUT settles at
+1.07 V. The typical sweep (pce_sweep) gives 14.4%, 31.0%, 39.6%, 48.1% and 34.5% at
+-16, -13, -10, -8 and -5 dBm. At -10 dBm the start with the path open ends with VOUT
+below the detector's upper trip, so the path stays off there. The Verilog-A model gives
+48.8%, 52.5% and 42.8% at -8 dBm against the transistors' 48.1%, 51.7% and 42.0%
+(model_pce).
 
 Recorded runs stand outside CI, each described in its note under doc/notes or in the
 datasheet, with its open items in signoff/pending: the corner crossings (`make
 crossings`), the slow power ramp (`make power-ramp`), the model's sweep and trim
-(`make model-sweep`, `make model-trim`) and the datasheet's plots (`make plots`). On
-the power ramp of commit 4ba76cc the switch makes no chatter at any corner and EN
-rises once at each, but EN falls on the way down only at ff_hot.
+(`make model-sweep`, `make model-trim`) and the datasheet's plots (`make plots`). The
+crossings and the power ramp recorded so far are of commit 4ba76cc, on the comparator
+and detector before this revision.
 
 ## Pins
 
@@ -138,7 +135,7 @@ comparator's thresholds by about 7 mV a step.
 | lp_rectifier | xschem/lp_rectifier.sch | cross-coupled rectifier, nfet_01v8_lvt 2 um and pfet_01v8 4 um, 1 pF MIM couplers |
 | hp_rectifier | xschem/hp_rectifier.sch | the same at twice the width, 2 pF couplers |
 | detector | xschem/detector.sch | pfet_01v8_hvt pull-up against three cascoded sink copies of a three-diode NMOS stack, a switched sink of twenty units for the hysteresis while off, Schmitt trigger, DIS gating |
-| comparator | xschem/comparator.sch | four lvt PMOS common-gate devices, a diode and a signal device on each input, with the two halves' currents compared through an lvt mirror; trim and hysteresis legs on 1.3 Mohm res_high_po chains in series with the diodes only; start-up hold |
+| comparator | xschem/comparator.sch | four lvt PMOS common-gate devices, a diode and a signal device on each input, with the two halves' currents compared through an lvt mirror; trim and hysteresis legs on 1.3 Mohm res_high_po chains in series with the diodes only; feed-forward MIMs from each input to its diode's gate; start-up hold with start-up sinks |
 | driver | xschem/driver.sch | three tapered inverters on VOUT, lvt in the first two stages and beside the last PMOS, the last on an EN-gated foot, and an lvt pull-up that holds VSW at VOUT while EN is low |
 | path_switch | xschem/path_switch.sch | pfet_01v8_lvt 16/0.5 with a bulk selector and a well tie to VRECT2 while closed |
 | trim_bias | xschem/trim_bias.sch | PTAT unit current for the comparator's trim legs: a subthreshold beta multiplier over a res_high_po resistor with a self-cascoded lvt mirror and a start-up kick; not yet wired into the comparator |
