@@ -576,10 +576,12 @@ The items below are open in signoff/pending, which CI prints, each with its best
 figure and what has been tried.
 
 - **Crossings of the specification's ranges** outside the sign-off corners (make
-  crossings) and the **slow power ramp** (make power-ramp) are not yet recorded on
-  this comparator and detector; the records in the project are of commit 4ba76cc.
-  The trim step still follows the resistor corner, and the PTAT cell that is meant
-  to cancel it is measured but not wired in.
+  crossings at commit 133de1b): the trim step still follows the resistor corner and
+  reaches 8.46 mV at ff, 70 C with high passives, and at ss, 0 C with low passives
+  the comparator's floor rises to 0.77 V, above the detector's lower trip. The PTAT
+  cell that is meant to cancel the resistor corner is measured but not wired in.
+- **Slow power ramp** (make power-ramp): not yet recorded on this comparator and
+  detector; the record in the project is of commit 4ba76cc.
 - **Detector at ss_cold**: on the 2 us fall EN falls at VOUT 0.694 V, 6 mV under the
   comparator's floor there, and the sense current at the lower trip is 36 pA. Below
   the floor the comparator opens the switch early, so no reverse charge follows

@@ -231,3 +231,73 @@ Earlier runs
   delay missed at every crossing (650 to 733 ns), every ramp at 1.45 V made one
   edge (trim step 9.6 mV at ff_hot_rchigh), and the thresholds at the lower trip
   were -42.6, -9.6 and -5.5 mV.
+
+Crossings on the comparator with mirror loads
+---------------------------------------------
+
+Run: ``make crossings`` at commit 133de1b (the circuits and layout of commit 4335e62), on
+the extracted layout of path_core and the schematic netlists of the other blocks.
+``comparator_supply`` now runs at the crossings too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_rclow
+     - ff_hot_rchigh
+     - ff_hot_low
+   * - Trimmed turn-off threshold at 1.0 V (``core_levels``)
+     - 5 to 15 mV
+     - 8.99 mV
+     - 12.46 mV
+     - 10.50 mV
+   * - Largest step around the code at 1.0 V
+     - at most 8 mV
+     - 5.28 mV
+     - 8.09 mV (missed)
+     - 6.03 mV
+   * - Threshold and step at the detector's lower trip
+     - 5 to 15 mV, at most 8 mV
+     - 9.06 mV, 5.06 mV
+     - 13.11 mV, 7.70 mV
+     - 11.17 mV, 5.82 mV
+   * - Threshold and step at 1.45 V
+     - 5 to 15 mV, at most 8 mV
+     - 8.86 mV, 5.62 mV
+     - 12.02 mV, 8.46 mV (missed)
+     - 10.06 mV, 6.33 mV
+   * - One VSW edge on every ramp at the lower trip and at 1.45 V
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Comparator floor (``comparator_supply``)
+     - printed
+     - 0.77 V
+     - 0.67 V
+     - 0.62 V
+   * - Turn-off delay at the floor / 1.5 V
+     - at most 400 ns
+     - 382 / 270 ns
+     - 283 / 240 ns
+     - 304 / 230 ns
+   * - Detector lower trip, VOUT at the EN edge on the 2 us fall
+     - printed, at least 0.70 V
+     - 0.720 V, 0.696 V
+     - 0.664 V, 0.771 V
+     - 0.665 V, 0.771 V
+
+With VOUT held at ff_hot_low's lower trip (0.665 V), ``path_core_delay`` turns off
+in 300 ns against 540 ns on the comparator it replaced.
+
+- The threshold now holds at the lower trip and at 1.45 V at every crossing, and
+  every ramp makes one VSW edge, so the comparator's failures at the ends of VOUT
+  are gone.
+- The trim step still follows the resistor corner: 8.09 mV at 1.0 V and 8.46 mV at
+  1.45 V at ff, 70 C and high passives, and 5.06 to 5.62 mV at ss, 0 C and low
+  passives. Only a unit current that cancels the resistor corner mends this (note
+  *Trim bias*).
+- At ss, 0 C and low passives the comparator's floor rises to 0.77 V, above the
+  detector's lower trip there (0.720 V) and above VOUT at the EN edge on the 2 us fall
+  (0.696 V). Which of the floor's tests sets it there was not traced.

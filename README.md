@@ -109,8 +109,12 @@ Recorded runs stand outside CI, each described in its note under doc/notes or in
 datasheet, with its open items in signoff/pending: the corner crossings (`make
 crossings`), the slow power ramp (`make power-ramp`), the model's sweep and trim
 (`make model-sweep`, `make model-trim`) and the datasheet's plots (`make plots`). The
-crossings and the power ramp recorded so far are of commit 4ba76cc, on the comparator
-and detector before this revision.
+crossings of commit 133de1b hold the threshold at every crossing from the detector's
+lower trip to 1.45 V with one VSW edge on every ramp, but the trim step reaches
+8.46 mV at ff, 70 C and high passives, and at ss, 0 C and low passives the
+comparator's floor rises to 0.77 V (note Corner crossings). The power ramp and the
+model's sweep and trim recorded in the project are of earlier commits, before this
+comparator.
 
 ## Pins
 
