@@ -1,7 +1,8 @@
 * cold_start: VOUT from 0 V at -13 dBm with DIS tied to VOUT
 .param pdbm=-13
 .include $ROOT/benches/start.spice
-.tran 10p 4u 0 20p uic
+* A 40 ps step against 20 ps moved t_cross by under 1% and the well figure by 0.01 mV
+.tran 10p 4u 0 40p uic
 .save v(vout) v(vrect2) v(xdut.xcore.well)
 
 .control

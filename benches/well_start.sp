@@ -1,7 +1,8 @@
 * well_start: start from 0 V at -5 dBm with DIS high, watching the switch's well
 .param pdbm=-5
 .include $ROOT/benches/start.spice
-.tran 10p 3u 0 25p uic
+* A 40 ps step against 25 ps moved the well figure by under 0.1 mV at every corner
+.tran 10p 3u 0 40p uic
 .save v(vout) v(vrect2) v(xdut.xcore.well)
 
 .control
