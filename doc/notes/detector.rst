@@ -25,9 +25,9 @@ sees a clean logic level. The trip is where the two currents are equal. With one
 device on one side and three on the other, the threshold shifts of process and
 temperature mostly cancel. With the pull-up at L 0.8 rather than 3 the trips fall
 with temperature, and the lower trip sits about 55 mV higher at ss_cold than at
-ff_hot. That is the direction that the comparator's floor moves (about 0.60 V at
-ss_cold, 0.50 V at tt and 0.42 V at ff_hot), and it gives the slow corner a little
-more current at its trip.
+ff_hot. That is the direction that the comparator's floor moves (0.70 V at ss_cold,
+0.66 V at tt and 0.62 V at ff_hot on the extracted core), and it gives the slow
+corner a little more current at its trip.
 
 Each sink has a cascode that copies the middle stack device (MNC1 to MNC3, gate at
 ``stack``). The cascode holds the sink's drain at the reference's own VDS, so the
@@ -105,10 +105,9 @@ source to 0.50 V behind 15 kohm into 133 pF, a fall with a 2 us time constant li
 the one after the input step from -5 to -13 dBm. It prints VOUT where ``en`` falls
 through half of VOUT and the lag from VOUT crossing the ramp's lower trip, in time
 and in VOUT, and it stops with an error unless ``en`` falls exactly once on each of
-the two falls. The row ``detector_fall_vout`` holds that VOUT at 0.62 V or more at
-every corner, the comparator's expected floor at ss_cold plus 20 mV. The floor has
-not been measured on the redesigned comparator yet. Last, the source goes to 1.5 V
-for the supply current there.
+the two falls. The row ``detector_fall_vout`` holds that VOUT at 0.70 V or more at
+every corner, the highest of the comparator's floors on the extracted core (ss_cold).
+Last, the source goes to 1.5 V for the supply current there.
 
 The figures below come from ``signoff sim`` runs of the schematic netlist of commit
 a613254 with no mismatch, one run of each bench at each corner.
@@ -135,9 +134,10 @@ ff_hot   0.771 V          -1.00 us     -107 mV
 A negative lag means that ``en`` fell before VOUT reached the ramp's lower trip,
 which the sinks' memory does at tt and ff_hot. At ss_cold VOUT falls at about
 110 mV/us through the lower trip, and ``en`` falls 0.24 us later, 74 mV above the
-0.62 V row. With the floors expected from the comparator, the lower trip sits above
-the floor by more than the lag plus 20 mV at every corner (0.720 V against
-0.60 + 0.026 + 0.02 V at ss_cold). The deck counts the ``en`` edges over the whole of each fall. We read
+0.62 V that the comparator's floor was first expected at. Against the floor measured
+later on the extracted core (0.70 V at ss_cold) ``en`` falls 6 mV late there, and the
+lower trip sits 20 mV above the floor, short of the lag plus 20 mV (0.746 V); tt and
+ff_hot meet both (sign-off run of commit 4335e62). The deck counts the ``en`` edges over the whole of each fall. We read
 the waveforms of the tt and ss_cold falls in a scratch copy of the deck on the same
 netlist. ``en`` is high and settled at 1.35 V before the step, falls once, and stays
 low down to 0.50 V, while ``mirror`` at ss_cold is still within 45 mV of its value at
@@ -357,7 +357,9 @@ Open items
 - After a power-up within about a millisecond, ``mirror`` at ss_cold is still
   charging, so the sinks are weak. ``disable`` then sees ``en`` fall at 0.672 V
   against the 0.720 V of ``detector_trip``.
-- The floor of the redesigned comparator has not been measured. The row
-  ``detector_fall_vout`` takes 0.62 V at every corner until it is.
-- The slow power ramp from -13 to -5 dBm and back, ``reverse_step`` and the PCE
-  benches have not been rerun with this detector.
+- At ss_cold ``en`` falls at 0.694 V on the 2 us fall, under the comparator's floor
+  of 0.70 V (pending). In ``reverse_step`` at ss_cold it falls at 0.618 V, 2.85 us
+  after the step, with no reverse charge, because below its floor the comparator's
+  threshold rises.
+- The slow power ramp from -13 to -5 dBm and back has not been recorded with this
+  detector.
