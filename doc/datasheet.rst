@@ -13,8 +13,8 @@ The wider high-power rectifier charges its own node VRECT2, which reaches VOUT
 through a PMOS path switch. A trimmed complementary common-gate comparator closes the
 switch while VRECT2 is above VOUT and opens it as VRECT2 falls, before the current
 reverses, so that the high-power path does not discharge VOUT. A diode-stack voltage
-detector on VOUT powers the comparator up only when VOUT is high enough for it to
-work and for the path to matter.
+detector on VOUT powers the comparator up once VOUT is high enough for it to work
+and for the path to matter.
 
 Block diagram
 -------------
@@ -124,8 +124,10 @@ still conducts forward when VRECT2 exceeds VOUT by a PMOS threshold, which helps
 cold start at high power. Above the upper trip the comparator closes the switch when
 VRECT2 - VOUT exceeds the turn-on threshold and opens it below the turn-off
 threshold. Below the lower trip the detector turns the comparator off and the driver
-opens the switch. The driver holds the switch open for a few microseconds after an
-enable, and whenever IREF is missing.
+opens the switch. At ss_cold this can fail when VOUT falls at tens of millivolts per
+microsecond, as when the input falls from -8 to -16 dBm over 40 us. EN then stays high
+far below the comparator's floor, and the switch stays closed. The driver holds the
+switch open for a few microseconds after an enable, and whenever IREF is missing.
 
 DIS high holds the comparator and driver off. Tie it to VOUT for a start with the
 low-power path alone, or to VSS for normal operation.
@@ -294,7 +296,7 @@ At -5 dBm and ss_cold both starts settle at 38.2% with no VSW edge.
      - extracted
    * - Peak PCE of pce_sweep (-16, -13, -10, -8, -5 dBm) (pce_peak_typical)
      - at least 40%
-     - 48.1% at -8 dBm
+     - 48.1% at -8 dBm, over pce_sweep's starts
      - extracted
 
 The project holds the plan's block budgets as rows of its own, at every corner, in
@@ -512,13 +514,18 @@ doc/tables/model_trim.csv (run of commit 92b5b2e). Every point of the sweep sett
 The transistor figures at tt are from the same run, at the powers of pce_sweep. The
 step between -13 and -12 dBm (-12 and -11 dBm at ss_cold) is the detector: below it
 VOUT stays under the upper trip and only the low-power rectifier drives VOUT, and
-above it the path closes. The model agrees with the transistors within 2.4 points
-at every transistor point of the sweep at tt. At -13 dBm, where the detector's trip
-decides, the sign-off run's transistor figures are 31.4, 25.9 and 37.8% (tt, ss_cold, ff_hot),
-so the model is furthest off at ff_hot. Below -16 dBm no transistor figure exists to
-compare with. The same run timed the ngspice runs of both harvesters at the five
-powers of pce_sweep at tt: the transistors took 987 s of CPU time and the model
-0.59 s, a ratio of about 1700.
+above it the path closes in these runs. At -10 dBm and tt the transistors have two
+settled states. From a cold start, or from any start below the detector's upper
+trip, VOUT does not reach that trip on the low-power path alone and the path stays
+open: 39.6% from pce_sweep's start at VOUT 0.80 V (sign-off run of commit 4335e62).
+Once VOUT has been above the trip the path closes: the table's 53.7% is of that state
+(run of commit 85aa27c, with an earlier comparator and detector). The model agrees
+with the transistors within 2.4 points at every transistor point of the sweep at tt.
+At -13 dBm, where the detector's trip decides, the sign-off run's transistor figures
+are 31.4, 25.9 and 37.8% (tt, ss_cold, ff_hot), so the model is furthest off at
+ff_hot. Below -16 dBm no transistor figure exists to compare with. The same run
+timed the ngspice runs of both harvesters at the five powers of pce_sweep at tt: the
+transistors took 987 s of CPU time and the model 0.59 s, a ratio of about 1700.
 
 ``make model-trim`` measures the transistor turn-off threshold at all 15 codes with
 the tester procedure on the extracted core, fits the model comparator from codes 0
@@ -577,15 +584,20 @@ figure and what has been tried.
 
 - **Crossings of the specification's ranges** outside the sign-off corners (make
   crossings at commit 133de1b): the trim step still follows the resistor corner and
-  reaches 8.46 mV at ff, 70 C with high passives, and at ss, 0 C with low passives
-  the comparator's floor rises to 0.77 V, above the detector's lower trip. The PTAT
+  reaches 8.46 mV at ff, 70 C with high passives. At ss, 0 C with low passives the
+  step shrinks to 5.06 to 5.62 mV, so the trim range falls short of 40 mV each way
+  (the crossings run reads only the steps around the code and gives no figure for
+  the range), and the comparator's floor rises to 0.77 V, above the detector's lower
+  trip. The PTAT
   cell that is meant to cancel the resistor corner is measured but not wired in.
 - **Slow power ramp** (make power-ramp): not yet recorded on this comparator and
   detector; the record in the project is of commit 4ba76cc.
 - **Detector at ss_cold**: on the 2 us fall EN falls at VOUT 0.694 V, 6 mV under the
   comparator's floor there, and the sense current at the lower trip is 36 pA. Below
   the floor the comparator opens the switch early, so no reverse charge follows
-  (below_floor, reverse_step).
+  (below_floor, reverse_step). On a steady fall of tens of millivolts per
+  microsecond EN fails to fall at all, so the comparator stays enabled below its
+  floor with the switch closed; no bench of the project runs such a fall.
 - **Driver edges** reach 10.3 ns at 0.69 V and ss_cold against the plan's 10 ns budget
   (schematic).
 - **Stretch row** pce_m16_typical: 14.4% at -16 dBm against 20%.

@@ -141,7 +141,11 @@ ff_hot meet both (sign-off run of commit 4335e62). The deck counts the ``en`` ed
 the waveforms of the tt and ss_cold falls in a scratch copy of the deck on the same
 netlist. ``en`` is high and settled at 1.35 V before the step, falls once, and stays
 low down to 0.50 V, while ``mirror`` at ss_cold is still within 45 mV of its value at
-1.35 V 30 us after the step.
+1.35 V 30 us after the step. At ss_cold, on a steady fall of tens of millivolts per
+microsecond ``en`` fails to fall at all, so the comparator stays enabled below its floor
+with the switch closed. No bench of the project runs such a fall: ``detector_trip``
+ramps at 0.12 mV/us, ``disable`` falls at 10 mV/us only to 0.75 V, and
+``detector_fall`` falls with a 2 us time constant.
 
 The design rests on DC sweeps of the comparison alone, with the switch's gate forced
 to VOUT or VSS and the logic left out. A trip is where ``sense`` crosses half of

@@ -6,8 +6,8 @@ share the differential RF input. The low-power rectifier drives VOUT directly. T
 high-power rectifier charges its own node VRECT2, which reaches VOUT through a PMOS path
 switch. A trimmed complementary common-gate comparator closes the switch while VRECT2 is
 above VOUT and opens it as VRECT2 falls, before the current reverses. A diode-stack
-voltage detector with a Schmitt output on VOUT powers the comparator only when VOUT is
-high enough for the path to matter.
+voltage detector with a Schmitt output on VOUT enables the comparator once VOUT is high
+enough for the path to matter.
 
 ```
  source 50 ohm -> L-match -> lattice balun ==rfp/rfn==+==> lp_rectifier -------------------+--> vout -> 15 kohm || 100 pF
@@ -53,7 +53,7 @@ DRC, LVS, trim_span and both planted faults, and the planted detector fault was 
 | cold_start (VOUT through 0.2 V) | at most 3 us | 1.17 us | 1.53 us | 0.80 us |
 | model_pce_m8 (model against transistors at -8 dBm) | at most 3 points | 0.67 | 0.79 | 0.81 |
 | pce_m16_typical (stretch) | at least 20% | 14.4% (missed) | | |
-| pce_peak_typical (stretch) | at least 40% | 48.1% at -8 dBm | | |
+| pce_peak_typical (stretch) | at least 40% | 48.1% at -8 dBm, over pce_sweep's starts | | |
 
 The same run gave these figures of the project's own rows.
 
@@ -100,10 +100,13 @@ reverse charge stays zero.
 At -8 dBm, tt, the network delivers 119 uW of the available 158 uW to the RF pins, the
 path carries 42.5 uA with a mean drop of 34 mV across the switch, and VOUT settles at
 1.07 V. The typical sweep (pce_sweep) gives 14.4%, 31.0%, 39.6%, 48.1% and 34.5% at
--16, -13, -10, -8 and -5 dBm. At -10 dBm the start with the path open ends with VOUT
-below the detector's upper trip, so the path stays off there. The Verilog-A model gives
-48.8%, 52.5% and 42.8% at -8 dBm against the transistors' 48.1%, 51.7% and 42.0%
-(model_pce).
+-16, -13, -10, -8 and -5 dBm. At -10 dBm and tt the transistors have two settled
+states. From a cold start, or from any start below the detector's upper trip, VOUT
+does not reach that trip on the low-power path alone and the path stays open: 39.6%,
+from pce_sweep's start at VOUT 0.80 V. Once VOUT has been above the trip the path
+closes: 53.7% in the datasheet's model table (`make model-sweep`, commit 85aa27c).
+The Verilog-A model gives 48.8%, 52.5% and 42.8% at -8 dBm against the transistors'
+48.1%, 51.7% and 42.0% (model_pce).
 
 Recorded runs stand outside CI, each described in its note under doc/notes or in the
 datasheet, with its open items in signoff/pending: the corner crossings (`make
@@ -111,7 +114,9 @@ crossings`), the slow power ramp (`make power-ramp`), the model's sweep and trim
 (`make model-sweep`, `make model-trim`) and the datasheet's plots (`make plots`). The
 crossings of commit 133de1b hold the threshold at every crossing from the detector's
 lower trip to 1.45 V with one VSW edge on every ramp, but the trim step reaches
-8.46 mV at ff, 70 C and high passives, and at ss, 0 C and low passives the
+8.46 mV at ff, 70 C and high passives. At ss, 0 C and low passives the step shrinks to
+5.06 to 5.62 mV, so the trim range falls short of 40 mV each way (the crossings run
+reads only the steps around the code and gives no figure for the range), and the
 comparator's floor rises to 0.77 V (note Corner crossings). The power ramp and the
 model's sweep and trim recorded in the project are of earlier commits, before this
 comparator.
