@@ -588,8 +588,8 @@ figure and what has been tried.
   step shrinks to 5.06 to 5.62 mV, so the trim range falls short of 40 mV each way
   (the crossings run reads only the steps around the code and gives no figure for
   the range), and the comparator's floor rises to 0.77 V, above the detector's lower
-  trip. The PTAT
-  cell that is meant to cancel the resistor corner is measured but not wired in.
+  trip. The PTAT cell that is meant to cancel the resistor corner is measured but not
+  wired in.
 - **Slow power ramp** (make power-ramp): not yet recorded on this comparator and
   detector; the record in the project is of commit 4ba76cc.
 - **Detector at ss_cold**: on the 2 us fall EN falls at VOUT 0.694 V, 6 mV under the

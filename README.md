@@ -104,7 +104,8 @@ path carries 42.5 uA with a mean drop of 34 mV across the switch, and VOUT settl
 states. From a cold start, or from any start below the detector's upper trip, VOUT
 does not reach that trip on the low-power path alone and the path stays open: 39.6%,
 from pce_sweep's start at VOUT 0.80 V. Once VOUT has been above the trip the path
-closes: 53.7% in the datasheet's model table (`make model-sweep`, commit 85aa27c).
+closes: 53.7% on the extracted core in the datasheet's model table
+(`make model-sweep`, commit 85aa27c, with an earlier comparator and detector).
 The Verilog-A model gives 48.8%, 52.5% and 42.8% at -8 dBm against the transistors'
 48.1%, 51.7% and 42.0% (model_pce).
 
