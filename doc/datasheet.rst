@@ -521,7 +521,8 @@ open: 39.6% from pce_sweep's start at VOUT 0.80 V (sign-off run of commit 4335e6
 Once VOUT has been above the trip the path closes: the table's 53.7% is of that state
 (run of commit 85aa27c, with an earlier comparator and detector). The model agrees
 with the transistors within 2.4 points at every transistor point of the sweep at tt.
-At -13 dBm, where the detector's trip decides, the sign-off run's transistor figures
+At -13 dBm, where the detector's trip decides, the transistor figures of the CI
+sign-off run of commit 71943b1 (extracted core, an earlier comparator and detector)
 are 31.4, 25.9 and 37.8% (tt, ss_cold, ff_hot), so the model is furthest off at
 ff_hot. Below -16 dBm no transistor figure exists to compare with. The same run
 timed the ngspice runs of both harvesters at the five powers of pce_sweep at tt: the
